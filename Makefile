@@ -1,0 +1,41 @@
+# monsd2: build, simulate and sign off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build sim check signoff pending
+all: build
+
+include $(sort $(wildcard mk/*.mk))
+
+build: build/ctrl/ctrl.sp
+
+# WHOLE MODULATOR AT TT
+sim: build
+	mkdir -p build/runs
+	$(SIGNOFF) sim signoff/monsd2.toml modulator --corner tt | tee build/runs/modulator.tt.log
+	@grep -q 'modulator tt: .*mean_error=' build/runs/modulator.tt.log
+
+# CI
+# Every configuration runs whole. Only SIGNOFF PASS is signed off, and
+# OPEN passes CI while the pending list names every open item.
+check: build test signoff
+
+signoff: build pending
+	mkdir -p build/runs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config > build/runs/signoff.$$name.log 2>&1; status=$$?; \
+		cat build/runs/signoff.$$name.log; \
+		verdict=$$(tail -n 1 build/runs/signoff.$$name.log); \
+		case "$$verdict" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || exit 1 ;; \
+			*) echo "$$config: $$verdict"; exit 1 ;; \
+		esac; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending

@@ -1,0 +1,92 @@
+* First integrator network, Cs1/Ci1 = 1 pF / 4 pF, Cs1 shared by input and DAC
+* Its OTA sits beside it at the top level, with sn on the positive input.
+
+.subckt integrator1 vinp vinn vrefp vrefn vcm vcmi sp sn outp outn
++ p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n
++ vdd vss
+
+* SAMPLING CAPACITORS
+* Four 0.25 pF units a side, top plate (c0) facing the summing node
+xcsp1 tp bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp2 tp bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp3 tp bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp4 tp bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn1 tn bn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn2 tn bn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn3 tn bn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn4 tn bn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* INTEGRATING CAPACITORS
+* Sixteen units a side from summing node to output
+xcip1  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip2  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip3  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip4  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip5  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip6  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip7  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip8  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip9  sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip10 sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip11 sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip12 sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip13 sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip14 sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip15 sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcip16 sp outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin1  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin2  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin3  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin4  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin5  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin6  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin7  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin8  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin9  sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin10 sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin11 sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin12 sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin13 sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin14 sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin15 sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcin16 sn outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* INPUT SWITCHES, PHASE 1
+* 5 kOhm worst case at slow_cold, so 11 ns with the 1 kOhm source
+xsip vinp bp p1 p1b vdd vss tgate wn=2 wp=4
+xsin vinn bn p1 p1b vdd vss tgate wn=2 wp=4
+
+* DAC SWITCHES, PHASE 2
+* D = 1 puts VREFP on the positive side, so the bit is subtracted
+xsrpp vrefp bp refp_on refp_onb vdd vss tgate wn=4 wp=8
+xsrnp vrefn bp refn_on refn_onb vdd vss tgate wn=4 wp=8
+xsrpn vrefn bn refp_on refp_onb vdd vss tgate wn=4 wp=8
+xsrnn vrefp bn refn_on refn_onb vdd vss tgate wn=4 wp=8
+
+* TOP-PLATE SWITCHES
+* The early phase opens the top plate first, so the input switch adds no
+* signal-dependent charge. The summing switch is in the integrating loop,
+* hence 32 um for under 1 kOhm at slow_cold.
+xstp tp vcmi p1eb vcmi pswitch w=18
+xstn tn vcmi p1eb vcmi pswitch w=18
+xssp tp sp p2eb vcmi pswitch w=32
+xssn tn sn p2eb vcmi pswitch w=32
+
+* RESET
+* Summing nodes to VCMI and the outputs shorted together, so both integrators
+* restart from zero with the summing nodes at VCMI and the CMFB holding VCM.
+xsrsp sp vcmi intrst_n vcmi pswitch w=4
+xsrsn sn vcmi intrst_n vcmi pswitch w=4
+xsro outp outn intrst intrst_n vdd vss tgate wn=4 wp=8
+
+* WIRING ESTIMATES
+* Wire and bottom-plate capacitance, estimated until layout
+cwsp sp vss 30f
+cwsn sn vss 30f
+cwtp tp vss 20f
+cwtn tn vss 20f
+cwbp bp vss 40f
+cwbn bn vss 40f
+cwop outp vss 40f
+cwon outn vss 40f
+.ends integrator1

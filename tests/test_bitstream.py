@@ -1,0 +1,110 @@
+import numpy as np
+import pytest
+
+from monsd2.bitstream import CaptureError, capture, crossings, mean_power, read_wrdata
+
+VDD = 1.8
+PERIOD = 200e-9
+
+
+def square(time, period, delay):
+    """Clock high for the first half of each period after delay, 1 ns edges."""
+    phase = np.mod(time - delay, period)
+    wave = np.clip(phase / 1e-9, 0, 1) * VDD
+    wave = np.where(phase > period / 2, np.clip((period / 2 + 1e-9 - phase) / 1e-9, 0, 1) * VDD, wave)
+    return np.where(time < delay, 0.0, wave)
+
+
+def synthetic(pattern, release_edge=3, settle=20):
+    """A transient whose BS carries pattern from the first counted edge on.
+
+    BS changes at falling clock edges, as the control logic does, so it is
+    stable at every rising edge.
+    """
+    cycles = release_edge + settle + len(pattern) + 3
+    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    clk = square(time, PERIOD, 100e-9)
+    rising = 100e-9 + PERIOD * np.arange(cycles) + 0.5e-9
+    release = rising[release_edge] + 2e-9
+    intrst = np.where(time < release, VDD, 0.0)
+    level = np.zeros_like(time)
+    first = release_edge + settle + 1
+    for index, bit in enumerate(pattern):
+        falling = rising[first + index] - PERIOD / 2
+        level = np.where(time >= falling, VDD if bit > 0 else 0.0, level)
+    return time, clk, level, intrst
+
+
+def test_known_pattern_is_read_back():
+    pattern = [1, -1, 1, 1, -1, -1, 1, -1] * 25
+    time, clk, bs, intrst = synthetic(pattern)
+    bits, times = capture(time, clk, bs, intrst, VDD)
+    assert list(bits) == pattern
+    assert len(bits) == 200
+    assert bits.mean() == pytest.approx(0.0)
+
+
+def test_quarter_scale_mean():
+    pattern = ([1] * 5 + [-1] * 3) * 25
+    time, clk, bs, intrst = synthetic(pattern)
+    bits, _ = capture(time, clk, bs, intrst, VDD)
+    assert bits.mean() == pytest.approx(0.25)
+
+
+def test_settling_window_counts_from_release():
+    pattern = [1, -1] * 100
+    time, clk, bs, intrst = synthetic(pattern)
+    bits, _ = capture(time, clk, bs, intrst, VDD, settle=21)
+    assert list(bits[:-1]) == pattern[1:]
+
+
+def test_short_transient_gives_fewer_bits():
+    pattern = [1] * 150
+    time, clk, bs, intrst = synthetic(pattern)
+    cut = time < time[-1] - 4 * PERIOD
+    bits, _ = capture(time[cut], clk[cut], bs[cut], intrst[cut], VDD)
+    assert len(bits) < 200
+
+
+def test_bit_between_rails_fails():
+    pattern = [1] * 200
+    time, clk, bs, intrst = synthetic(pattern)
+    bs = np.where(time > time[-1] / 2, VDD / 2, bs)
+    with pytest.raises(CaptureError, match="between the rails"):
+        capture(time, clk, bs, intrst, VDD)
+
+
+def test_reset_that_never_releases_fails():
+    time, clk, bs, _ = synthetic([1] * 200)
+    with pytest.raises(CaptureError, match="falls 0 times"):
+        capture(time, clk, bs, np.full_like(time, VDD), VDD)
+
+
+def test_crossings_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 2.0, 0.0, 2.0])
+    assert list(crossings(time, wave, 1.0, rising=True)) == [0.5, 2.5]
+    assert list(crossings(time, wave, 1.0, rising=False)) == [1.5]
+
+
+def test_power_sign_and_scale():
+    time = np.linspace(0, 1e-6, 100001)
+    current = np.full_like(time, -1e-3)
+    assert mean_power(time, current, 1.8, 0.0, 1e-6) == pytest.approx(1.8e-3)
+    current = np.where(time < 0.5e-6, -1e-3, -3e-3)
+    assert mean_power(time, current, 1.8, 0.0, 1e-6) == pytest.approx(3.6e-3, rel=1e-3)
+
+
+def test_missing_waveform_file(tmp_path):
+    with pytest.raises(CaptureError, match="no waveform file"):
+        read_wrdata(tmp_path / "absent.dat", ["clk"])
+
+
+def test_garbled_waveform_file(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("0 0 0 1\n1e-9 0.5 1e-9\n")
+    with pytest.raises(CaptureError, match="columns"):
+        read_wrdata(path, ["clk", "bs"])
+    path.write_text("0 0 0 1\n1e-9 x 1e-9 1\n")
+    with pytest.raises(CaptureError, match="not a number"):
+        read_wrdata(path, ["clk", "bs"])
