@@ -1,0 +1,5 @@
+PYTHON ?= python3
+
+.PHONY: test
+test:
+	$(PYTHON) -m pytest tests

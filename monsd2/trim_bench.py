@@ -1,0 +1,193 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from monsd2 import trim
+
+RAMP = 10e-6  # s, supply ramp from zero
+STOP = 40e-6  # s
+SETTLE_WINDOWS = ((30e-6, 35e-6), (35e-6, 40e-6))  # s, read and compared
+SETTLE_TOLERANCE = 1e-3  # relative change allowed between the windows
+LEAST_CURRENT = 1e-6  # A, below this the reference is taken as not started
+NGSPICE_TIMEOUT = 120  # s
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+DECK = """\
+trim bench, bias at code {code}
+.include {header}
+.include {netlist}
+
+* SUPPLY AND REFERENCES
+vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})
+vcmi_source vcmi_drive 0 pwl(0 0 {ramp} 1.0)
+rcmi vcmi_drive vcmi 10
+
+* TRIM PINS
+{trim_pins}
+
+* TESTER
+* The tester holds ITEST at 0.9 V and ramps with the supply to avoid forward
+* biasing the ITEST drain junction while the well is still unpowered.
+vtester itest_force 0 pwl(0 0 {ramp} 0.9)
+rtester itest itest_force 10
+
+* DEVICE UNDER TEST
+xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
+
+* GATE LOADS
+* The gates that the two OTAs hang on each bias line, summed from cir/ota.sp and
+* placed as MOS capacitors. A capacitor in inversion slightly overstates the
+* load of a saturated gate, which only slows start-up.
+xload_vbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=20 ad=87 as=87 pd=620 ps=620
+xload_vbcm 0 vbcm 0 0 sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=162 ps=162
+xload_vbnc 0 vbnc 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=162 ps=162
+xload_vbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=24 ad=139 as=139 pd=990 ps=990
+xload_vbpc vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=20 ad=116 as=116 pd=820 ps=820
+
+.control
+save vtester#branch
+tran 20n {stop} 0 50n
+wrdata {data} i(vtester)
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def trim_pins(code):
+    lines = []
+    for bit in range(4):
+        level = "vdd" if code >> bit & 1 else "0"
+        lines.append(f"rtrim{bit} trim{bit} {level} 1k")
+    return "\n".join(lines)
+
+
+def read_data(path):
+    times, currents = [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise BenchError(f"{path}: unexpected line '{line}'")
+        times.append(float(words[0]))
+        currents.append(float(words[1]))
+    return times, currents
+
+
+def window_average(times, values, start, stop):
+    area = 0.0
+    for i in range(1, len(times)):
+        left, right = max(times[i - 1], start), min(times[i], stop)
+        if right > left:
+            span = times[i] - times[i - 1]
+            at_left = values[i - 1] + (values[i] - values[i - 1]) * (left - times[i - 1]) / span
+            at_right = values[i - 1] + (values[i] - values[i - 1]) * (right - times[i - 1]) / span
+            area += 0.5 * (at_left + at_right) * (right - left)
+    return area / (stop - start)
+
+
+class Tester:
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.log = []
+        self.readings = {}
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+    def __call__(self, code):
+        if code not in self.readings:
+            self.readings[code] = self.simulate(code)
+        return self.readings[code]
+
+    def simulate(self, code):
+        name = f"trim_code{code:02d}"
+        deck = self.folder / f"{name}.sp"
+        data = self.folder / f"{name}.data"
+        log = self.folder / f"{name}.log"
+        data.unlink(missing_ok=True)
+        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist,
+                                    ramp=RAMP, stop=STOP, trim_pins=trim_pins(code),
+                                    data=data.name))
+
+        try:
+            run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, text=True,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                 timeout=NGSPICE_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{deck.name}: ngspice ran over {NGSPICE_TIMEOUT} s") from None
+        log.write_text(run.stdout)
+
+        if run.returncode != 0:
+            raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log.name}")
+        trouble = re.search(r"^.*(error|timestep too small|simulation\(s\) aborted).*$",
+                            run.stdout, re.IGNORECASE | re.MULTILINE)
+        if trouble:
+            raise BenchError(f"{deck.name}: {trouble.group(0).strip()}")
+        if not data.exists():
+            raise BenchError(f"{deck.name}: ngspice wrote no data")
+
+        times, currents = read_data(data)
+        if not times or times[-1] < STOP * (1 - 1e-6):
+            raise BenchError(f"{deck.name}: transient stopped before {STOP * 1e6:g} us")
+
+        early, late = (window_average(times, currents, *window) for window in SETTLE_WINDOWS)
+        if late < LEAST_CURRENT:
+            raise BenchError(f"code {code}: ITEST is {late * 1e6:.3g} uA, the reference did not start")
+        if abs(late - early) > SETTLE_TOLERANCE * late:
+            raise BenchError(f"code {code}: ITEST still moving, {early * 1e6:.4f} uA "
+                             f"then {late * 1e6:.4f} uA")
+
+        self.log.append(f"code {code}: {late * 1e6:.4f} uA")
+        return late
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        tester = Tester(folder, header, netlist)
+
+        # interactive trim
+        result = trim.trim(tester)
+        untrimmed = tester(trim.MID_CODE)
+
+        # same trim from the tester record
+        record = folder / "trim.rec"
+        trim.write_record(record, result.readings | {trim.MID_CODE: untrimmed},
+                          comments=[f"trim bench, corner {corner}"])
+        from_record = trim.trim_record(record)
+        if from_record.code != result.code:
+            raise BenchError(f"record gives code {from_record.code}, the tester gave {result.code}")
+    except (BenchError, trim.TrimError) as exc:
+        print(f"trim bench failed: {exc}", file=sys.stderr)
+        return 1
+
+    for line in tester.log:
+        print(f"* {line}")
+    print(f"error_pct = {from_record.error_pct:.4f}")
+    print(f"untrimmed_pct = {trim.error_pct(untrimmed):.4f}")
+    print(f"code = {from_record.code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
