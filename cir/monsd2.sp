@@ -13,11 +13,11 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n
 + vdd vss integrator1
-xota1 s1n s1p x1p x1n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
+xota1 s1n s1p x1p x1n x1p x1n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
 xint2 x1p x1n vrefp vrefn vcm vcmi s2p s2n x2p x2n
 + p1 p1b p1eb p2 p2b p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n
 + vdd vss integrator2
-xota2 s2n s2p x2p x2n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
+xota2 s2n s2p x2p x2n x2p x2n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
 
 * QUANTISER AND DAC
 xcmp x2p x2n p1 d db vdd vss comparator

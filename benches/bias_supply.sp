@@ -1,0 +1,56 @@
+Bias reference current against supply
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+vcmisrc vcmisrc 0 1.0
+rcmi vcmisrc vcmi 10
+vvcmsrc vcmsrc 0 0.9
+rvcm vcmsrc vcm 10
+
+* TRIM CODE 8 AND TESTER
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 vdd trim3 1k
+vtester testsrc 0 0.9
+rtester itest testsrc 10
+
+* BIAS WITH BOTH OTAS AS LOAD
+xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
+xota1 vcmi vcmi out1p out1n out1p out1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+
+.control
+set num_threads=1
+save i(vtester) v(xbias.kick)
+
+* SUPPLY SWEEP
+* rising, as at power-up, so a start-up that needs more supply shows as a late step
+dc vsup 1.4 1.9 5m
+let iref = i(vtester)
+let full = iref[length(iref)-1]
+if full le 1u
+  echo "ERROR: no reference current at 1.9 V"
+  quit 1
+end
+let target = 0.95*full
+if iref[0] ge target
+  let vdd_95pct = 1.4
+else
+  let crossing = 0
+  meas dc crossing when iref=$&target cross=last
+  if crossing lt 1.4
+    echo "ERROR: 95% crossing not found"
+    quit 1
+  end
+  let vdd_95pct = crossing
+end
+let iref_19_ua = 1e6*full
+meas dc kick find v(xbias.kick) at=1.7
+let kick_at_17 = kick
+echo "vdd_95pct = $&vdd_95pct"
+echo "iref_19_ua = $&iref_19_ua"
+echo "kick_at_17 = $&kick_at_17"
+quit 0
+.endc
+.end

@@ -1,0 +1,85 @@
+Input-referred noise of the first integrator
+.include $ROOT/cir/switches.sp
+.include $ROOT/cir/integrator1.sp
+.include $ROOT/benches/phase2_env.sp
+
+.option sparse
+* Sparse rather than KLU, because KLU breaks .noise
+
+* FIRST INTEGRATOR, INTEGRATING PHASE
+* vnref sits in series with the OTA's positive input, so inoise is the
+* amplifier's noise referred to its own input in this network.
+xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
++ p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
+xota1 n1 s1p x1p x1n x1p x1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+vnref n1 s1n dc 0 ac 1
+
+* SECOND OTA ON THE BIAS LINES
+xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+
+* DC PATHS
+* Noiseless, with poles far below 10 Hz. They hold the summing nodes near
+* VCMI and close the loop at DC.
+rf1p x1p s1p 100g noisy=0
+rf1n x1n s1n 100g noisy=0
+rb1p s1p vcmi 10g noisy=0
+rb1n s1n vcmi 10g noisy=0
+
+* TEMPERATURE
+btemp tempc 0 v=temper
+
+.control
+set num_threads=1
+set fcp = 100e3
+
+op
+let temp_c = v(tempc)
+set temp_c = $&temp_c
+
+* CS1 AND CP AT THIS CORNER
+alterparam i3 = 1
+reset
+ac lin 1 $fcp $fcp
+let ctotal = imag(1 / v(s3p)) / (2 * pi * $fcp)
+let cunit = imag(1 / v(cu)) / (2 * pi * $fcp)
+let cs1 = 4 * real(cunit)
+let cp = real(ctotal) - 20 * real(cunit)
+set cs1 = $&cs1
+set cp = $&cp
+alterparam i3 = 0
+reset
+
+* AMPLIFIER NOISE
+* ngspice devices are silent in transient, so this share is an estimate
+* from .noise over the signal band.
+noise v(x1p,x1n) vnref dec 50 10 9.8k
+setplot noise2
+let ota = inoise_total
+if (ota le 0) | (ota gt 1e-3) | ($cp le 0) | ($cs1 le 0)
+  echo "ERROR: no usable noise or capacitance figure"
+  quit 1
+end
+
+* INPUT REFERRED
+* Amplifier noise moves charge on Cs1 and Cp alike, so it is referred to
+* the input times (1 + Cp/Cs1). Sampled kT/C adds sqrt(4 k T / (Cs1 OSR))
+* with OSR 256, at this corner's temperature and capacitance.
+let ktc = sqrt(4 * boltz * ($temp_c + 273.15) / ($cs1 * 256))
+let referred = ota * (1 + $cp / $cs1)
+let total = sqrt(referred^2 + ktc^2)
+let input_uvrms = 1e6 * total
+let ota_uvrms = 1e6 * ota
+let referred_uvrms = 1e6 * referred
+let ktc_uvrms = 1e6 * ktc
+let cs1_pf = 1e12 * $cs1
+let cp_ff = 1e15 * $cp
+echo "input_uvrms = $&input_uvrms"
+echo "ota_uvrms = $&ota_uvrms"
+echo "ota_referred_uvrms = $&referred_uvrms"
+echo "ktc_uvrms = $&ktc_uvrms"
+echo "cs1_pf = $&cs1_pf"
+echo "cp_ff = $&cp_ff"
+echo "temp_c = $temp_c"
+quit 0
+.endc
+.end

@@ -1,0 +1,55 @@
+* Static integrating-phase set-up shared by the loop and noise testbenches
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vsrefp srefp 0 1.1
+vsrefn srefn 0 0.7
+vsvcm svcm 0 0.9
+vsvcmi svcmi 0 1.0
+rsrefp srefp vrefp 10
+rsrefn srefn vrefn 10
+rsvcm svcm vcm 10
+rsvcmi svcmi vcmi 10
+vsinp sinp 0 0.95
+vsinn sinn 0 0.85
+rsinp sinp vinp 1k
+rsinn sinn vinn 1k
+
+* BIAS
+rstrim3 vdd trim3 1k
+rstrim2 0 trim2 1k
+rstrim1 0 trim1 1k
+rstrim0 0 trim0 1k
+vitest itest 0 0.9
+xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
+
+* PHASE 2 HELD
+* CLK low holds the clock generator in phase 2, and a high decision selects
+* VREFP on the positive side. Reset is held off through a kit inverter.
+rsclk 0 clk 50
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
+rsd vdd dset 1k
+rsdb 0 dbset 1k
+xdac dset dbset p2 p2b refp_on refp_onb refn_on refn_onb vdd 0 dac
+rsrst vdd rstoff 1k
+xrst rstoff 0 0 vdd vdd intrst sky130_fd_sc_hd__inv_2
+xrstb intrst 0 0 vdd vdd intrst_n sky130_fd_sc_hd__inv_2
+
+* SUMMING-NODE CAPACITANCE
+* A third copy of the first integrator with its OTA outputs held at AC
+* ground. A differential current into the summing nodes sees Cs1, Ci1
+* and Cp. Cs1 and Ci1 come from one unit capacitor measured alongside.
+xint3 vinp vinn vrefp vrefn vcm vcmi s3p s3n x3p x3n
++ p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
+xota3 s3n s3p x3p x3n x3p x3n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+cg3p x3p 0 1u
+cg3n x3n 0 1u
+rb3p s3p vcmi 10g noisy=0
+rb3n s3n vcmi 10g noisy=0
+.param i3=0
+ii3p 0 s3p dc 0 ac {i3}
+ii3n 0 s3n dc 0 ac {-i3}
+xunit cu 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+iiu 0 cu dc 0 ac {i3}
+rbu cu 0 10g noisy=0
+
