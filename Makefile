@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim check signoff pending
+.PHONY: all build sim waves check signoff pending
 all: build
 
 include $(sort $(wildcard mk/*.mk))
@@ -16,6 +16,12 @@ sim: build
 	mkdir -p build/runs
 	$(SIGNOFF) sim signoff/monsd2.toml modulator --corner tt | tee build/runs/modulator.tt.log
 	@grep -q 'modulator tt: .*mean_error=' build/runs/modulator.tt.log
+
+# WAVEFORM REVIEW AT TT
+waves: build
+	mkdir -p build/runs
+	$(SIGNOFF) sim signoff/monsd2.toml waves --corner tt | tee build/runs/waves.tt.log
+	@grep -q 'waves tt: .*nonoverlap_ns=' build/runs/waves.tt.log
 
 # CI
 # Every configuration runs whole. Only SIGNOFF PASS is signed off, and

@@ -28,7 +28,7 @@ rinn innsrc inn {rsrc}
 cinp inp 0 1p
 cinn inn 0 1p
 
-xdut inp inn p1 q qb vdd 0 comparator
+xdut inp inn p1 p1e q qb vdd 0 comparator
 
 * NEXT STAGES
 xdac q qb p2 p2b refp_on refp_onb refn_on refn_onb vdd 0 dac

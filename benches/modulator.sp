@@ -4,48 +4,12 @@ monsd2 whole modulator, quarter-scale DC input
 .include $ROOT/cir/integrator2.sp
 .include $ROOT/cir/monsd2.sp
 
-* SUPPLY
-* Ramped from zero, so the bias starts as it does on the tester
-vdd vdd 0 pwl(0 0 200n {vdd})
-
-* INPUT, 0.1 V DIFFERENTIAL AT 0.9 V
-vsinp sinp 0 0.95
-vsinn sinn 0 0.85
-rsinp sinp vinp 1k
-rsinn sinn vinn 1k
-
-* REFERENCES
-vsrefp srefp 0 1.1
-vsrefn srefn 0 0.7
-vsvcm svcm 0 0.9
-vsvcmi svcmi 0 1.0
-rsrefp srefp vrefp 10
-rsrefn srefn vrefn 10
-rsvcm svcm vcm 10
-rsvcmi svcmi vcmi 10
-
-* CLOCK, 5 MHZ, HIGH IS PHASE 1
-vsclk sclk 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
-rsclk sclk clk 50
-
-* RESET AND TRIM
-vsrst srst 0 pwl(0 0 850n 0 851n {vdd})
-rsrst srst rst_n 1k
-vstrim3 strim3 0 {vdd}
-rstrim3 strim3 trim3 1k
-rstrim2 0 trim2 1k
-rstrim1 0 trim1 1k
-rstrim0 0 trim0 1k
-
-* TESTER ON ITEST
-vitest itest 0 0.9
-
-xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi clk rst_n trim3 trim2 trim1 trim0 itest bs monsd2
+.include $ROOT/benches/modulator_tb.sp
 
 .control
 set num_threads=1
-save v(bs) v(clk) v(xdut.intrst) i(vdd)
+save v(bs) v(clk) v(xdut.intrst) i(vdd) v(xdut.d)
 tran 2n 46u
-wrdata modulator.dat v(clk) v(bs) v(xdut.intrst) i(vdd)
+wrdata modulator.dat v(clk) v(bs) v(xdut.intrst) i(vdd) v(xdut.d)
 .endc
 .end

@@ -20,7 +20,7 @@ xint2 x1p x1n vrefp vrefn vcm vcmi s2p s2n x2p x2n
 xota2 s2n s2p x2p x2n x2p x2n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
 
 * QUANTISER AND DAC
-xcmp x2p x2n p1 d db vdd vss comparator
+xcmp x2p x2n p1 p1e d db vdd vss comparator
 xdac d db p2 p2b refp_on refp_onb refn_on refn_onb vdd vss dac
 
 * CONTROL
@@ -38,6 +38,7 @@ cwd d vss 20f
 cwp1 p1 vss 80f
 cwp1b p1b vss 80f
 cwp1eb p1eb vss 60f
+cwp1e p1e vss 20f
 cwp2 p2 vss 40f
 cwp2b p2b vss 40f
 cwp2eb p2eb vss 60f

@@ -80,6 +80,18 @@ def capture(time, clk, bs, intrst, vdd, settle=SETTLE_CYCLES, count=COUNTED_BITS
     return np.where(high, 1, -1), sample_times
 
 
+def dac_disagreements(time, decision, bits, sample_times, vdd, lead=3e-9):
+    """Bits that differ from the decision the DAC held in the phase 2 before.
+
+    BS must carry exactly the decision that the loop fed back, so any count
+    above zero is an error that the loop does not shape.
+    """
+    held = np.interp(sample_times - lead, time, decision)
+    if np.any((held > RAIL_MARGIN * vdd) & (held < (1 - RAIL_MARGIN) * vdd)):
+        raise CaptureError("the decision is between the rails at the end of phase 2")
+    return int(np.sum(np.where(held > vdd / 2, 1, -1) != bits))
+
+
 def mean_power(time, supply_current, vdd, start, stop):
     """Mean power drawn from the supply between start and stop, in watts."""
     if not time[0] <= start < stop <= time[-1]:

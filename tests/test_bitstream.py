@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from monsd2.bitstream import CaptureError, capture, crossings, mean_power, read_wrdata
+from monsd2.bitstream import CaptureError, capture, crossings, dac_disagreements, mean_power, read_wrdata
 
 VDD = 1.8
 PERIOD = 200e-9
@@ -108,3 +108,22 @@ def test_garbled_waveform_file(tmp_path):
     path.write_text("0 0 0 1\n1e-9 x 1e-9 1\n")
     with pytest.raises(CaptureError, match="not a number"):
         read_wrdata(path, ["clk", "bs"])
+
+
+def test_dac_disagreements_counts_flipped_decisions():
+    pattern = [1, -1, -1, 1] * 50
+    time, clk, bs, intrst = synthetic(pattern)
+    bits, times = capture(time, clk, bs, intrst, VDD)
+    assert dac_disagreements(time, bs, bits, times, VDD) == 0
+    flipped = bs.copy()
+    for sample in times[:3]:
+        window = (time > sample - 20e-9) & (time < sample)
+        flipped[window] = VDD - flipped[window]
+    assert dac_disagreements(time, flipped, bits, times, VDD) == 3
+
+
+def test_dac_decision_between_rails_fails():
+    time, clk, bs, intrst = synthetic([1] * 200)
+    bits, times = capture(time, clk, bs, intrst, VDD)
+    with pytest.raises(CaptureError, match="between the rails"):
+        dac_disagreements(time, np.full_like(time, VDD / 2), bits, times, VDD)

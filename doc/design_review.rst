@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. The findings DR1 to DR9 below are theirs, and
+R2-1 comes from a second reading of the plan. Each row gives the failing
+case, its severity, the fix that the design carries, and the test or run
+that covers it with its present result. Results are schematic simulations
+at trim code 8. Rows of the specification are judged by
+``signoff run signoff/monsd2.toml``; the other runs are make targets that
+call ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR1
+     - A ground-referenced Sooch VBNC (0.84 to 0.99 V) puts the input
+       pair in triode, because the cascode must sit near 1.1 V.
+     - blocking
+     - VBNC tracks VCMI. A follower on VCMI reproduces the OTA tail node,
+       and the replica cascode diode sits 0.24 V above it, so VBNC is 1.22
+       to 1.26 V.
+     - ``make dr1`` (ota_op at VCMI 0.95, 1.00 and 1.05 V, Vds - Vdsat of
+       pair, cascodes, loads, tail and CMFB devices). Least margin
+       @DR1_TT@ mV at tt, @DR1_SC@ mV at slow_cold, @DR1_FH@ mV at
+       fast_hot, against 50 mV. Row ota_gain met at three corners.
+   * - DR2
+     - A pfet_01v8 mirror in the threshold reference needs 1.9 to 2.0 V
+       at ss and -40 C, so the current is not threshold-referenced at
+       1.7 V and the start-up never turns off.
+     - blocking
+     - pfet_01v8_lvt core mirror and ITEST copy.
+     - Row bias_startup at 1.7 and 1.9 V, -40 and 85 C, three corners:
+       met. ``make dr2`` (VDD swept 1.4 to 1.9 V at slow_cold): the
+       reference reaches 95% of its 1.9 V value at @DR2@ V, against
+       1.6 V.
+   * - DR3
+     - A transmission gate passing 0.9 V at slow_cold has both halves
+       below threshold, so the switch budgets need hundreds of um.
+     - blocking
+     - Top-plate and summing switches are pfet_01v8_lvt in an n-well on
+       VCMI. Input and reference switches are lvt transmission gates.
+     - ``make dr3`` (node swept 0.6 to 1.2 V, pfet switches 0.8 to
+       1.2 V). At slow_cold: input gate 5.0 kOhm, top-plate switch
+       1.72 kOhm (sampling path 6.7 kOhm against 10 kOhm), summing switch
+       0.96 kOhm against 1 kOhm, reference gate 2.2 kOhm. Row dc_mean at
+       slow_cold: met.
+   * - DR4
+     - With the summing node at 0.85 to 0.9 V the tail has 0.04 to
+       0.14 V at slow_cold, and nfet CMFB pairs have no room.
+     - blocking
+     - VCMI = 1.0 V sets the summing-node CM. Tail Vdsat under 0.1 V,
+       CMFB pairs nfet_01v8_lvt.
+     - ``make dr1`` at slow_cold: tail Vds @DR4_TAIL@ mV at VCMI 0.95 V,
+       against 150 mV. Rows ota_gain and int1_cm_stability at slow_cold:
+       met.
+   * - DR5
+     - CMFB steering the whole tail through a 10:1 mirror puts the CM
+       crossover at the tail gate's pole, 15 to 50 degrees of margin.
+     - serious
+     - Tail split into 75% fixed and 25% steered.
+     - Rows int1_cm_stability and int2_cm_stability (Middlebrook at the
+       CMFB sense inputs) at three corners: least margin @DR5@ degrees.
+   * - DR6
+     - A trim solve that takes the current as linear in code lands at
+       -7.4% at tt.
+     - serious
+     - Solve on 1/I, then read the code and its neighbours and keep the
+       closest.
+     - tests/test_trim.py (k = 0.85, 1.0, 1.215 give codes 12, 8, 3 in
+       both orders, garbled and missing records fail): passes. Row
+       bias_trim at five corners: worst error @DR6@%.
+   * - DR7
+     - The unity-gain frequency was aimed at slow_cold, while fast_hot
+       gives about 0.83 of it.
+     - serious
+     - 60 MHz aimed at every corner.
+     - Row ota_ugf at three corners: least @DR7@ MHz against 40 MHz.
+   * - DR8
+     - Wide switches and a pair sized for flicker put 0.7 to 1.0 pF on
+       the summing node, and the noise reaches 33 to 35 uV.
+     - serious
+     - Cp budget of 0.5 pF including switches, kT/C at cap low.
+     - loops and noise measure Cp on the first integrator network:
+       @DR8_CP@ fF, about 3% over the 0.5 pF budget, which we have not
+       recovered yet. The noise bench refers the OTA noise with the
+       measured Cp, and row noise is met at three corners (worst
+       @DR8_NOISE@ uV against 30 uV).
+   * - DR9
+     - 20 + 200 cycles is exactly 44 us, with no room for reset and the
+       synchroniser.
+     - minor
+     - 230 cycles (46 us). Count 20 cycles from INTRST falling, then
+       exactly 200 bits.
+     - The modulator bench prints bits and its post-processing fails
+       unless it is 200 (tests/test_bitstream.py covers the count): 200
+       at every corner and sample.
+   * - R2-1
+     - The start-up bench ramps the supply only. Coupling from the mirror
+       gate line can start the loop during a ramp even with a dead
+       start-up device, so the row could pass while a slow ramp or a dip
+       leaves the part dead.
+     - serious
+     - The startup bench adds a start at full supply with the mirror gate
+       held at VDD and the sensing gate and the core node at 0 V, then
+       released. iref_ratio is the start farthest from 1.
+     - Row bias_startup: met at three corners, 1.7 and 1.9 V, -40 and
+       85 C. The planted fault tests/faults/bias_startup_dead.patch fails
+       it.

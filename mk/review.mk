@@ -1,0 +1,14 @@
+# DR3
+# Switch on-resistance over the node range at the three corners
+.PHONY: dr3 design-review
+dr3:
+	mkdir -p build/runs
+	@for corner in $(DR1_CORNERS); do \
+		$(SIGNOFF) sim signoff/monsd2.toml switches --corner $$corner \
+			> build/runs/switches.$$corner.log 2>&1 \
+			|| { tail -n 40 build/runs/switches.$$corner.log; exit 1; }; \
+		grep "^switches $$corner:" build/runs/switches.$$corner.log || exit 1; \
+	done
+
+# Benches of the design review that have no row
+design-review: dr1 dr2 dr3

@@ -1,0 +1,78 @@
+"""Waveform review of the whole-modulator transient at one corner."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from monsd2.bitstream import CaptureError, capture, crossings, dac_disagreements, read_wrdata
+
+NAMES = ["clk", "bs", "intrst", "d", "p1", "p2", "p1e", "p2e",
+         "x1p", "x1n", "x2p", "x2n", "s1p", "s1n", "s2p", "s2n"]
+VCM = 0.9
+VCMI = 1.0
+
+
+def gaps(time, falling_wave, rising_wave, level):
+    """Least time from each fall of one line to the next rise of the other."""
+    falls = crossings(time, falling_wave, level, rising=False)
+    rises = crossings(time, rising_wave, level, rising=True)
+    pairs = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
+    if not pairs:
+        raise CaptureError("no edge pair to measure")
+    return min(pairs)
+
+
+def lead(time, early, main, level):
+    """Least time by which each fall of early precedes the next fall of main."""
+    early_falls = crossings(time, early, level, rising=False)
+    main_falls = crossings(time, main, level, rising=False)
+    leads = [main_falls[main_falls > fall][0] - fall for fall in early_falls if np.any(main_falls > fall)]
+    if not leads:
+        raise CaptureError("no edge pair to measure")
+    return min(leads)
+
+
+def review(waves, vdd):
+    """Figures a designer reads off the counted window of the transient."""
+    time = waves["time"]
+    bits, sample_times = capture(time, waves["clk"], waves["bs"], waves["intrst"], vdd)
+    window = (time >= sample_times[0] - 4e-6) & (time <= sample_times[-1])
+    cut = {name: wave[window] for name, wave in waves.items()}
+    t = cut["time"]
+    half = vdd / 2
+    # Settled levels are read 2 ns before each rising clock edge.
+    ends = sample_times - 2e-9
+    x1 = cut["x1p"] - cut["x1n"]
+    x2 = cut["x2p"] - cut["x2n"]
+
+    def settled(positive, negative):
+        return np.interp(ends, time, (waves[positive] + waves[negative]) / 2)
+
+    return {
+        "nonoverlap_ns": 1e9 * min(gaps(t, cut["p1"], cut["p2"], half), gaps(t, cut["p2"], cut["p1"], half)),
+        "early_lead_ns": 1e9 * min(lead(t, cut["p1e"], cut["p1"], half), lead(t, cut["p2e"], cut["p2"], half)),
+        "x1_peak_v": float(np.max(np.abs(x1))),
+        "x2_peak_v": float(np.max(np.abs(x2))),
+        "out_cm_error_mv": 1e3 * max(np.max(np.abs(settled(p, n) - VCM)) for p, n in (("x1p", "x1n"), ("x2p", "x2n"))),
+        "sum_cm_error_mv": 1e3 * max(np.max(np.abs(settled(p, n) - VCMI)) for p, n in (("s1p", "s1n"), ("s2p", "s2n"))),
+        "dac_disagreements": dac_disagreements(time, waves["d"], bits, sample_times, vdd),
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        figures = review(read_wrdata(folder / "waves.dat", NAMES), vdd)
+    except CaptureError as error:
+        print(f"waves: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+# OTA and bias notes
+
+## OTA
+
+The OTA is a fully differential telescopic cascode with a 200 uA tail. Each side runs at 100 uA, and the first integrator's load sets the unity-gain frequency near 165 MHz at all three corners, well above the 60 MHz aim. We kept the current because the noise and the gain both benefit from it, and the power still fits.
+
+| Devices | Type | W/L (um) | Role |
+|---|---|---|---|
+| xm1, xm2 | nfet_01v8 | 50/1 | input pair, about 0.27 pF of gate at tt |
+| xm3, xm4 | nfet_01v8 | 80/1 | cascodes on vbnc |
+| xm5, xm6 | pfet_01v8 | 100/1 | load current sources on vbp |
+| xm7, xm8 | pfet_01v8_lvt | 200/1 | load cascodes on vbpc |
+| xm9 | nfet_01v8 | 150/1 | fixed tail, 150 uA from vbn |
+| xm10 | nfet_01v8 | 50/1 | steered tail, 50 uA from the CMFB diode |
+| xm11 to xm14 | nfet_01v8_lvt | 4/1 | CMFB pairs, 20 uA each from vbcm (xm15, xm16) |
+| xm17, xm18 | pfet_01v8, nfet_01v8 | 38/1, 20/1 | current source and diode of the cmfb node |
+| xm19 | pfet_01v8 | 20/1 | diode on the output halves of the CMFB pairs |
+
+The load cascodes are lvt because a pfet_01v8 cascode would need its gate near 0.1 V at slow_cold, which the bias sink cannot reach. The CMFB is folded. The reference halves of both pairs take their current from the cmfb node, which xm17 feeds with about 39 uA, and the rest flows into the diode xm18. xm10 copies 2.5 times that current. A rise of the output CM therefore raises the tail current.
+
+## Bias
+
+The reference is a threshold-voltage loop. The sensing device xmn1 (40/1) holds its own Vgs across the trim resistor, and the lvt follower xmn2 with the lvt mirror xmp1 and xmp2 (80/2) closes the loop. The trim resistor is 33 equal res_high_po_0p69 units of 3.95 um, so the ratios do not depend on the contact resistance. 18 units are fixed, and the other 15 form segments of 1, 2, 4 and 8 units that trim0 to trim3 short through 10/0.15 nfet switches at the grounded end. At tt the ITEST current is 7.45 uA at code 0, 10.0 uA at code 8 and 14.1 uA at code 15, so 1/I stays close to linear in code.
+
+The start-up inverter senses vsn. Its output drives an nfet from vpg to vsn, which turns off once vsn rises within a threshold of the inverter output. The inverter output sits below 5 mV at 1.7 V and slow_cold once the loop runs.
+
+Every line is a mirror of the 10 uA reference:
+
+- vbn and vbcm come from 10/1 nfet diodes.
+- vbp comes from a high-swing master at a tenth of the OTA load and its cascode, with the gate taken below the cascode.
+- vbpc comes from a narrow 1.5/1 lvt diode. Its extra Vsg over the OTA cascode sets the load devices' Vsd, which is 0.24 V at slow_cold and 0.33 V at fast_hot.
+- vbnc comes from the replica described next.
+
+### VBNC replica
+
+A stack of a current source, the diode-connected cascode, the replica pair and a replica tail on vbn would be two current sources in series, so we did not use it. Instead, a follower (xmr1, 5/1 at the pair's current density) on vcmi, with a 20 uA sink, reproduces the OTA tail node. The cascode branch is fed by one pmos copy and drops onto that node through 10 resistor units (0.24 V) and the diode xmr3 (8/1, the cascode density). The follower takes up any mismatch between the 10 uA copy and the 20 uA sink. The OTA pair drain thus sits 0.24 V above the tail node and follows vcmi. vbnc comes out at 1.22 to 1.26 V over the three corners, a little above the 1.15 to 1.2 V first estimated, because of that offset.
+
+## Results
+
+The rows of these blocks (ota_gain, ota_ac, noise, startup, trim and the loop rows) are judged in `signoff run` and listed in the README with that run. The design-review runs without a row (ota_op for the operating-point margins, bias_supply for the supply sweep) are in doc/design_review.rst.
+
+One OTA draws about 252 uA and the bias about 90 uA at tt, including the 10 uA sent to the tester (operating point of the schematic at tt).
+
+The noise bench measures Cs1 and Cp on a copy of the first integrator network in its integrating phase and refers the OTA's input noise by (1 + Cp/Cs1).

@@ -1,0 +1,79 @@
+# Logic and clocking notes
+
+## Design
+
+We clock the comparator, a StrongARM latch, from p1. Its nfet_01v8 input pair (4/0.5 µm, two fingers) sits at the second integrator's 0.9 V output common mode. The latch evaluates while p1 is high and precharges both outputs and both pair drains to VDD while p1 is low. Each output goes through two minimum inverters into a NAND SR latch, which holds q and qb through the precharge phase. q is high when inp > inn.
+
+The clock generator is a cross-coupled NOR pair. Each NOR waits for the other phase's driven line to fall, then a two-stage long-channel delay (L = 1.2 µm) sets the non-overlap, and a second one (L = 1.6 µm) sets how much earlier the early phase falls. Each line has its own driver (OR gate, then a 4/8 µm inverter). The main and early drivers have the same gate stack, so p1e and p1 rise within 0.1 ns of each other.
+
+Each DAC line is made by a single gate from p2 or p2b, refp_on = NOR(p2b, db) and refp_onb = NAND(p2, d), and likewise for refn with d and db swapped. A buf_4 drives each line, so the two lines of a transmission gate switch within 0.1 ns of each other.
+
+The control logic is rtl/ctrl.sv, mapped by Yosys to sky130_fd_sc_hd. `make -f mk/logic.mk ctrl` writes build/ctrl/ctrl.sp.
+
+| Register | Clock | Reset | Function |
+|---|---|---|---|
+| sync[1:0] | CLK rising | RST_N low | two-stage synchroniser, `released` = sync[1] |
+| hold[1:0] | CLK rising | RST_N low | shifts `released` along, intrst_n = hold[1] |
+| intrst | CLK rising | set by RST_N low | !hold[0], its own flop to keep skew to intrst_n low |
+| bs | CLK falling | `released` low | D from the comparator |
+
+INTRST is high while RST_N is low and for exactly two rising CLK edges after `released` rises. It falls at the second of those edges, at the start of a phase 1. BS takes D at the falling edge, about 90 ns after the comparator has decided, and is valid at the next rising edge. BS is cleared from `released` rather than from RST_N, so its reset is released half a cycle before the falling edge that clocks it.
+
+## Ports
+
+| Cell | Ports |
+|---|---|
+| comparator | inp inn clk q qb vdd vss |
+| clkgen | clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss |
+| dac | d db p2 p2b refp_on refp_onb refn_on refn_onb vdd vss |
+| ctrl | clk rst_n d bs intrst intrst_n vdd vss |
+
+## Testbenches
+
+Every testbench drives CLK through 50 Ohm with 1 ns edges at 5 MHz. The clock lines are loaded with lvt switch gates (nfet 100/0.15 µm, pfet 50/0.35 µm, about 0.2 pF) and the DAC lines with half of that. The comparator inputs come through 3 kOhm with 1 pF to ground, which stands for the OTA output, and q and qb drive the real dac and ctrl cells.
+
+| Bench | Figure | Meaning |
+|---|---|---|
+| clkgen | nonoverlap_ns | least gap between the last line of one phase turning off and the first line of the other turning on, at mid-supply, both transitions |
+| clkgen | early_lead_ns | least time between the early pair turning off and the main pair starting to turn off |
+| clkgen | early_rise_skew_ns | largest difference between p1e and p1 rising, and between p2e and p2 |
+| comparator | delay_ns_pos, delay_ns_neg | p1 rising to q crossing mid-supply, for +1 mV and -1 mV |
+| comparator | correct | 1 when q and qb hold the right levels through six decisions (±1 mV and ±400 mV), else 0 |
+| comparator | kickback_mv | peak differential input disturbance during evaluation |
+| dac | levels_ok | 1 when the four lines are right in phase 1 and in phase 2 with either decision |
+| dac | turn_off_lag_ns, nonoverlap_ns | DAC lines turning off after p2 falls, and the gap left before phase 1 |
+| ctrl | intrst_cycles | rising CLK edges from `released` to INTRST falling, must be 2 |
+| ctrl | reset_ok, bs_errors | levels during and after reset, and BS against eight known decisions |
+
+We design to 1.5 ns of non-overlap and 1 ns of early lead at every corner, and a 1 mV decision within 20 ns at slow_cold.
+
+## Results
+
+These are schematic runs of `signoff sim signoff/monsd2.toml BENCH --corner CORNER` at tt, slow_cold and fast_hot. The ctrl bench was run through a scratch configuration that adds its [[bench]] entry. No mismatch samples were run, and the other two corners were not run.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| clkgen nonoverlap_ns | 2.98 | 3.76 | 2.49 |
+| clkgen early_lead_ns | 2.45 | 2.85 | 2.10 |
+| clkgen early_rise_skew_ns | 0.09 | 0.13 | 0.09 |
+| clkgen supply_ua | 8.8 | 7.2 | 13.2 |
+| comparator delay_ns_pos | 0.61 | 0.91 | 0.51 |
+| comparator delay_ns_neg | 0.52 | 0.80 | 0.43 |
+| comparator correct | 1 | 1 | 1 |
+| comparator kickback_mv | 1.27 | 0.92 | 1.46 |
+| dac levels_ok | 1 | 1 | 1 |
+| dac turn_off_lag_ns | 0.18 | 0.23 | 0.17 |
+| dac nonoverlap_ns | 2.80 | 3.53 | 2.32 |
+| ctrl intrst_cycles | 2 | 2 | 2 |
+| ctrl reset_ok | 1 | 1 | 1 |
+| ctrl bs_errors | 0 | 0 | 0 |
+| ctrl complement_skew_ns | 0.39 | 0.73 | 0.36 |
+
+At fast_hot with VDD at 1.7 V (`--at vdd=1.7`), clkgen gave nonoverlap_ns = 3.12 and early_lead_ns = 2.63, and the comparator gave 0.55 ns and 0.47 ns with correct = 1.
+
+The ctrl bench was also run on two netlists built from altered copies of the RTL. Three hold cycles gave intrst_cycles = 3, and BS clocked on the rising edge gave bs_errors = 6.
+
+## Open points
+
+- We have not simulated the comparator offset. The input pair is sized for about 4 mV sigma, so a mismatch sample will often decide a 1 mV input the wrong way and fail the correct flag.
+- INTRST and INTRST_N come from _1 flops. A stronger driver is needed if the integrator reset switches load them with much more than 0.1 pF.

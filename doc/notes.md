@@ -1,0 +1,69 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from schematic simulations with `signoff sim` unless an entry says otherwise.
+
+## Whole modulator
+
+- **BS disagreed with the DAC now and then.** In a 46 us transient at tt, 3 of 218 bits in BS differed from the decision that the DAC had used in the same cycle. At the end of phase 1 the StrongARM precharges, and the low output rises first. Through its latch nfet and the still-discharged pair drain it dips the high output, which now and then set the SR latch the other way. BS had already registered the decision at the falling clock edge, so the error reached the bitstream unshaped. The set and reset lines of the SR latch are now NAND gates with the comparator clock, so the latch ignores its inputs during precharge. The same 46 us run after the fix is reported in the README.
+- **Loop gain of the CM loop read as -21 dB.** The first loops bench injected the common-mode signal between the OTA outputs and the integrator network. The CMFB sensed the OTA output pins, so its loop closed inside the OTA and never passed the injection point, and the bench measured only the weak CM path through Ci. The OTA now has sense inputs (senp, senn) that the top level ties to its outputs, and the bench injects between the outputs and those inputs.
+- **Middlebrook results lost between plots.** ngspice keeps each AC run in its own plot, so the voltage-injection result was not visible after the current-injection run, and the loop-gain expression failed. The bench keeps the first plot's name and reads the vector from it. String comparison in `if` also failed quietly, so the loop variable is numeric.
+- **Noise referred with an assumed Cp.** The first noise bench took Cp at its 0.5 pF budget, while the loops bench measured 517 fF at tt. The noise bench now measures Cp and Cs1 on a copy of the first integrator network at its own corner and refers the OTA noise with the measured value.
+- **Whole-circuit run time.** A 0.5 ns maximum step took 83 s for 8 us at tt. With 2 ns the same span took 39 s and the integrator samples agreed within 2 mV. The bit pattern of a delta-sigma loop depends on such details, but the mean of 200 bits did not move.
+
+## OTA and bias
+
+- **Load devices at the edge of saturation.** The first vbpc diode (1.5/0.5) left xm5 with Vsd 0.135 V at slow_cold, against a Vdsat of 0.133 V, which would have cost most of the pmos side's output resistance. A 1/1.5 diode then overshot to 0.53 V at tt and cut the top of the swing. The 1.5/1 diode gives 0.24 to 0.33 V over the three corners.
+- **Gain collapsing at the swing ends.** With 0.5 um cascodes the least gain at fast_hot was 50 dB (58 dB at the centre), because their gm/gds was near 20. Making them 1 um long raised the centre to 66 dB but left 49 dB at ±0.4 V differential. The nmos cascode's Vdsat (0.17 V at fast_hot) left no room at a 0.7 V output. With both cascodes twice as wide (80/1 nmos, 200/1 lvt pmos) and their bias masters at the same density, the least gain is 66 dB.
+- **Output CM offset.** The first CMFB put the output CM 40 mV low. Two causes added up. The output halves had their drains on vdd and the reference halves near 0.6 V, so DIBL offset the pairs. The fold current source also did not match the current that the diode needed at balance. xm19 now holds the output halves' drains near the cmfb level, and xm17 is 38/1. The error is within 6 mV.
+- **Forced start that was not dead.** With only vpg at vdd and vsn at 0 V, the loop started at tt even with the start-up device disconnected, because the core node floats up on pfet leakage and turns on xmn2. The startup bench now also holds the core node at 0 V. With the start-up device disconnected, that start stays dead at tt and slow_cold (ratio below 1e-5) and the bench fails as it should. At fast_hot, leakage still starts the loop.
+- **Noise referred through the continuous-time network.** Our first noise bench referred the output noise to the Cs1 bottom plate through the network's continuous-time transfer and gave 73 uV. That transfer divides the noise gain (Ci1 + Cs1 + Cp)/Ci1 by the signal gain Cs1/Ci1, a factor near 5.4 that the switched integrator does not have, because it accumulates the signal charge every cycle. The bench now takes the OTA's own input noise in its integrating-phase network and refers it by (1 + Cp/Cs1).
+- **Slow offset search.** Every point of a DC sweep through the open-loop OTA falls back to dynamic gmin stepping, and ota_op took 87 s at tt with a 401-point search on a loaded machine. The offset is now found by 32 bisection steps with op, and ota_op takes about 7 s.
+- **Duplicate figures.** bias_supply printed vdd_95pct from both a meas and an echo, and signoff reported a range. Every printed name is now unique.
+
+## Comparator, clock generator and control logic
+
+- **Comparator hysteresis.** With the NAND latch on the StrongARM outputs, ±1 mV and ±2 mV inputs always repeated the first decision, and ±10 mV worked. A NAND input's capacitance depends on the stored state, so the output that had lost last time carried more load. Two minimum inverters now sit between each output and the latch, and both see the same state at the start of evaluation.
+- **Early lead short at fast_hot.** The first delay stages had L = 1 µm, which gave 0.96 ns of early lead and 1.82 ns of non-overlap at fast_hot. The stages are now 1.6 µm and 1.2 µm long.
+- **INTRST skew.** An inverter after the intrst_n flop put 1.0 ns between intrst and intrst_n with 100 fF each. intrst now has its own set flop, which brings it to 0.39 ns at tt.
+- **pfet_01v8_lvt at 0.15 µm.** The kit has no pfet_01v8_lvt bin below L = 0.35 µm, and ngspice stops with "could not find a valid modelname". The pfet loads use 0.35 µm.
+- **Yosys and the Liberty path.** Yosys scripts do not expand $PDK_ROOT, so the make rule links the kit's tt Liberty to build/ctrl/cells.lib. Without `read_liberty -lib` ahead of synthesis, `check -assert` saw the mapped cells as black boxes with undriven outputs.
+
+## Bias trim
+
+### An operating point reads a dead reference
+
+An `.op` of the trim deck returned zero on every node, with ITEST at about 1e-21 A. The supply, VCMI and the tester source are ramps that start at zero, so the operating point is solved with every source at its value at time zero, and the all-zero state is a valid solution of a self-biased reference. A reading taken this way would have been a silent zero.
+
+We read ITEST from a transient instead. The supply ramps from zero in 10 us, so the reference has to start by itself, and the current is averaged over two windows late in the run. The bench fails the reading when the later average is under 1 uA or when the two windows differ by more than 0.1%.
+
+### Code 8 simulated twice
+
+The procedure keeps its own readings, so the bench's later request for code 8 (for untrimmed_pct) ran a second ngspice deck when code 8 had already been read. The bench's tester now keeps every reading it has made and runs each code once.
+
+### A start-up that never turned off
+
+Before the project's bias netlist was in, the bench was tried on a scratch stand-in reference. Its start-up inverter switched above the operating level of the sensing gate, so the start-up device kept pulling the mirror gate and ITEST settled at 64 uA instead of about 12 uA. The settle check passed, because the current was steady, and the procedure clamped to code 0 with a 541% error. The trim row catches such a part, but only as a large error, and the start-up bench is what names the cause. The stand-in was mended by sizing the inverter and start-up device against the sensing device.
+
+### The trim bench does not prove the start-up
+
+With its start-up device disconnected, the same stand-in still started in the 10 us supply ramp. We did not trace whether coupling or leakage started it. A reference that reaches its current in the trim bench can therefore still have a broken start-up. The start-up bench (1 ms ramp, -40 C and 85 C) and its planted fault cover that.
+
+### Choosing the planted start-up fault
+
+We tried three slips in the start-up of cir/bias.sp in a scratch deck, each with a 10 us and a 1 ms supply ramp at tt, 1.7 V and 1.9 V, -40 C and 85 C, reading ITEST at the end of the run:
+
+| Slip | Result |
+|---|---|
+| Start-up drain on vbn instead of vpg | starts in every case, because the vbn mirror feeds current into vsn through the start-up device |
+| Inverter input on core instead of vsn | starts in every case |
+| Start-up drain on core instead of vpg | dead at -40 C (under 1 nA), started by leakage at 85 C |
+
+The third is kept as tests/faults/bias_startup_dead.patch. It leaves the start-up pulling the wrong mirror node, so the start-up never pulls the mirror gate down. In the start-up bench the forced dead state also stays dead at 85 C, so every combination fails:
+
+| Corner | iref_ratio with the patch | iref_ratio without |
+|---|---|---|
+| tt | 8.6e-8 to 3.5e-4 | 0.90 to 1.12 |
+| slow_cold | 8.0e-8 to 5.5e-5 | 0.81 to 1.01 |
+| fast_hot | 2.0e-7 to 2.2e-3 | 1.02 to 1.27 |
+
+Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/monsd2.toml startup --corner CORNER` in a patched and a clean copy of the project. With the patch, the trim bench at tt also stops at its first reading (0.002 uA at code 4) and reports that the reference did not start.
