@@ -28,7 +28,7 @@ call ``signoff sim``.
        to 1.26 V.
      - ``make dr1`` (ota_op at VCMI 0.95, 1.00 and 1.05 V, Vds - Vdsat of
        pair, cascodes, loads, tail and CMFB devices). Least margin
-       @DR1_TT@ mV at tt, @DR1_SC@ mV at slow_cold, @DR1_FH@ mV at
+       101 mV at tt, 93 mV at slow_cold, 65 mV at
        fast_hot, against 50 mV. Row ota_gain met at three corners.
    * - DR2
      - A pfet_01v8 mirror in the threshold reference needs 1.9 to 2.0 V
@@ -38,7 +38,7 @@ call ``signoff sim``.
      - pfet_01v8_lvt core mirror and ITEST copy.
      - Row bias_startup at 1.7 and 1.9 V, -40 and 85 C, three corners:
        met. ``make dr2`` (VDD swept 1.4 to 1.9 V at slow_cold): the
-       reference reaches 95% of its 1.9 V value at @DR2@ V, against
+       reference reaches 95% of its 1.9 V value at 1.51 V, against
        1.6 V.
    * - DR3
      - A transmission gate passing 0.9 V at slow_cold has both halves
@@ -57,7 +57,7 @@ call ``signoff sim``.
      - blocking
      - VCMI = 1.0 V sets the summing-node CM. Tail Vdsat under 0.1 V,
        CMFB pairs nfet_01v8_lvt.
-     - ``make dr1`` at slow_cold: tail Vds @DR4_TAIL@ mV at VCMI 0.95 V,
+     - ``make dr1`` at slow_cold: tail Vds 170 mV at VCMI 0.95 V,
        against 150 mV. Rows ota_gain and int1_cm_stability at slow_cold:
        met.
    * - DR5
@@ -66,7 +66,7 @@ call ``signoff sim``.
      - serious
      - Tail split into 75% fixed and 25% steered.
      - Rows int1_cm_stability and int2_cm_stability (Middlebrook at the
-       CMFB sense inputs) at three corners: least margin @DR5@ degrees.
+       CMFB sense inputs) at three corners: least margin 78.5 degrees.
    * - DR6
      - A trim solve that takes the current as linear in code lands at
        -7.4% at tt.
@@ -75,23 +75,23 @@ call ``signoff sim``.
        closest.
      - tests/test_trim.py (k = 0.85, 1.0, 1.215 give codes 12, 8, 3 in
        both orders, garbled and missing records fail): passes. Row
-       bias_trim at five corners: worst error @DR6@%.
+       bias_trim at five corners: worst error 2.15%.
    * - DR7
      - The unity-gain frequency was aimed at slow_cold, while fast_hot
        gives about 0.83 of it.
      - serious
      - 60 MHz aimed at every corner.
-     - Row ota_ugf at three corners: least @DR7@ MHz against 40 MHz.
+     - Row ota_ugf at three corners: least 163 MHz against 40 MHz.
    * - DR8
      - Wide switches and a pair sized for flicker put 0.7 to 1.0 pF on
        the summing node, and the noise reaches 33 to 35 uV.
      - serious
      - Cp budget of 0.5 pF including switches, kT/C at cap low.
      - loops and noise measure Cp on the first integrator network:
-       @DR8_CP@ fF, about 3% over the 0.5 pF budget, which we have not
+       517, 514 and 524 fF at tt, slow_cold and fast_hot, about 3% over the 0.5 pF budget, which we have not
        recovered yet. The noise bench refers the OTA noise with the
        measured Cp, and row noise is met at three corners (worst
-       @DR8_NOISE@ uV against 30 uV).
+       25.3 uV against 30 uV).
    * - DR9
      - 20 + 200 cycles is exactly 44 us, with no room for reset and the
        synchroniser.

@@ -14,24 +14,24 @@ VCM = 0.9
 VCMI = 1.0
 
 
+def least_delay(starts, stops):
+    """Least time from each start to the first stop after it."""
+    delays = [stops[stops > start][0] - start for start in starts if np.any(stops > start)]
+    if not delays:
+        raise CaptureError("no edge pair to measure")
+    return min(delays)
+
+
 def gaps(time, falling_wave, rising_wave, level):
     """Least time from each fall of one line to the next rise of the other."""
-    falls = crossings(time, falling_wave, level, rising=False)
-    rises = crossings(time, rising_wave, level, rising=True)
-    pairs = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
-    if not pairs:
-        raise CaptureError("no edge pair to measure")
-    return min(pairs)
+    return least_delay(crossings(time, falling_wave, level, rising=False),
+                       crossings(time, rising_wave, level, rising=True))
 
 
 def lead(time, early, main, level):
     """Least time by which each fall of early precedes the next fall of main."""
-    early_falls = crossings(time, early, level, rising=False)
-    main_falls = crossings(time, main, level, rising=False)
-    leads = [main_falls[main_falls > fall][0] - fall for fall in early_falls if np.any(main_falls > fall)]
-    if not leads:
-        raise CaptureError("no edge pair to measure")
-    return min(leads)
+    return least_delay(crossings(time, early, level, rising=False),
+                       crossings(time, main, level, rising=False))
 
 
 def review(waves, vdd):

@@ -14,13 +14,34 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), at trim code 8, from `signoff run signoff/monsd2.toml` as CI runs it (@RUN@). The model rows are not built yet.
+All figures below are from the schematic (no block is drawn yet), at trim code 8, from `signoff run signoff/monsd2.toml` as CI runs it (the run of the commit that adds this table, schematic netlists, 2026-12-25). The model rows are not built yet.
 
-@RESULTS@
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| DC mean error, quarter scale, 200 bits, whole circuit | 0.02 max | 0 | 0 | 0.01 | schematic, transistors |
+| DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | schematic, transistors |
+| Supply power, whole circuit | 3 mW max | 1.10 mW | | | schematic, transistors |
+| OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.7 dB | 71.0 dB | 66.3 dB | schematic |
+| OTA unity-gain frequency, first-integrator load | 40 MHz min | 163 MHz | 168 MHz | 165 MHz | schematic |
+| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 23.1 uV | 21.1 uV | 25.3 uV | schematic, .noise estimate plus kT/C |
+| Phase margin, integrator 1 differential / common mode | 45 deg min | 93 / 90 | 92 / 92 | 88 / 88 | schematic |
+| Phase margin, integrator 2 differential / common mode | 45 deg min | 91 / 80 | 80 / 85 | 87 / 79 | schematic |
+| Reference current after start-up, share of 10 uA, 1.7 and 1.9 V, -40 and 85 C | 0.5 to 1.5 | 0.90 to 1.12 | 0.81 to 1.01 | 1.02 to 1.27 | schematic |
+| Bias current error after trim, 27 C | ±6% | -0.03% | 2.15% | 1.65% | schematic |
+| SNDR, -6 dBFS, model | 72 dB min | | not built | | model |
 
-The whole-circuit run at tt (230 cycles, 46 us) takes @WALL@ s on one thread. In that run, read from its waveforms (`make waves`, same deck with more nodes saved):
+The trim row also runs at the resistor crossings: after trim the error is 0.44% at slow_res_low and 1.17% at fast_res_high, from an untrimmed +22.2% and -15.8% (code 8). The untrimmed error is -0.03% at tt, -10.6% at slow_cold and +14.8% at fast_hot.
 
-@WAVES@
+The whole-circuit run at tt (230 cycles, 46 us) takes about 4 to 5 minutes on one thread (275 s for the waveform run below, with other simulations sharing the machine; about 7 minutes each when CI runs eight of them at once on 8 cores). `make waves` runs the same testbench at tt with more nodes saved and reads its waveforms over the counted window (monsd2/waves.py):
+
+| What | Figure |
+|---|---|
+| Least non-overlap of p1 and p2 | 2.65 ns |
+| Least lead of the early phases' fall | 2.38 ns |
+| Largest |x1| and |x2|, differential | 0.30 V, 0.16 V |
+| OTA output CM at the end of each phase, largest error from VCM | 2.4 mV |
+| Summing-node CM at the end of each phase, largest error from VCMI | 9.6 mV |
+| Bits of BS that differ from the decision the DAC used | 0 of 200 |
 
 ## Blocks
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-We clock the comparator, a StrongARM latch, from p1. Its nfet_01v8 input pair (4/0.5 µm, two fingers) sits at the second integrator's 0.9 V output common mode. The latch evaluates while p1 is high and precharges both outputs and both pair drains to VDD while p1 is low. Each output goes through two minimum inverters into a NAND SR latch, which holds q and qb through the precharge phase. q is high when inp > inn.
+We clock the comparator, a StrongARM latch, from p1. Its nfet_01v8 input pair (4/0.5 µm, two fingers) sits at the second integrator's 0.9 V output common mode. The latch evaluates while p1 is high and precharges both outputs and both pair drains to VDD while p1 is low. Each output goes through a minimum inverter and a NAND gate into a NAND SR latch, which holds q and qb through the precharge phase. The NAND gates pass the decision only while en (p1e) is high, and p1e falls about 2 ns before p1, so the SR latch is closed before the precharge starts. q is high when inp > inn.
 
 The clock generator is a cross-coupled NOR pair. Each NOR waits for the other phase's driven line to fall, then a two-stage long-channel delay (L = 1.2 µm) sets the non-overlap, and a second one (L = 1.6 µm) sets how much earlier the early phase falls. Each line has its own driver (OR gate, then a 4/8 µm inverter). The main and early drivers have the same gate stack, so p1e and p1 rise within 0.1 ns of each other.
 
@@ -23,7 +23,7 @@ INTRST is high while RST_N is low and for exactly two rising CLK edges after `re
 
 | Cell | Ports |
 |---|---|
-| comparator | inp inn clk q qb vdd vss |
+| comparator | inp inn clk en q qb vdd vss |
 | clkgen | clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss |
 | dac | d db p2 p2b refp_on refp_onb refn_on refn_onb vdd vss |
 | ctrl | clk rst_n d bs intrst intrst_n vdd vss |
@@ -49,27 +49,27 @@ We design to 1.5 ns of non-overlap and 1 ns of early lead at every corner, and a
 
 ## Results
 
-These are schematic runs of `signoff sim signoff/monsd2.toml BENCH --corner CORNER` at tt, slow_cold and fast_hot. The ctrl bench was run through a scratch configuration that adds its [[bench]] entry. No mismatch samples were run, and the other two corners were not run.
+These are schematic runs of `make comparator clkgen dac ctrl-bench CORNER=...` (each a `signoff sim` of one bench) at tt, slow_cold and fast_hot, with the comparator gated by p1e. No mismatch samples were run, and the other two corners were not run.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | clkgen nonoverlap_ns | 2.98 | 3.76 | 2.49 |
-| clkgen early_lead_ns | 2.45 | 2.85 | 2.10 |
-| clkgen early_rise_skew_ns | 0.09 | 0.13 | 0.09 |
-| clkgen supply_ua | 8.8 | 7.2 | 13.2 |
-| comparator delay_ns_pos | 0.61 | 0.91 | 0.51 |
-| comparator delay_ns_neg | 0.52 | 0.80 | 0.43 |
+| clkgen early_lead_ns | 2.45 | 2.85 | 2.1 |
+| clkgen early_rise_skew_ns | 0.093 | 0.132 | 0.0885 |
+| clkgen supply_ua | 8.78 | 7.22 | 13.2 |
+| comparator delay_ns_pos | 0.625 | 0.93 | 0.516 |
+| comparator delay_ns_neg | 0.537 | 0.812 | 0.442 |
 | comparator correct | 1 | 1 | 1 |
-| comparator kickback_mv | 1.27 | 0.92 | 1.46 |
+| comparator kickback_mv | 1.27 | 0.915 | 1.46 |
 | dac levels_ok | 1 | 1 | 1 |
-| dac turn_off_lag_ns | 0.18 | 0.23 | 0.17 |
-| dac nonoverlap_ns | 2.80 | 3.53 | 2.32 |
+| dac turn_off_lag_ns | 0.184 | 0.232 | 0.171 |
+| dac nonoverlap_ns | 2.8 | 3.53 | 2.32 |
 | ctrl intrst_cycles | 2 | 2 | 2 |
 | ctrl reset_ok | 1 | 1 | 1 |
 | ctrl bs_errors | 0 | 0 | 0 |
-| ctrl complement_skew_ns | 0.39 | 0.73 | 0.36 |
+| ctrl complement_skew_ns | 0.388 | 0.729 | 0.361 |
 
-At fast_hot with VDD at 1.7 V (`--at vdd=1.7`), clkgen gave nonoverlap_ns = 3.12 and early_lead_ns = 2.63, and the comparator gave 0.55 ns and 0.47 ns with correct = 1.
+At fast_hot with VDD at 1.7 V (`--at vdd=1.7`), clkgen gave nonoverlap_ns = 3.12 and early_lead_ns = 2.63. The comparator was run there only before the en gating was added (0.55 ns and 0.47 ns, correct = 1).
 
 The ctrl bench was also run on two netlists built from altered copies of the RTL. Three hold cycles gave intrst_cycles = 3, and BS clocked on the rising edge gave bs_errors = 6.
 

@@ -67,3 +67,7 @@ The third is kept as tests/faults/bias_startup_dead.patch. It leaves the start-u
 | fast_hot | 2.0e-7 to 2.2e-3 | 1.02 to 1.27 |
 
 Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/monsd2.toml startup --corner CORNER` in a patched and a clean copy of the project. With the patch, the trim bench at tt also stops at its first reading (0.002 uA at code 4) and reports that the reference did not start.
+
+## Simulation accuracy
+
+- **A flip-flop of the control logic upset in one mismatch sample.** In a fast_hot run with mismatch (seeded sample 3 of `signoff sim ... modulator --corner fast_hot`), the first synchroniser flop, whose D input is tied high, fell to 0 at a clock edge at 43.3 us and INTRST pulsed for one cycle. The same deck with 0.5 ns steps, or with Gear integration, kept the flop at 1, so we take it for trapezoidal ringing inside the kit flop at the 2 ns maximum step. Gear took 10 minutes for one tt run and 0.5 ns steps about three times as long as 2 ns, both beyond the 6-minute budget of one whole-circuit run. Damping the trapezoidal rule (xmu = 0.4) removed the upset but let the synchroniser's second stage take the first stage's new value in the same edge during power-up, also a numerical effect. The bench keeps the trapezoidal rule with 2 ns steps, and the issue stays open in signoff/pending. The rows that CI runs (three corners and five mismatch samples at tt) did not show it.
