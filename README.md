@@ -32,7 +32,7 @@ All figures below are from the schematic (no block is drawn yet), at trim code 8
 
 The trim row also runs at the resistor crossings: after trim the error is 0.44% at slow_res_low and 1.17% at fast_res_high, from an untrimmed +22.2% and -15.8% (code 8). The untrimmed error is -0.03% at tt, -10.6% at slow_cold and +14.8% at fast_hot.
 
-The whole-circuit run at tt (230 cycles, 46 us) takes about 4 to 5 minutes on one thread (275 s for the waveform run below, with other simulations sharing the machine; about 7 minutes each when CI runs eight of them at once on 8 cores). `make waves` runs the same testbench at tt with more nodes saved and reads its waveforms over the counted window (monsd2/waves.py):
+The whole-circuit run at tt (230 cycles, 46 us) takes about 4 to 5 minutes on one thread (275 s for the waveform run below, with other simulations sharing the machine; about 7 minutes each when CI runs eight of them at once on 8 cores). `make waves` runs the same testbench at tt with more nodes saved and reads its waveforms from the first cycle after reset to the last counted bit (monsd2/waves.py; the CM errors are read 2 ns before each rising clock edge):
 
 | What | Figure |
 |---|---|
