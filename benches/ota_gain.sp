@@ -84,6 +84,16 @@ if cm_at_zero le 0
   quit 1
 end
 let cm_error_mv = 1000*(cm_at_zero - 0.9)
+let cm_at_pos = 0
+let cm_at_neg = 0
+meas dc cm_at_pos find vcm_out when vod=0.4
+meas dc cm_at_neg find vcm_out when vod=-0.4
+if cm_at_pos le 0 | cm_at_neg le 0
+  echo "ERROR: output CM not found at the ends of the sweep"
+  quit 1
+end
+let cm_error_pos_mv = 1000*(cm_at_pos - 0.9)
+let cm_error_neg_mv = 1000*(cm_at_neg - 0.9)
 let absgain = abs(gain)
 let gain_zero = 0
 meas dc gain_zero find absgain when vod=0
@@ -91,6 +101,8 @@ let gain_mid_db = 20*log10(gain_zero)
 echo "gain_min_db = $&gain_min_db"
 echo "cm_error_mv = $&cm_error_mv"
 echo "gain_mid_db = $&gain_mid_db"
+echo "cm_error_pos_mv = $&cm_error_pos_mv"
+echo "cm_error_neg_mv = $&cm_error_neg_mv"
 quit 0
 .endc
 .end

@@ -29,18 +29,29 @@ xm10 tail cmfb vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6
 * CMFB
 * The pairs sense the outputs through senp and senn, which the level above ties
 * to outp and outn, so a testbench can reach the CM loop.
-* lvt 4/1 pairs at 20 uA: nfet_01v8 would leave no room for the tail at 0.7 V outputs
-xm11 cmfbx senp cmtailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm12 cmfb vcm cmtailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm13 cmfbx senn cmtailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm14 cmfb vcm cmtailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt 16/1 at 10 uA a side: nfet_01v8 would leave no room for the tails at 0.7 V outputs
+xm11 cmfbx senp cmtailp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm12 cmfb vcm cmrefp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm13 cmfbx senn cmtailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm14 cmfb vcm cmrefn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Hold the output halves' drains near the cmfb level. With them on vdd, DIBL offsets the pairs by about 20 mV.
 xm19 cmfbx cmfbx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* twice the 10/1 bias diode
-xm15 cmtailp vbcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm16 cmtailn vbcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* 38/1 gives about 39 uA at its large Vsd: 20 uA for the reference halves plus the diode's 19 uA at balance
-xm17 cmfb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=1 ad=11.0 as=11.0 pd=76.6 ps=76.6
+
+* CMFB DEGENERATION
+* One 10 uA source under each device and a res_high_po between the sources. A plain pair
+* runs out of range at 0.2 V a side and let the output CM fall 47 mV at slow_cold.
+xm15 cmtailp vbcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xm20 cmrefp vbcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xm16 cmtailn vbcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xm21 cmrefn vbcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xr1 cmtailp cmrefp vss sky130_fd_pr__res_high_po_0p69 l=20
+xr2 cmtailn cmrefn vss sky130_fd_pr__res_high_po_0p69 l=20
+
+* CMFB SOURCE
+* Cascoded like the OTA loads, so that its current tracks theirs. 39.8/1 centres the output CM over
+* the three corners: about 40 uA, 20 uA for the reference halves and 20 uA for the diode at balance.
+xm17 cmfbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=39.8 l=1 ad=11.54 as=11.54 pd=80.18 ps=80.18
+xm22 cmfb vbpc cmfbc vdd sky130_fd_pr__pfet_01v8_lvt w=79.6 l=1 ad=23.08 as=23.08 pd=159.8 ps=159.8
 * tail density, so that xm10 copies 2.5 times its current
 xm18 cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 .ends ota
