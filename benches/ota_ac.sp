@@ -1,4 +1,5 @@
 OTA unity-gain frequency with the first integrator's load
+.include $ROOT/cir/bias.sp
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd}

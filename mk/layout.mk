@@ -15,3 +15,10 @@ build/layout/%.gds: layout/%.tcl
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 		> ../$*.magic.log 2>&1 < /dev/null || { tail -n 40 ../$*.magic.log; exit 1; }
 	test -s $@ || { echo "$@ not written"; tail -n 40 build/layout/$*.magic.log; exit 1; }
+
+# PICTURES
+.PHONY: layout-png
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
