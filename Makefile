@@ -9,7 +9,7 @@ all: build
 
 include $(sort $(wildcard mk/*.mk))
 
-build: build/ctrl/ctrl.sp
+build: build/ctrl/ctrl.sp layout
 
 # WHOLE MODULATOR AT TT
 sim: build

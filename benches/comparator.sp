@@ -28,11 +28,11 @@ rinn innsrc inn {rsrc}
 cinp inp 0 1p
 cinn inn 0 1p
 
-xdut inp inn p1 p1e q qb vdd 0 comparator
+xdut inp inn p1 p1e vdd q qb vdd 0 comparator
 
 * NEXT STAGES
 xdac q qb p2 p2b refp_on refp_onb refn_on refn_onb vdd 0 dac
-xctrl clk vdd q bs intrst intrst_n vdd 0 ctrl
+xctrl clk vdd q bs intrst intrst_n dclear_n vdd 0 ctrl
 
 * SWITCH LINE LOADS
 * Clock lines as in the clkgen testbench, DAC lines about 0.1 pF, all lvt switch gates with channels at 0.9 V.

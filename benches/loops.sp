@@ -34,7 +34,7 @@ vc2p c2p a2p dc 0 ac {w2p}
 vc2n c2n a2n dc 0 ac {w2n}
 ic2p 0 c2p dc 0 ac {j2p}
 ic2n 0 c2n dc 0 ac {j2n}
-xcmp x2p x2n p1 p1e q qb vdd 0 comparator
+xcmp x2p x2n p1 p1e vdd q qb vdd 0 comparator
 
 * DC PATHS FOR THE OPERATING POINT
 * Capacitors alone leave the summing nodes without a DC level. These

@@ -1,5 +1,11 @@
 * Sources and loads of the whole-modulator testbenches
 
+* ACCURACY
+* At the default reltol of 1e-3 the time steps around a StrongARM decision are too
+* coarse, and inputs of several mV are resolved the wrong way. 3e-4 resolves 0.1 mV
+* at 2 ns steps. KLU is about 25% faster than Sparse on this circuit.
+.options reltol=3e-4 klu
+
 * SUPPLY
 * Ramped from zero, so the bias starts as it does on the tester
 vdd vdd 0 pwl(0 0 200n {vdd})

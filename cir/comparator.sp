@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk en q qb vdd vss
+.subckt comparator inp inn clk en clear_n q qb vdd vss
 
 * STRONGARM LATCH
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ wide, so the pair's sources fall fast at p1 rising
@@ -30,8 +30,9 @@ xsi outn vss vss vdd vdd set sky130_fd_sc_hd__inv_1 $ smallest, equal load on bo
 xri outp vss vss vdd vdd reset sky130_fd_sc_hd__inv_1 $ matches xsi
 xsn set en vss vss vdd vdd set_n sky130_fd_sc_hd__nand2_1 $ restores the active-low sense, gated by en
 xrn reset en vss vss vdd vdd reset_n sky130_fd_sc_hd__nand2_1 $ matches xsn
-xset set_n qbi vss vss vdd vdd qi sky130_fd_sc_hd__nand2_1 $ minimum size is fast enough here
-xreset reset_n qi vss vss vdd vdd qbi sky130_fd_sc_hd__nand2_1 $ matches xset
+* clear_n low holds q low. xset has a third input on vdd, so both halves load alike.
+xset set_n qbi vdd vss vss vdd vdd qi sky130_fd_sc_hd__nand3_1 $ minimum size is fast enough here
+xreset reset_n qi clear_n vss vss vdd vdd qbi sky130_fd_sc_hd__nand3_1 $ matches xset
 xq qbi vss vss vdd vdd q sky130_fd_sc_hd__inv_2 $ drives the dac gates and the ctrl flop
 xqb qi vss vss vdd vdd qb sky130_fd_sc_hd__inv_2 $ matches xq
 

@@ -20,11 +20,11 @@ xint2 x1p x1n vrefp vrefn vcm vcmi s2p s2n x2p x2n
 xota2 s2n s2p x2p x2n x2p x2n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
 
 * QUANTISER AND DAC
-xcmp x2p x2n p1 p1e d db vdd vss comparator
+xcmp x2p x2n p1 p1e dclear_n d db vdd vss comparator
 xdac d db p2 p2b refp_on refp_onb refn_on refn_onb vdd vss dac
 
 * CONTROL
-xctrl clk rst_n d bs intrst intrst_n vdd vss ctrl
+xctrl clk rst_n d bs intrst intrst_n dclear_n vdd vss ctrl
 
 * WIRING ESTIMATES
 * Long bias and clock lines across the macro, estimated until layout

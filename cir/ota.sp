@@ -22,7 +22,7 @@ xm8 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400
 
 * TAIL
 * fixed 150 uA, 15 times the 10/1 bias diode, Vdsat 0.1 V or less at slow_cold and tt
-xm9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xm9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=157.8 l=1 ad=45.8 as=45.8 pd=316.2 ps=316.2
 * steered 50 uA, 2.5 times the CMFB diode
 xm10 tail cmfb vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 

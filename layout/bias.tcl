@@ -138,7 +138,7 @@ box values 0 0 0 0
 # Rows from the bottom: resistor array and trim switches, channel 2, nfet row,
 # channel 1, pfet row. Channel tracks are metal1 and drops are metal2.
 set rowN 13.0
-set rowP 27.5
+set rowP 32.5
 foreach {net y} {pmid 1.2 vbp 2.0 vbpc 2.8 kick 3.6 vsn 4.4 core 5.2 vbn 6.0} {
     set T($net) [expr {$rowP - $y}]
 }
@@ -160,11 +160,11 @@ foreach name {xmp8 xmp9 xmp2 xmp3 xmp4} {bar $name 0 1 3}
 
 set x [mos xmp7 pfet_01v8_lvt [expr {$x + 0.585}] $top top w 1.5 l 1 nf 1]
 set x [mos xmp6 pfet_01v8_lvt [expr {$x + 0.585}] $top top w 5 l 1 nf 4]
-set x [mos xmp5 pfet_01v8 [expr {$x + 0.64}] $top top w 5 l 1 nf 2]
+set x [mos xmp5 pfet_01v8 [expr {$x + 0.64}] $top top w 10 l 1 nf 1]
 foreach name {xmp7 xmp6 xmp5} {gateline $name}
 torail xmp7 1
 togate xmp7 0
-torail xmp5 0 2
+torail xmp5 0
 
 # The start-up pull-up is 20 um long, so it stands on end at the end of the
 # row. Turned clockwise, its source is at the top and its gate bar on the left.
@@ -188,15 +188,15 @@ foreach x [list 0 $D(xmp4,right)] {drop $x $top $rowP $top}
 # On the vss rail. The diodes sit centred under the copies that feed them.
 mos xmr3 nfet_01v8 3.29 $rowN bottom w 4 l 1 nf 2
 mos xmr1 nfet_01v8 8.285 $rowN bottom w 5 l 1 nf 1
-mos xmr2 nfet_01v8 12.3 $rowN bottom w 5 l 1 nf 4
+mos xmr2 nfet_01v8 13.59 $rowN bottom w 10 l 1 nf 2
 mos xmn2 nfet_01v8_lvt 25.64 $rowN bottom w 5 l 1 nf 2
 mos xmn1 nfet_01v8 30.32 $rowN bottom w 5 l 1 nf 8
-mos xmn3 nfet_01v8 44.49 $rowN bottom w 5 l 1 nf 2
+mos xmn3 nfet_01v8 44.49 $rowN bottom w 10 l 1 nf 1
 mos xmu3 nfet_01v8 50.285 $rowN bottom w 1 l 1 nf 1
 mos xmn4 nfet_01v8 54.79 $rowN bottom w 5 l 1 nf 2
 mos xmu2 nfet_01v8 59.085 $rowN bottom w 2 l 1 nf 1
-mos xmn5 nfet_01v8 63.14 $rowN bottom w 5 l 1 nf 2
-set x [mos xmn6 nfet_01v8 67.64 $rowN bottom w 5 l 1 nf 2]
+mos xmn5 nfet_01v8 63.14 $rowN bottom w 10 l 1 nf 1
+set x [mos xmn6 nfet_01v8 67.64 $rowN bottom w 10 l 1 nf 1]
 rect metal1 3.0 [expr {$rowN - 0.2}] [expr {$x + 0.2}] [expr {$rowN + 0.2}]
 foreach name {xmr3 xmr1 xmr2 xmn2 xmn1 xmn3 xmu3 xmn4 xmu2 xmn5 xmn6} {gateline $name}
 foreach name {xmr2 xmn1 xmn3 xmn4 xmn5 xmn6} {torail $name {*}[evens $name]}
@@ -302,11 +302,11 @@ hwire metal1 $T(vbn) [sx xmr2 0] [sx xmn6 0]
 # CHANNEL 2
 drop [sx xmr3 0] [bar xmr3 -0.8 0 2] $C(repdrain)
 drop [sx xmr1 0] [bar xmr1 -1.2 0] $C(reptail)
-drop [sx xmr2 2] [bar xmr2 0 1 3] $C(reptail)
+drop [sx xmr2 1] [bar xmr2 0 1] $C(reptail)
 bar xmn2 -1.2 0 2
 drop [sx xmn2 0] $T(vsn) $C(vsn) $T(vsn)
 hwire metal1 $C(repdrain) [unit 1] [sx xmr3 0]
-hwire metal1 $C(reptail) [sx xmr1 0] [sx xmr2 2]
+hwire metal1 $C(reptail) [sx xmr1 0] [sx xmr2 1]
 hwire metal1 $C(vsn) [unit 11] [sx xmn2 0]
 foreach x {20.5 35 45 50} {drop $x [expr {2 * $ry}] $rowN [expr {2 * $ry}]}
 

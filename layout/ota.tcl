@@ -215,7 +215,7 @@ set units(all) [concat $units(n) $units(p)]
 
 # Tail, the fixed part in the middle and the steered part split to both ends
 device xm10a nfet_01v8 12.5 2 [expr {-9*$p}] $y5
-device xm9 nfet_01v8 12.5 12 0 $y5
+device xm9 nfet_01v8 13.15 12 0 $y5
 device xm10b nfet_01v8 12.5 2 [expr {9*$p}] $y5
 
 # CMFB pairs, sense devices outside, each on the side of the output it senses

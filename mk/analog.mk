@@ -21,3 +21,26 @@ dr2:
 		> build/runs/bias_supply.slow_cold.log 2>&1 \
 		|| { tail -n 40 build/runs/bias_supply.slow_cold.log; exit 1; }
 	grep -o "vdd_95pct=[-0-9.e+]*" build/runs/bias_supply.slow_cold.log
+
+# SIMULATION ACCURACY
+# The tt run at its maximum step and at a quarter of it. Their bits must agree.
+.PHONY: sim-accuracy
+sim-accuracy: build
+	mkdir -p build/runs
+	$(SIGNOFF) sim signoff/monsd2.toml modulator --corner tt --samples 0 --out build/runs/accuracy.coarse \
+		> build/runs/accuracy.coarse.log 2>&1 & \
+	$(SIGNOFF) sim signoff/monsd2.toml modulator_fine --corner tt --samples 0 --out build/runs/accuracy.fine \
+		> build/runs/accuracy.fine.log 2>&1 & \
+	wait
+	grep -h "^modulator" build/runs/accuracy.coarse.log build/runs/accuracy.fine.log
+	$(PYTHON) -m monsd2.compare_bits build/runs/accuracy.coarse/spec/modulator/tt/bits.txt \
+		build/runs/accuracy.fine/spec/modulator_fine/tt/bits.txt
+
+# WHOLE-MODULATOR MISMATCH
+# Twenty seeded samples at tt, outside CI
+.PHONY: mismatch-modulator
+mismatch-modulator: build
+	mkdir -p build/runs
+	$(SIGNOFF) sim signoff/monsd2.toml modulator --corner tt --samples 20 -j 4 --out build/runs/mismatch.modulator \
+		> build/runs/mismatch.modulator.log 2>&1; status=$$?; \
+	grep -h "^modulator" build/runs/mismatch.modulator.log; exit $$status

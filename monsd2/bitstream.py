@@ -92,6 +92,18 @@ def dac_disagreements(time, decision, bits, sample_times, vdd, lead=3e-9):
     return int(np.sum(np.where(held > vdd / 2, 1, -1) != bits))
 
 
+def wrong_decisions(time, x2, bits, sample_times, period, resolution, lead=2e-9):
+    """Bits against the sign of x2 where |x2| exceeds the comparator's resolution.
+
+    The bit sampled at one rising edge is the decision taken at the edge a
+    period before, on x2 as it stood lead before that edge. Returns the count
+    and the largest |x2| among the wrong bits (0 when there is none).
+    """
+    level = np.interp(sample_times - period - lead, time, x2)
+    wrong = (np.abs(level) > resolution) & (np.where(level > 0, 1, -1) != bits)
+    return int(np.sum(wrong)), float(np.max(np.abs(level[wrong]), initial=0.0))
+
+
 def mean_power(time, supply_current, vdd, start, stop):
     """Mean power drawn from the supply between start and stop, in watts."""
     if not time[0] <= start < stop <= time[-1]:

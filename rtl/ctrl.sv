@@ -5,7 +5,8 @@ module ctrl (
   input  logic d,
   output logic bs,
   output logic intrst,
-  output logic intrst_n
+  output logic intrst_n,
+  output logic dclear_n   // clears the comparator's latch, active low
 );
 
   localparam int SYNC_STAGES = 2;
@@ -40,6 +41,16 @@ module ctrl (
   end
 
   assign intrst_n = hold[HOLD_CYCLES-1];
+
+  // DECISION CLEAR
+  // The comparator's decision at the edge that releases INTRST is taken on a
+  // reset second integrator, so its sign is arbitrary. dclear_n holds the
+  // latch at -1 through that edge and rises at the next rising edge, a few ns
+  // before the comparator clock, so it never races an evaluation.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) dclear_n <= 1'b0;
+    else        dclear_n <= intrst_n;
+  end
 
   // BITSTREAM REGISTER
   // Clear from the synchronised reset, so that release comes half a cycle

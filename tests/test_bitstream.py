@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from monsd2.bitstream import CaptureError, capture, crossings, dac_disagreements, mean_power, read_wrdata
+from monsd2.bitstream import (CaptureError, capture, crossings, dac_disagreements, mean_power, read_wrdata,
+                              wrong_decisions)
 
 VDD = 1.8
 PERIOD = 200e-9
@@ -127,3 +128,46 @@ def test_dac_decision_between_rails_fails():
     bits, times = capture(time, clk, bs, intrst, VDD)
     with pytest.raises(CaptureError, match="between the rails"):
         dac_disagreements(time, np.full_like(time, VDD / 2), bits, times, VDD)
+
+
+# WRONG DECISIONS
+
+def held_levels(time, levels, first_edge):
+    """x2 holding each level over the period that ends at an edge."""
+    wave = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        start = first_edge + (index - 1) * PERIOD
+        wave = np.where(time >= start, level, wave)
+    return wave
+
+
+def test_wrong_decisions_counts_against_the_edge_before():
+    time = np.linspace(0, 12 * PERIOD, 12 * 400 + 1)
+    edges = 100e-9 + PERIOD * np.arange(1, 9)
+    levels = [0.05, -0.02, 0.003, -0.0005, 0.0008, -0.1, 0.2, -0.004]
+    x2 = held_levels(time, levels, edges[0])
+    decided = np.array([1, -1, 1, -1, 1, -1, 1, -1])
+    # sampled one period after each decision
+    assert wrong_decisions(time, x2, decided, edges + PERIOD, PERIOD, 1e-3) == (0, 0.0)
+
+    flipped = decided.copy()
+    flipped[[1, 3, 6]] *= -1
+    # bit 3 sits under the resolution and does not count
+    count, largest = wrong_decisions(time, x2, flipped, edges + PERIOD, PERIOD, 1e-3)
+    assert count == 2
+    assert largest == pytest.approx(0.2)
+
+    flipped = decided.copy()
+    flipped[[6, 1]] *= -1
+    count, largest = wrong_decisions(time, x2, flipped, edges + PERIOD, PERIOD, 1e-3)
+    assert (count, largest) == (2, pytest.approx(0.2))
+
+
+def test_wrong_decisions_reads_before_the_edge_not_after():
+    time = np.linspace(0, 6 * PERIOD, 6 * 400 + 1)
+    edge = 100e-9 + 2 * PERIOD
+    # x2 flips sign 1 ns after the decision edge; the earlier level rules
+    x2 = np.where(time < edge + 1e-9, 0.01, -0.01)
+    bits = np.array([1])
+    assert wrong_decisions(time, x2, bits, np.array([edge + PERIOD]), PERIOD, 1e-3) == (0, 0.0)
+    assert wrong_decisions(time, x2, -bits, np.array([edge + PERIOD]), PERIOD, 1e-3)[0] == 1

@@ -1,0 +1,15 @@
+monsd2 whole modulator, quarter-scale DC input, a quarter of the maximum step
+.include $ROOT/cir/switches.sp
+.include $ROOT/cir/integrator1.sp
+.include $ROOT/cir/integrator2.sp
+.include $ROOT/cir/monsd2.sp
+
+.include $ROOT/benches/modulator_tb.sp
+
+.control
+set num_threads=1
+save v(bs) v(clk) v(xdut.intrst) i(vdd) v(xdut.d) v(xdut.x2p) v(xdut.x2n)
+tran 0.5n 46u 0 0.5n
+wrdata modulator.dat v(clk) v(bs) v(xdut.intrst) i(vdd) v(xdut.d) v(xdut.x2p) v(xdut.x2n)
+.endc
+.end

@@ -12,11 +12,24 @@ The OTA is a fully differential telescopic cascode with a 200 uA tail. Each side
 | xm7, xm8 | pfet_01v8_lvt | 200/1 | load cascodes on vbpc |
 | xm9 | nfet_01v8 | 150/1 | fixed tail, 150 uA from vbn |
 | xm10 | nfet_01v8 | 50/1 | steered tail, 50 uA from the CMFB diode |
-| xm11 to xm14 | nfet_01v8_lvt | 4/1 | CMFB pairs, 20 uA each from vbcm (xm15, xm16) |
-| xm17, xm18 | pfet_01v8, nfet_01v8 | 38/1, 20/1 | current source and diode of the cmfb node |
+| xm11 to xm14 | nfet_01v8_lvt | 16/1 | CMFB pairs, sense devices xm11 and xm13 on senp and senn |
+| xm15, xm16, xm20, xm21 | nfet_01v8 | 10/1 | one 10 uA source under each CMFB device, from vbcm |
+| xr1, xr2 | res_high_po_0p69 | l = 20 | degeneration between the sources of each pair |
+| xm17, xm22 | pfet_01v8, pfet_01v8_lvt | 39.8/1, 79.6/1 | cascoded current source of the cmfb node, on vbp and vbpc |
+| xm18 | nfet_01v8 | 20/1 | diode of the cmfb node |
 | xm19 | pfet_01v8 | 20/1 | diode on the output halves of the CMFB pairs |
 
-The load cascodes are lvt because a pfet_01v8 cascode would need its gate near 0.1 V at slow_cold, which the bias sink cannot reach. The CMFB is folded. The reference halves of both pairs take their current from the cmfb node, which xm17 feeds with about 39 uA, and the rest flows into the diode xm18. xm10 copies 2.5 times that current. A rise of the output CM therefore raises the tail current.
+The load cascodes are lvt because a pfet_01v8 cascode would need its gate near 0.1 V at slow_cold, which the bias sink cannot reach. The CMFB is folded. The reference halves of both pairs take their current from the cmfb node, which xm17 feeds with about 40 uA, and the rest flows into the diode xm18. xm10 copies 2.5 times that current. A rise of the output CM therefore raises the tail current.
+
+Each CMFB pair is degenerated. A plain pair of 4/1 devices ran out of range when one output moved 0.2 V from VCM, and the output CM then fell 47 mV at the ends of a ±0.4 V sweep at slow_cold. Splitting the tail and joining the two sources through res_high_po stretches the range, at the cost of about a quarter of the pair's transconductance. The lower gain made the static CM error sensitive to the current of xm17, so xm17 got the same cascode as the OTA loads, and its width was set to centre the CM error over the three corners. The ota_gain bench prints the CM error at the zero and at both ends of its sweep:
+
+| Corner | At zero | At ±0.4 V | Before the change, at ±0.4 V |
+|---|---|---|---|
+| tt | 0.4 mV | -1.9 mV | -1.5 mV |
+| slow_cold | -10.0 mV | -7.8 mV | -47.0 mV |
+| fast_hot | 8.6 mV | 13.5 mV | 18.0 mV |
+
+These are schematic figures from `signoff sim signoff/monsd2.toml ota_gain --corner CORNER` before the OTA had a layout key. The sweep is symmetric, so both ends give the same CM.
 
 ## Bias
 

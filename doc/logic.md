@@ -2,7 +2,7 @@
 
 ## Design
 
-We clock the comparator, a StrongARM latch, from p1. Its nfet_01v8 input pair (4/0.5 µm, two fingers) sits at the second integrator's 0.9 V output common mode. The latch evaluates while p1 is high and precharges both outputs and both pair drains to VDD while p1 is low. Each output goes through a minimum inverter and a NAND gate into a NAND SR latch, which holds q and qb through the precharge phase. The NAND gates pass the decision only while en (p1e) is high, and p1e falls about 2 ns before p1, so the SR latch is closed before the precharge starts. q is high when inp > inn.
+We clock the comparator, a StrongARM latch, from p1. Its nfet_01v8 input pair (4/0.5 µm, two fingers) sits at the second integrator's 0.9 V output common mode. The latch evaluates while p1 is high and precharges both outputs and both pair drains to VDD while p1 is low. Each output goes through a minimum inverter and a NAND gate into a NAND SR latch, which holds q and qb through the precharge phase. The SR latch is made of two nand3_1 gates, so that clear_n can hold q low. The NAND gates pass the decision only while en (p1e) is high, and p1e falls about 2 ns before p1, so the SR latch is closed before the precharge starts. q is high when inp > inn.
 
 The clock generator is a cross-coupled NOR pair. Each NOR waits for the other phase's driven line to fall, then a two-stage long-channel delay (L = 1.2 µm) sets the non-overlap, and a second one (L = 1.6 µm) sets how much earlier the early phase falls. Each line has its own driver (OR gate, then a 4/8 µm inverter). The main and early drivers have the same gate stack, so p1e and p1 rise within 0.1 ns of each other.
 
@@ -15,18 +15,21 @@ The control logic is rtl/ctrl.sv, mapped by Yosys to sky130_fd_sc_hd. `make -f m
 | sync[1:0] | CLK rising | RST_N low | two-stage synchroniser, `released` = sync[1] |
 | hold[1:0] | CLK rising | RST_N low | shifts `released` along, intrst_n = hold[1] |
 | intrst | CLK rising | set by RST_N low | !hold[0], its own flop to keep skew to intrst_n low |
+| dclear_n | CLK rising | RST_N low | intrst_n one cycle later, clears the comparator's latch |
 | bs | CLK falling | `released` low | D from the comparator |
 
 INTRST is high while RST_N is low and for exactly two rising CLK edges after `released` rises. It falls at the second of those edges, at the start of a phase 1. BS takes D at the falling edge, about 90 ns after the comparator has decided, and is valid at the next rising edge. BS is cleared from `released` rather than from RST_N, so its reset is released half a cycle before the falling edge that clocks it.
+
+The comparator decides at the edge where INTRST falls, but the second integrator is still reset then, so that decision is taken on a differential input of a few microvolts. Its sign is set by offset on silicon and by numerical noise in simulation, and the whole trajectory after reset follows it. dclear_n therefore holds the SR latch at q low through that edge, so the first feedback after reset is always -1. It rises at the next rising CLK edge, about 0.3 ns after it, while p1 and p1e are still low, so it never meets an evaluation.
 
 ## Ports
 
 | Cell | Ports |
 |---|---|
-| comparator | inp inn clk en q qb vdd vss |
+| comparator | inp inn clk en clear_n q qb vdd vss |
 | clkgen | clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss |
 | dac | d db p2 p2b refp_on refp_onb refn_on refn_onb vdd vss |
-| ctrl | clk rst_n d bs intrst intrst_n vdd vss |
+| ctrl | clk rst_n d bs intrst intrst_n dclear_n vdd vss |
 
 ## Testbenches
 
@@ -44,6 +47,7 @@ Every testbench drives CLK through 50 Ohm with 1 ns edges at 5 MHz. The clock li
 | dac | turn_off_lag_ns, nonoverlap_ns | DAC lines turning off after p2 falls, and the gap left before phase 1 |
 | ctrl | intrst_cycles | rising CLK edges from `released` to INTRST falling, must be 2 |
 | ctrl | reset_ok, bs_errors | levels during and after reset, and BS against eight known decisions |
+| ctrl | dclear_cycles | rising CLK edges from INTRST falling to dclear_n rising, must be 1 |
 
 We design to 1.5 ns of non-overlap and 1 ns of early lead at every corner, and a 1 mV decision within 20 ns at slow_cold.
 
