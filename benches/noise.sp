@@ -59,24 +59,68 @@ if (ota le 0) | (ota gt 1e-3) | ($cp le 0) | ($cs1 le 0)
   echo "ERROR: no usable noise or capacitance figure"
   quit 1
 end
+set ota = $&ota
+
+* CLOSED-LOOP BANDWIDTH
+* The summing nodes follow vnref through the closed loop, so their response
+* gives the -3 dB frequency of the integrating phase.
+ac dec 50 100k 2g
+let sum_gain = mag(v(s1p,s1n))
+let cut = sum_gain[0] / sqrt(2)
+meas ac closed_loop_hz when sum_gain=$&cut fall=1
+set fcl = $&closed_loop_hz
+
+* WHITE DENSITY
+* Read at a fifth of the closed-loop bandwidth, where the density is flat.
+* The density at 100 kHz gives the flicker corner of a 1/f fit as a check.
+* A one-point noise run leaves no totals plot, so the spectrum is current.
+let fwhite = $fcl / 5
+set fwhite = $&fwhite
+noise v(x1p,x1n) vnref lin 1 $fwhite $fwhite
+let white = inoise_spectrum
+set white = $&white
+noise v(x1p,x1n) vnref lin 1 100k 100k
+let flicker = inoise_spectrum
+set flicker = $&flicker
+let knee = ($flicker^2 - $white^2) / (1 / 100e3 - 1 / $fwhite)
+let corner = knee / ($white^2 - knee / $fwhite)
+if (corner le 0) | ($fwhite lt 10 * corner)
+  echo "ERROR: white density read within ten times the flicker corner"
+  quit 1
+end
 
 * INPUT REFERRED
 * Amplifier noise moves charge on Cs1 and Cp alike, so it is referred to
 * the input times (1 + Cp/Cs1). Sampled kT/C adds sqrt(4 k T / (Cs1 OSR))
-* with OSR 256, at this corner's temperature and capacitance.
-let ktc = sqrt(4 * boltz * ($temp_c + 273.15) / ($cs1 * 256))
-let referred = ota * (1 + $cp / $cs1)
-let total = sqrt(referred^2 + ktc^2)
+* with OSR 256, at this corner's temperature and capacitance. The white
+* noise sampled at the end of phase 2 has the first-order noise bandwidth
+* pi/2 fcl and folds evenly over the Nyquist band, so 1/OSR of it is in band.
+set osr = 256
+let ktc = sqrt(4 * boltz * ($temp_c + 273.15) / ($cs1 * $osr))
+let referred = $ota * (1 + $cp / $cs1)
+let noise_bw = pi / 2 * $fcl
+let sampled = $white * sqrt(noise_bw / $osr) * (1 + $cp / $cs1)
+let total = sqrt(referred^2 + ktc^2 + sampled^2)
 let input_uvrms = 1e6 * total
-let ota_uvrms = 1e6 * ota
+let ota_uvrms = 1e6 * $ota
 let referred_uvrms = 1e6 * referred
 let ktc_uvrms = 1e6 * ktc
+let sampled_uvrms = 1e6 * sampled
+let white_nv = 1e9 * $white
+let white_mhz = 1e-6 * $fwhite
+let noise_bw_mhz = 1e-6 * noise_bw
+let flicker_corner_khz = 1e-3 * corner
 let cs1_pf = 1e12 * $cs1
 let cp_ff = 1e15 * $cp
 echo "input_uvrms = $&input_uvrms"
 echo "ota_uvrms = $&ota_uvrms"
 echo "ota_referred_uvrms = $&referred_uvrms"
 echo "ktc_uvrms = $&ktc_uvrms"
+echo "sampled_thermal_uvrms = $&sampled_uvrms"
+echo "white_nv_rthz = $&white_nv"
+echo "white_at_mhz = $&white_mhz"
+echo "noise_bw_mhz = $&noise_bw_mhz"
+echo "flicker_corner_khz = $&flicker_corner_khz"
 echo "cs1_pf = $&cs1_pf"
 echo "cp_ff = $&cp_ff"
 echo "temp_c = $temp_c"

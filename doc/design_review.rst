@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. The findings DR1 to DR9 below are theirs, and
-R2-1 comes from a second reading of the plan. Each row gives the failing
+R2-1 comes from a second reading of the plan. R3-1 to R3-5 come from a
+review of the first cut on transistors, which read its netlists and the
+waveforms of the whole run at tt and slow_cold. Each row gives the failing
 case, its severity, the fix that the design carries, and the test or run
-that covers it with its present result. Results are schematic simulations
-at trim code 8. Rows of the specification are judged by
+that covers it with its present result. Results of DR1 to R2-1 are schematic simulations at trim code 8. R3-1 to
+R3-5 were run with the OTA and the bias generator extracted from their
+layouts. Rows of the specification are judged by
 ``signoff run signoff/monsd2.toml``; the other runs are make targets that
 call ``signoff sim``.
 
@@ -113,3 +116,55 @@ call ``signoff sim``.
      - Row bias_startup: met at three corners, 1.7 and 1.9 V, -40 and
        85 C. The planted fault tests/faults/bias_startup_dead.patch fails
        it.
+   * - R3-1
+     - Comparator decisions in the whole run disagree with the sign of x2
+       read 2 ns before the clock edge (6 of 200 at tt for |x2| up to
+       10.6 mV, 5 of 200 at slow_cold), while the comparator bench resolves
+       1 mV. With the fast_hot flop upset, the 2 ns trapezoidal deck is not
+       trusted.
+     - serious
+     - The cause is numerical. The comparator bench at a 2 ns maximum step
+       and reltol 1e-3 gets ±5 mV wrong, and resolves ±0.05 mV with reltol
+       3e-4. The whole-circuit decks now run at reltol 3e-4 with KLU. The
+       first decision after reset was taken on a reset integrator and went
+       either way with the step, so the control logic now clears the
+       comparator's latch through that edge (dclear_n).
+     - The modulator bench prints wrong_decisions (decisions against the
+       sign of x2 where |x2| exceeds 1 mV): RESULT_WRONG.
+       ``make sim-accuracy`` runs tt at the 2 ns step and at 0.5 ns and
+       counts the bits that differ: RESULT_ACCURACY.
+   * - R3-2
+     - The second OTA's output CM settles 28 mV below VCM at slow_cold when
+       x2 reaches +0.34 V, because the CMFB pairs run out of range.
+     - moderate
+     - Degenerated CMFB pairs (a source under each device, res_high_po
+       between them) and a cascoded CMFB source. After layout, the bias
+       masters were redrawn with the OTA's finger width, and the fixed
+       tail was resized for the remaining ratio error.
+     - ota_gain prints the CM error at zero and at both ends of its sweep,
+       extracted: RESULT_CM. The crossings in doc/corners.md stay within
+       14 mV.
+   * - R3-3
+     - The trim procedure gives code 0 and exit status 0 to a part still 9%
+       high at code 0.
+     - moderate
+     - The procedure fails a part whose best code leaves it outside ±6%,
+       naming the end of the range, with a non-zero status.
+     - tests/test_trim.py, synthetic parts beyond each end with the
+       readings in both orders: RESULT_TRIM.
+   * - R3-4
+     - The noise estimate leaves out the OTA's broadband thermal noise
+       sampled at the end of the integrating phase.
+     - minor
+     - The noise bench adds that term from the white density of .noise and
+       the closed-loop noise bandwidth, referred by (1 + Cp/Cs1) and
+       divided by the OSR, and prints it apart.
+     - Row noise at three corners, extracted: RESULT_NOISE.
+   * - R3-5
+     - The waveform review's x1 and x2 peaks include the recovery from
+       reset.
+     - minor
+     - monsd2/waves.py reports the settled range at the end of each phase
+       over the counted window, and the peak apart.
+     - tests/test_waves.py (a peak during reset recovery that the settled
+       figure must not see): RESULT_WAVES.

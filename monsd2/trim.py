@@ -10,6 +10,7 @@ CODE_MAX = 15
 MID_CODE = 8
 DESIGN_CURRENT = 10e-6  # A, code 8 at 27 C
 PROBE_CODES = (4, 12)
+LIMIT_PCT = 6.0  # largest error after trim
 
 RECORD_FORMAT = "monsd2-itest"
 RECORD_VERSION = 1
@@ -25,6 +26,14 @@ class TrimError(Exception):
 
 class RecordError(TrimError):
     pass
+
+
+class UntrimmableError(TrimError):
+    """The best code leaves the part outside the limit; result holds that code."""
+
+    def __init__(self, message, result):
+        super().__init__(message)
+        self.result = result
 
 
 @dataclass(frozen=True)
@@ -77,6 +86,21 @@ def closest_code(readings, target=DESIGN_CURRENT):
     return min(sorted(readings), key=lambda code: abs(readings[code] - target))
 
 
+def check_limit(result, limit_pct=LIMIT_PCT):
+    """Raise UntrimmableError when the chosen code leaves more than limit_pct."""
+    if abs(result.error_pct) <= limit_pct:
+        return result
+    where = f"{result.current * 1e6:.4g} uA at code {result.code} is {result.error_pct:+.2f}%"
+    if result.code == CODE_MIN and result.error_pct > 0:
+        reason = f"too high even at code {CODE_MIN}, the lowest-current end of the range"
+    elif result.code == CODE_MAX and result.error_pct < 0:
+        reason = f"too low even at code {CODE_MAX}, the highest-current end of the range"
+    else:
+        reason = "the closest code of those read"
+    raise UntrimmableError(
+        f"part cannot be trimmed: {where}, {reason} (limit ±{limit_pct:g}%)", result)
+
+
 def _check_current(code, current):
     if not math.isfinite(current) or current <= 0.0:
         raise TrimError(f"reading at code {code} is not a positive current: {current!r}")
@@ -84,8 +108,11 @@ def _check_current(code, current):
 
 # PROCEDURE
 
-def trim(measure, target=DESIGN_CURRENT, probe_codes=PROBE_CODES):
-    """Run the trim against a tester, where measure(code) returns ITEST in A."""
+def trim(measure, target=DESIGN_CURRENT, probe_codes=PROBE_CODES, limit_pct=LIMIT_PCT):
+    """Run the trim against a tester, where measure(code) returns ITEST in A.
+
+    A part that no code brings within limit_pct raises UntrimmableError.
+    """
     readings = {}
 
     def read(code):
@@ -101,11 +128,12 @@ def trim(measure, target=DESIGN_CURRENT, probe_codes=PROBE_CODES):
     candidates = {code: read(code) for code in neighbourhood(round_code(estimate))}
     best = closest_code(candidates, target)
 
-    return TrimResult(best, candidates[best], error_pct(candidates[best], target),
-                      estimate, dict(readings))
+    result = TrimResult(best, candidates[best], error_pct(candidates[best], target),
+                        estimate, dict(readings))
+    return check_limit(result, limit_pct)
 
 
-def trim_record(path, target=DESIGN_CURRENT, probe_codes=PROBE_CODES):
+def trim_record(path, target=DESIGN_CURRENT, probe_codes=PROBE_CODES, limit_pct=LIMIT_PCT):
     """Run the trim on readings already held in a tester record."""
     readings = read_record(path)
 
@@ -114,7 +142,7 @@ def trim_record(path, target=DESIGN_CURRENT, probe_codes=PROBE_CODES):
             raise RecordError(f"{path}: no reading at code {code}, which the trim needs")
         return readings[code]
 
-    return trim(measure, target, probe_codes)
+    return trim(measure, target, probe_codes, limit_pct)
 
 
 # TESTER RECORD

@@ -1,8 +1,11 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from monsd2 import trim as t
+from monsd2.tail_trim_bench import BenchError, tail_devices
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = t.DESIGN_CURRENT
@@ -109,9 +112,58 @@ def test_trim_rejects_bad_tester_reading():
 
 
 def test_trim_out_of_range_part_clamps():
-    result = t.trim(synthetic(0.6))
+    with pytest.raises(t.UntrimmableError) as failure:
+        t.trim(synthetic(0.6))
+    result = failure.value.result
     assert result.code == 15
     assert result.error_pct == pytest.approx(100 * (0.6 / 0.72 - 1), abs=1e-6)
+
+
+# PARTS BEYOND THE TRIM RANGE
+# Code 0 gives k / 1.32 and code 15 gives k / 0.72, so k above 1.3992 or
+# below 0.6768 leaves more than 6% at the end of the range.
+
+@pytest.mark.parametrize("k, code, error, message", [
+    (1.45, 0, 9.848485, "too high even at code 0"),
+    (1.60, 0, 21.212121, "too high even at code 0"),
+    (0.64, 15, -11.111111, "too low even at code 15"),
+    (0.50, 15, -30.555556, "too low even at code 15"),
+])
+@pytest.mark.parametrize("probes", [(4, 12), (12, 4)])
+def test_untrimmable_part_fails(k, code, error, message, probes):
+    with pytest.raises(t.UntrimmableError, match=message) as failure:
+        t.trim(synthetic(k), probe_codes=probes)
+    result = failure.value.result
+    assert result.code == code
+    assert result.error_pct == pytest.approx(error, abs=1e-5)
+    assert "limit ±6%" in str(failure.value)
+    assert isinstance(failure.value, t.TrimError)
+
+
+@pytest.mark.parametrize("k, code, error", [
+    (1.39788, 0, 5.9),  # just inside at the low-current end
+    (0.67752, 15, -5.9),  # just inside at the high-current end
+])
+@pytest.mark.parametrize("probes", [(4, 12), (12, 4)])
+def test_part_just_inside_limit_passes(k, code, error, probes):
+    result = t.trim(synthetic(k), probe_codes=probes)
+    assert result.code == code
+    assert result.error_pct == pytest.approx(error, abs=1e-4)
+
+
+def test_limit_is_inclusive_and_tightens():
+    result = t.TrimResult(0, 10.6e-6, 6.0, -1.0)
+    assert t.check_limit(result) is result
+    with pytest.raises(t.UntrimmableError, match="too high even at code 0"):
+        t.check_limit(result, limit_pct=5.9)
+    with pytest.raises(t.UntrimmableError, match="too high even at code 0"):
+        t.trim(synthetic(1.36), limit_pct=2.0)
+
+
+def test_out_of_limit_mid_code_names_no_end():
+    with pytest.raises(t.UntrimmableError, match="closest code") as failure:
+        t.check_limit(t.TrimResult(7, 10.7e-6, 7.0, 7.2))
+    assert "even at code" not in str(failure.value)
 
 
 # TESTER RECORDS
@@ -193,3 +245,57 @@ def test_command_line(capsys):
     assert "code = 3" in capsys.readouterr().out
     assert t.main([str(CASES / "garbled_duplicate.rec")]) == 1
     assert "different current" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, code, error, message", [
+    ("untrimmable_high.rec", 0, 9.8485, "too high even at code 0"),
+    ("untrimmable_high_reversed.rec", 0, 9.8485, "too high even at code 0"),
+    ("untrimmable_low.rec", 15, -11.1111, "too low even at code 15"),
+    ("untrimmable_low_reversed.rec", 15, -11.1111, "too low even at code 15"),
+])
+def test_untrimmable_record_fails(name, code, error, message, capsys):
+    with pytest.raises(t.UntrimmableError, match=message) as failure:
+        t.trim_record(CASES / name)
+    assert failure.value.result.code == code
+    assert failure.value.result.error_pct == pytest.approx(error, abs=1e-3)
+
+    assert t.main([str(CASES / name)]) == 1
+    streams = capsys.readouterr()
+    assert "code =" not in streams.out
+    assert message in streams.err
+    assert f"code {code}" in streams.err
+
+
+def test_command_line_exit_status():
+    root = Path(__file__).parent.parent
+    for name, status in [("trim_k1215.rec", 0), ("untrimmable_high.rec", 1), ("untrimmable_low.rec", 1)]:
+        run = subprocess.run([sys.executable, "-m", "monsd2.trim", str(CASES / name)],
+                             cwd=root, capture_output=True, text=True)
+        assert run.returncode == status, run.stderr
+
+
+# TAIL BENCH
+
+def test_tail_devices_found_by_net(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt bias vbn vss\n"
+        "xm1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1\n"
+        ".ends\n"
+        ".subckt ota inp inn tail_out vbn cmfb vss\n"
+        "xm9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=1\n"
+        "X2 vss vbn tail vss sky130_fd_pr__nfet_01v8\n"
+        "+ w=12.5 l=1\n"
+        "X7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=1\n"
+        "xm1 drainn inp tail vss sky130_fd_pr__nfet_01v8 w=50 l=1\n"
+        "xp tail vbp vss vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n"
+        ".ends ota\n")
+    assert tail_devices(netlist) == ["@m.xota.xm9.msky130_fd_pr__nfet_01v8[id]",
+                                     "@m.xota.x2.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def test_tail_devices_missing_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota inp vss\nxm1 drainn inp tail vss sky130_fd_pr__nfet_01v8\n.ends\n")
+    with pytest.raises(BenchError, match="no nfet between tail and vss"):
+        tail_devices(netlist)

@@ -1,0 +1,172 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from monsd2 import trim
+from monsd2.trim_bench import (LEAST_CURRENT, NGSPICE_TIMEOUT, RAMP, SETTLE_TOLERANCE, SETTLE_WINDOWS, STOP,
+                               BenchError, Tester, environment, trim_pins, window_average)
+
+TAIL_NET = "tail"
+GROUND_NET = "vss"
+OTA_INSTANCE = "xota"
+
+DECK = """\
+tail current bench, bias at code {code} and the first OTA
+.include {header}
+.include {netlist}
+
+* SUPPLY AND REFERENCES
+vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})
+vcmi_source vcmi_drive 0 pwl(0 0 {ramp} 1.0)
+rcmi vcmi_drive vcmi 10
+vcm_source vcm_drive 0 pwl(0 0 {ramp} 0.9)
+rcm vcm_drive vcm 10
+
+* TRIM PINS
+{trim_pins}
+
+* TESTER
+vtester itest_force 0 pwl(0 0 {ramp} 0.9)
+rtester itest itest_force 10
+
+* BIAS AND OTA
+xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
+xota inp inn outp outn outp outn vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+
+* DC FEEDBACK
+* Each output returns to the opposite input through 10 MOhm, with 1 MOhm to
+* VCMI, so the inputs sit near VCMI and the OTA at its balanced operating point.
+rfp outn inp 10meg
+rfn outp inn 10meg
+rbp inp vcmi 1meg
+rbn inn vcmi 1meg
+
+.control
+save vtester#branch {save}
+tran 20n {stop} 0 50n
+wrdata {data} i(vtester) {save}
+.endc
+.end
+"""
+
+
+def tail_devices(netlist):
+    """Probes of the nfets between the OTA's tail and ground.
+
+    The devices are found by their nets, because a layout netlist splits and
+    renumbers the schematic's xm9 and xm10, and may name either end the drain.
+    """
+    lines = []
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    inside, probes = False, []
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "ota"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5:
+            name, drain, _, source, _, model = words[:6]
+            if model.startswith("sky130_fd_pr__nfet") and {drain, source} == {TAIL_NET, GROUND_NET}:
+                probes.append(f"@m.{OTA_INSTANCE}.{name}.m{model}[id]")
+
+    if not probes:
+        raise BenchError(f"{netlist}: no nfet between {TAIL_NET} and {GROUND_NET} in subcircuit ota")
+    return probes
+
+
+def run_deck(folder, name, text):
+    """Run one deck in batch and return its wrdata columns, time first."""
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.data"
+    log = folder / f"{name}.log"
+    data.unlink(missing_ok=True)
+    deck.write_text(text.replace("{data}", data.name))
+
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice ran over {NGSPICE_TIMEOUT} s") from None
+    log.write_text(run.stdout)
+
+    if run.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log.name}")
+    trouble = re.search(r"^.*(error|timestep too small|simulation\(s\) aborted|no such vector).*$",
+                        run.stdout, re.IGNORECASE | re.MULTILINE)
+    if trouble:
+        raise BenchError(f"{deck.name}: {trouble.group(0).strip()}")
+    if not data.exists():
+        raise BenchError(f"{deck.name}: ngspice wrote no data")
+
+    rows = [[float(word) for word in line.split()] for line in data.read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != len(rows[0]) for row in rows):
+        raise BenchError(f"{data.name}: ragged or empty data")
+    columns = list(zip(*rows))
+    times = list(columns[0])
+    if times[-1] < STOP * (1 - 1e-6):
+        raise BenchError(f"{deck.name}: transient stopped before {STOP * 1e6:g} us")
+    return times, [list(column) for column in columns[1::2]]
+
+
+def settled(name, times, values):
+    early, late = (window_average(times, values, *window) for window in SETTLE_WINDOWS)
+    if abs(late - early) > SETTLE_TOLERANCE * abs(late):
+        raise BenchError(f"{name} still moving, {early * 1e6:.4f} uA then {late * 1e6:.4f} uA")
+    return late
+
+
+def tail_current(folder, header, netlist, code):
+    """ITEST, the OTA's tail current and its device count, the currents in A, with the bias at code."""
+    probes = tail_devices(netlist)
+    text = DECK.format(code=code, header=header, netlist=netlist, ramp=RAMP, stop=STOP,
+                       trim_pins=trim_pins(code), save=" ".join(probes), data="{data}")
+    times, (tester, *devices) = run_deck(folder, f"tail_code{code:02d}", text)
+
+    itest = settled("ITEST", times, tester)
+    if itest < LEAST_CURRENT:
+        raise BenchError(f"code {code}: ITEST is {itest * 1e6:.3g} uA, the reference did not start")
+    # ngspice gives a BSIM4 device's id positive with either end as the drain.
+    tail = sum(abs(settled(probe, times, values)) for probe, values in zip(probes, devices))
+    return itest, tail, len(probes)
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+
+        # production trim on ITEST
+        tester = Tester(folder, header, netlist)
+        result = trim.trim(tester)
+
+        # OTA at the trimmed code
+        itest, tail, count = tail_current(folder, header, netlist, result.code)
+        if abs(itest - result.current) > 2e-3 * result.current:
+            raise BenchError(f"ITEST is {itest * 1e6:.4f} uA beside the OTA, "
+                             f"{result.current * 1e6:.4f} uA in the trim run")
+    except (BenchError, trim.TrimError) as exc:
+        print(f"tail bench failed: {exc}", file=sys.stderr)
+        return 1
+
+    for line in tester.log:
+        print(f"* {line}")
+    print(f"* tail read on {count} devices")
+    print(f"tail_ua = {tail * 1e6:.4f}")
+    print(f"code = {result.code}")
+    print(f"trim_error_pct = {result.error_pct:.4f}")
+    print(f"itest_ua = {itest * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -47,16 +47,16 @@ The whole-circuit run at tt (230 cycles, 46 us) takes about 4 to 5 minutes on on
 
 | Cell | File | Contents |
 |---|---|---|
-| ota | cir/ota.sp | telescopic cascode, nfet_01v8 pair and cascodes, pfet cascode loads, split tail, two nfet_01v8_lvt CMFB pairs against VCM |
-| bias | cir/bias.sp | threshold-voltage reference on res_high_po with four trim bits, inverter start-up, Sooch mirrors, VBNC replica on VCMI, ITEST copy |
-| comparator | cir/comparator.sp | StrongARM latch and NAND SR latch, gated by the early phase |
+| ota | cir/ota.sp, layout/ota.tcl | telescopic cascode, nfet_01v8 pair and cascodes, pfet cascode loads, split tail, two degenerated nfet_01v8_lvt CMFB pairs against VCM; drawn, common-centroid pair |
+| bias | cir/bias.sp, layout/bias.tcl | threshold-voltage reference on res_high_po with four trim bits, inverter start-up, Sooch mirrors, VBNC replica on VCMI, ITEST copy; drawn |
+| comparator | cir/comparator.sp | StrongARM latch and NAND SR latch, gated by the early phase, cleared through the first decision after reset |
 | clkgen | cir/clkgen.sp | cross-coupled NOR non-overlapping clocks with early phases and line drivers |
 | dac | cir/dac.sp | p2.D and p2.D' gating of the reference switches |
-| ctrl | rtl/ctrl.sv | reset synchroniser, INTRST for two cycles after release, BS register |
+| ctrl | rtl/ctrl.sv | reset synchroniser, INTRST for two cycles after release, comparator clear, BS register |
 | integrator1, integrator2 | cir/integrator1.sp, cir/integrator2.sp | bottom-plate sampled networks on unit cap_mim_m3_1, lvt switches, pfet_01v8_lvt top-plate switches in a VCMI well |
 | monsd2 | cir/monsd2.sp | top level |
 
-The design notes are doc/analog.md (OTA and bias), doc/logic.md (comparator, clocks and control), doc/trim.md (production trim and the tester record), doc/design_review.rst and doc/notes.md (failures met and their fixes).
+The design notes are doc/analog.md (OTA and bias), doc/layout.md (the drawn cells), doc/logic.md (comparator, clocks and control), doc/trim.md (production trim and the tester record), doc/corners.md (crossings and mismatch), doc/design_review.rst and doc/notes.md (failures met and their fixes).
 
 ## Pins
 
@@ -78,11 +78,21 @@ The design notes are doc/analog.md (OTA and bias), doc/logic.md (comparator, clo
 Two commands do everything on a fresh machine:
 
 - `make sim` runs the whole modulator at tt and prints the mean, the bit count and the power.
-- `make check` is what CI runs: it builds the control logic netlist, runs the Python tests, then `signoff run` on every configuration in signoff/ and prints signoff/pending.
+- `make check` is what CI runs: it builds the control logic netlist and the two layouts, runs the Python tests, then `signoff run` on every configuration in signoff/ (monsd2, ota and bias) and prints signoff/pending.
 
-`make design-review` runs the benches of the design review that have no row, and `make comparator clkgen dac ctrl-bench CORNER=...` run the block benches of the logic.
+Other targets run outside CI:
 
-The project needs these tools, which the machine provides: ngspice, Yosys with read_slang, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. Python 3.11 with numpy, scipy and pytest (requirements.txt) runs the trim procedure, the bench post-processing and the tests.
+| Target | Runs |
+|---|---|
+| `make layout` | the Magic scripts, writing build/layout/ota.gds and bias.gds |
+| `make layout-png` | the layout pictures in doc/ from the GDS |
+| `make design-review` | the benches of the design review that have no row |
+| `make comparator clkgen dac ctrl-bench CORNER=...` | the block benches of the logic |
+| `make crossings`, `make crossings-modulator` | the corner crossings of doc/corners.md |
+| `make sim-accuracy` | the tt run at its step and at a quarter of it, with the count of bits that differ |
+| `make mismatch-comparator mismatch-ota mismatch-tail mismatch-modulator` | the seeded mismatch runs of doc/corners.md |
+
+The project needs these tools, which the machine provides: ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. Python 3.11 with numpy, scipy and pytest (requirements.txt) runs the trim procedure, the bench post-processing and the tests.
 
 ## Open items
 

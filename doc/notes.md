@@ -71,3 +71,20 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 ## Simulation accuracy
 
 - **A flip-flop of the control logic upset in one mismatch sample.** In a fast_hot run with mismatch (seeded sample 3 of `signoff sim ... modulator --corner fast_hot`), the first synchroniser flop, whose D input is tied high, fell to 0 at a clock edge at 43.3 us and INTRST pulsed for one cycle. The same deck with 0.5 ns steps, or with Gear integration, kept the flop at 1, so we take it for trapezoidal ringing inside the kit flop at the 2 ns maximum step. Gear took 10 minutes for one tt run and 0.5 ns steps about three times as long as 2 ns, both beyond the 6-minute budget of one whole-circuit run. Damping the trapezoidal rule (xmu = 0.4) removed the upset but let the synchroniser's second stage take the first stage's new value in the same edge during power-up, also a numerical effect. The bench keeps the trapezoidal rule with 2 ns steps, and the issue stays open in signoff/pending. The rows that CI runs (three corners and five mismatch samples at tt) did not show it.
+
+## Corners, accuracy and the drawn cells
+
+- **Output CM falling at the ends of the swing.** The OTA's CMFB pairs (lvt 4/1 at 10 uA a side) ran out of range when one output moved 0.2 V from VCM, and the output CM fell 47 mV at ±0.4 V differential at slow_cold (18 mV at fast_hot). Each pair now has a 10 uA source under each device and a res_high_po between the sources. The degeneration cost about a quarter of the pairs' transconductance, which made the static CM error follow the current of xm17, so xm17 got the same lvt cascode as the OTA loads. The CM error over ±0.4 V was then within 13.5 mV at three corners on the schematic.
+- **The drawn cells put the output CM 100 mV low.** With both cells extracted, the output CM sat 102 mV low at slow_cold and ota_gain fell to 45 dB. With the schematic OTA and the extracted bias alone it was 123 mV low. The bias drew its vbn and vbp masters as 5 um fingers, while the OTA's tail and loads have 10 to 12.5 um fingers. In the kit's models a 5 um finger carries about 10% less current per width than a 10 um one (ss, -40 C), so the tail ran 10% strong against the loads, and the CMFB could not take that up. The bias now draws every vbn and vbp master and copy (xmn3, xmn5, xmn6, xmr2, xmp5) with 10 um fingers. The remaining offset (+37 mV at all three corners, a fixed ratio error) was taken out with the fixed tail, now 12 fingers of 13.15 um. The CM error over ±0.4 V is then within 14 mV at three corners, extracted.
+- **Comparator decisions against the sign of x2.** In the whole run at tt, 3 of 200 decisions went against the sign of x2 read 2 ns before the clock edge, for |x2| up to 9.6 mV. The comparator bench at a 2 ns maximum step and the default reltol of 1e-3 gets even ±5 mV wrong, while at 10 ps it resolves ±0.5 mV. The error was the simulator's, not the comparator's. With reltol 1e-4 or 3e-4 the bench resolves ±0.05 mV at 2 ns steps, and the whole run shows no wrong decision.
+- **The first decision after reset was a coin toss.** At the edge where INTRST falls, the second integrator is still reset and the comparator sees under 1 uV. Two runs that differed only in their step took opposite first decisions and then followed different trajectories from the third counted bit on (68 of 200 bits differed). The control logic now holds the comparator's latch at -1 through that edge (dclear_n), so every run starts the same way.
+- **Whole run too slow on the extracted cells.** The extracted OTA and bias have their fingers as separate devices, and with reltol 1e-4 a 4 us stretch took 145 s against 89 s on the schematic. KLU in place of Sparse and reltol 3e-4 brought it to 88 s.
+
+## Layout
+
+- **Devices placed off their positions.** magic::gencell puts a new device's corner at the box, at an offset that depends on the device (0.265 um for a pfet with a guard ring, because of its well). The OTA script deletes the new instance and places it again by its origin.
+- **Diffusion off the cell centre.** With gate contacts on one side only, the generator moves the diffusion off the origin (0.155 um for nfets, about 0.18 um for pfets). The OTA uses contacts on both sides, and the bias script keeps the offset in its device table.
+- **Via1 on the generator's strips.** The generator's 0.23 um metal1 strips are narrower than a via1 with its enclosure, so every via is drawn with its own metal1 and metal2 pads.
+- **Drains shorted to gates in the bias.** Tcl divides whole numbers as integers, so w/2 gave 2 for w = 5, and the gate line landed on the strip ends. The script divides by 2.0.
+- **Short multi-finger switches.** For an nfet under 0.26 um long with more than one finger, the generator alternates the gate contacts between top and bottom. The trim switches are single fingers.
+- **Dark layout pictures.** KLayout's view added every layer of the file before ours, so the pictures came out dark. scripts/layout_png.py clears the layers first.

@@ -17,18 +17,19 @@ Because 1/I is linear in the code, two readings fix the line and the code that g
 3. Round that code to the nearest integer and clamp it to 0 to 15.
 4. Read the rounded code and its neighbours, and keep the one whose current is closest to 10 uA (a tie goes to the lower code).
 5. Report the code and its error, 100 (I - 10 uA) / 10 uA in percent.
+6. Fail the part when that error lies outside ±6%.
 
 Step 4 matters. With k = 0.9 the solved code is 10.5, which rounds to 11 (+2.3%), while code 10 is at -2.2%. A part needs four or five readings in all, since one probe can fall among the neighbours.
 
 The procedure stops with an error, and gives no code, when a reading is missing, zero, negative or not finite, when the two probes are at the same code, or when the current does not rise from code 4 to code 12. The last case means a broken part or swapped trim pins, and a solved code would be meaningless.
 
-A part outside the trim range is clamped to code 0 or 15 and its error is reported as it is. The trim row of the specification (±6% after trim) catches it.
+A part outside the trim range is clamped to code 0 or 15, and it fails when that code still leaves more than 6%. With I(code) as above, this happens for k above 1.399 (too high even at code 0) or below 0.677 (too low even at code 15). The procedure then raises monsd2.trim.UntrimmableError, whose message names the code, its error and the end of the range, and which carries the result for the tester log. A part just inside the limit passes with its error as it is.
 
 The procedure is monsd2.trim.trim, which takes the tester as a function measure(code) returning amperes. monsd2.trim.trim_record runs the same procedure on a tester record that already holds the readings, and
 
     python3 -m monsd2.trim RECORD
 
-prints the code, the current and the error of a record.
+prints the code, the current and the error of a record. It exits with 1, and prints the reason on stderr, for a record that fails in any of the ways above.
 
 ## Tester record
 
@@ -96,4 +97,4 @@ To run one corner while working:
 
     signoff sim signoff/monsd2.toml trim --corner tt
 
-The unit tests (tests/test_trim.py, `make -f mk/trim.mk test`) cover the solver with I = k / (1 + 0.04 (8 - code)) for k = 0.85, 1.0 and 1.215 (codes 12, 8 and 3) with the probes in both orders, a sweep of k across the trim range against the best code found by reading every code, and good, garbled and incomplete records in tests/cases/.
+The unit tests (tests/test_trim.py, `make -f mk/trim.mk test`) cover the solver with I = k / (1 + 0.04 (8 - code)) for k = 0.85, 1.0 and 1.215 (codes 12, 8 and 3) with the probes in both orders, a sweep of k across the trim range against the best code found by reading every code, parts beyond each end of the range (k = 1.45, 1.6, 0.64 and 0.5) and just inside the limit (±5.9%) with the probes in both orders, and good, garbled, incomplete and untrimmable records in tests/cases/.

@@ -1,0 +1,34 @@
+# Corners and mismatch
+
+The rows of signoff/monsd2.toml run at tt, slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 85 C, low), and the trim rows also at slow_res_low and fast_res_high. This note records the runs outside CI that close the corners: each block's shortest bench at the crossings of the specification's ranges, the whole modulator at fast and hot with the low supply, and the mismatch runs.
+
+## Crossings
+
+`make crossings` runs ten block benches at four crossings, one `signoff sim` each, and writes build/crossings/summary.txt. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), slow_res_low is ss at 1.8 V and 27 C with low resistors and capacitors, and fast_res_high is ff with high ones. The figures below are from the run of the commit that adds this note. The OTA and the bias generator are extracted from their layouts, and the integrators, comparator, clock generator, DAC and logic are schematic. Every run completed and no row was missed.
+
+| Bench and figure | Limit | slow_cold | fast_hot_1v7 | slow_res_low | fast_res_high |
+|---|---|---|---|---|---|
+| ota_gain gain_min_db | 50 min | 71.6 | 62.1 | 68.9 | 69.4 |
+| ota_gain CM error at zero, mV | | -0.7 | -3.9 | 2.5 | 1.0 |
+| ota_gain CM error at ±0.4 V, mV | ±20 | 13.9 | -6.4 | 0.9 | -0.3 |
+| ota_ac ugf_mhz | 40 min | 172.5 | 162.6 | 200.5 | 139.6 |
+| loops pm_dm1_deg / pm_cm1_deg | 45 min | 90.8 / 98.1 | 89.6 / 91.5 | 89.0 / 98.2 | 93.4 / 93.1 |
+| loops pm_dm2_deg / pm_cm2_deg | 45 min | 79.2 / 91.7 | 87.9 / 81.3 | 86.9 / 87.4 | 91.0 / 85.2 |
+| loops cp_ff | | 534.5 | 544.4 | 539.7 | 533.0 |
+| noise input_uvrms | 30 max | 23.9 | 29.7 | 29.0 | 24.9 |
+| noise sampled_thermal_uvrms | | 10.4 | 14.8 | 14.1 | 11.0 |
+| startup iref_ratio, range | 0.5 to 1.5 | 0.82 to 1.01 | 1.03 to 1.25 | 1.11 to 1.36 | 0.76 to 0.95 |
+| trim error_pct (code) | ±6 | -1.77 (10) | -0.13 (5) | 1.11 (3) | 1.42 (12) |
+| trim untrimmed_pct | | -10.0 | 12.9 | 23.0 | -15.6 |
+| comparator delay_ns_pos / neg | | 0.97 / 0.82 | 0.60 / 0.48 | 0.81 / 0.66 | 0.55 / 0.45 |
+| comparator correct | 1 | 1 | 1 | 1 | 1 |
+| clkgen nonoverlap_ns | 1.5 min | 3.76 | 3.12 | 3.42 | 2.64 |
+| clkgen early_lead_ns | 1 min | 2.85 | 2.63 | 2.80 | 2.17 |
+| dac levels_ok, nonoverlap_ns | | 1, 3.53 | 1, 2.91 | 1, 3.21 | 1, 2.47 |
+| ctrl intrst_cycles, dclear_cycles, bs_errors | 2, 1, 0 | 2, 1, 0 | 2, 1, 0 | 2, 1, 0 | 2, 1, 0 |
+
+The startup figures cover 1.7 and 1.9 V at -40 and 85 C at each crossing (1.7 V only at fast_hot_1v7). The limits of the CM error, the clock timing and the logic flags are design targets (doc/logic.md and the OTA notes in doc/analog.md), not rows.
+
+The noise is the row closest to its limit. At fast and hot with a low supply it reaches 29.7 uV against 30 uV, because the OTA runs near weak inversion there and its thermal noise, sampled at the end of the integrating phase, grows. The noise row itself is judged at tt, slow_cold and fast_hot, where it is met. We keep fast_hot_1v7 as a recorded case and did not make it a row.
+
+An earlier pass of the same crossings, with the bias drawn on 5 um fingers and the OTA extracted, missed ota_gain at slow_cold (45.5 dB, output CM 102 mV low). That failure and its fix are in doc/notes.md.
