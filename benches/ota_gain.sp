@@ -1,36 +1,6 @@
 OTA open-loop differential DC gain over +/-0.4 V output
 
-* SUPPLY AND REFERENCES
-vsup vdd 0 {vdd}
-vcmisrc vcmisrc 0 1.0
-rcmi vcmisrc vcmi 10
-vvcmsrc vcmsrc 0 0.9
-rvcm vcmsrc vcm 10
-
-* TRIM CODE 8 AND TESTER
-vtrim0 trim0src 0 0
-vtrim1 trim1src 0 0
-vtrim2 trim2src 0 0
-vtrim3 trim3src 0 {vdd}
-rtrim0 trim0src trim0 1k
-rtrim1 trim1src trim1 1k
-rtrim2 trim2src trim2 1k
-rtrim3 trim3src trim3 1k
-vtester testsrc 0 0.9
-rtester testsrc itest 10
-
-* BIAS AND BOTH OTAS
-xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
-xota inp inn outp outn outp outn vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
-* second integrator's OTA, there as the other load on the bias lines
-xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
-
-* INPUT
-* vhalf is half the differential input, and binn mirrors it so that the input CM stays at VCMI
-vhalf inpsrc vcmisrc dc 0
-binn innsrc vcmisrc v=-v(inpsrc,vcmisrc)
-rinp inpsrc inp 1k
-rinn innsrc inn 1k
+.include $ROOT/benches/ota_open_loop.sp
 
 .control
 set num_threads=1

@@ -130,9 +130,17 @@ call ``signoff sim``.
        either way with the step, so the control logic now clears the
        comparator's latch through that edge (dclear_n).
      - The modulator bench prints wrong_decisions (decisions against the
-       sign of x2 where |x2| exceeds 1 mV): RESULT_WRONG.
-       ``make sim-accuracy`` runs tt at the 2 ns step and at 0.5 ns and
-       counts the bits that differ: RESULT_ACCURACY.
+       sign of x2 where |x2| exceeds 1 mV), a row at three corners:
+       RESULT_WRONG. The old 2 ns deck at reltol 1e-3 gave 3 at tt (up to
+       9.6 mV). ``make sim-accuracy`` runs tt at the 2 ns step and at
+       0.5 ns and counts the bits that differ. Three attempts, all at tt:
+       (1) reltol 1e-4, before the clear, schematic cells: 68 of 200
+       differ from bit 3, the first decision after reset having gone both
+       ways. (2) reltol 3e-4 with KLU, the deck that CI runs: 6 of 200
+       differ from bit 43, because x2 moves by about 1 mV with the step.
+       (3) chgtol 1e-16 added: no bit differs and x2 stays within
+       0.41 mV, but a run takes about 27 CPU minutes against 12. Not met,
+       listed in signoff/pending as sim_accuracy.
    * - R3-2
      - The second OTA's output CM settles 28 mV below VCM at slow_cold when
        x2 reaches +0.34 V, because the CMFB pairs run out of range.
@@ -150,8 +158,9 @@ call ``signoff sim``.
      - moderate
      - The procedure fails a part whose best code leaves it outside ±6%,
        naming the end of the range, with a non-zero status.
-     - tests/test_trim.py, synthetic parts beyond each end with the
-       readings in both orders: RESULT_TRIM.
+     - tests/test_trim.py, synthetic parts beyond each end (k = 1.45,
+       1.6, 0.64 and 0.5) and just inside the limit (±5.9%), with the
+       readings in both orders, and untrimmable tester records: passes.
    * - R3-4
      - The noise estimate leaves out the OTA's broadband thermal noise
        sampled at the end of the integrating phase.
@@ -167,4 +176,5 @@ call ``signoff sim``.
      - monsd2/waves.py reports the settled range at the end of each phase
        over the counted window, and the peak apart.
      - tests/test_waves.py (a peak during reset recovery that the settled
-       figure must not see): RESULT_WAVES.
+       figure must not see, the larger value at the end of either phase):
+       passes. The waves bench itself was not run again after the change.

@@ -12,23 +12,23 @@ MISMATCH_TROUBLE := (^|[[:space:]])(Error|ERROR)|timestep too small|aborted
 # failed, and the target then fails after printing its statistics.
 .PHONY: mismatch mismatch-comparator mismatch-ota mismatch-tail
 
-# $(1) bench, $(2) corner, $(3) more options, $(4) figures
+# $(1) bench, $(2) corner, $(3) figures
 define mismatch_run
 	@mkdir -p build/mismatch
 	@echo "== $(1) at $(2), seed $(MISMATCH_SEED), $(MISMATCH_SAMPLES) samples"
 	@start=$$(date +%s); \
-	$(SIGNOFF) sim signoff/monsd2.toml $(1) --corner $(2) $(3) --samples $(MISMATCH_SAMPLES) \
+	$(SIGNOFF) sim signoff/monsd2.toml $(1) --corner $(2) --samples $(MISMATCH_SAMPLES) \
 		--seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/signoff/mismatch-$(1)-$(2) \
 		> build/mismatch/$(1).$(2).log 2>&1; \
 	echo "signoff sim exited with $$? after $$(( $$(date +%s) - start )) s, log build/mismatch/$(1).$(2).log"
 	@(cd build/signoff/mismatch-$(1)-$(2)/netlists && md5sum *.spice | sed 's/^/netlist /') || echo "no netlists"
-	@echo "seed,status,$$(echo $(4) | tr ' ' ,)" > build/mismatch/$(1).$(2).csv
+	@echo "seed,status,$$(echo $(3) | tr ' ' ,)" > build/mismatch/$(1).$(2).csv
 	@for k in $$(seq 1 $(MISMATCH_SAMPLES)); do \
 		seed=$$(( $(MISMATCH_SEED) * 10000 + k )); \
 		folder=build/signoff/mismatch-$(1)-$(2)/spec/$(1)/$(2)_sample_$$seed; \
 		log=$$(ls $$folder/run.log $$folder/command.log 2>/dev/null | head -n 1); \
 		status=ok; values=; \
-		for figure in $(4); do \
+		for figure in $(3); do \
 			value=$$([ -n "$$log" ] && sed -n "s/^$$figure = \([-+0-9.eE]*\)$$/\1/p" $$log | tail -n 1); \
 			[ -n "$$value" ] || status=failed; \
 			values="$$values,$$value"; \
@@ -76,15 +76,15 @@ mismatch:
 	$(MAKE) --no-print-directory -j1 -k mismatch-comparator mismatch-ota mismatch-tail
 
 mismatch-comparator:
-	$(call mismatch_run,comparator_offset,tt,,offset_mv)
-	$(call mismatch_run,comparator_offset,slow_cold,,offset_mv)
+	$(call mismatch_run,comparator_offset,tt,offset_mv)
+	$(call mismatch_run,comparator_offset,slow_cold,offset_mv)
 	$(call mismatch_verdict,comparator_offset.tt comparator_offset.slow_cold)
 
 mismatch-ota:
-	$(call mismatch_run,ota_offset,tt,,offset_mv)
-	$(call mismatch_run,ota_offset,slow_cold,,offset_mv)
+	$(call mismatch_run,ota_offset,tt,offset_mv)
+	$(call mismatch_run,ota_offset,slow_cold,offset_mv)
 	$(call mismatch_verdict,ota_offset.tt ota_offset.slow_cold)
 
 mismatch-tail:
-	$(call mismatch_run,tail_trim,tt,,tail_ua code)
+	$(call mismatch_run,tail_trim,tt,tail_ua code)
 	$(call mismatch_verdict,tail_trim.tt)

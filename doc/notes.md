@@ -88,3 +88,10 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Drains shorted to gates in the bias.** Tcl divides whole numbers as integers, so w/2 gave 2 for w = 5, and the gate line landed on the strip ends. The script divides by 2.0.
 - **Short multi-finger switches.** For an nfet under 0.26 um long with more than one finger, the generator alternates the gate contacts between top and bottom. The trim switches are single fingers.
 - **Dark layout pictures.** KLayout's view added every layer of the file before ours, so the pictures came out dark. scripts/layout_png.py clears the layers first.
+
+## Mismatch benches
+
+- **No single mismatch sample.** `signoff sim --samples 1` is refused, so each mismatch target runs all its samples in one call, two at a time, and reads each sample's folder.
+- **Trip point moved with the step.** At 100 ps steps the comparator's trip point moved by about 0.2 mV and showed a false hysteresis of 0.08 to 0.23 mV. At 20 ps it agreed with 10 ps within 0.03 mV, so the offset search is coarse at 100 ps and fine at 20 ps.
+- **Control-language traps.** `repeat $var` is not expanded, so the searches loop with `while`. `meas` refuses noise plots, so the white density comes from one-point noise runs. A `let` vector is lost once a later analysis opens a new plot, so values are kept with `set`.
+- **Extracted device names.** The extracted OTA splits xm9 and xm10 into renumbered fingers, so the tail-current bench finds the tail devices by their nets, and sums |id| because ngspice gives a BSIM4 finger's id positive whichever end is the drain.
