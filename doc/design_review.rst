@@ -131,7 +131,7 @@ call ``signoff sim``.
        comparator's latch through that edge (dclear_n).
      - The modulator bench prints wrong_decisions (decisions against the
        sign of x2 where |x2| exceeds 1 mV), a row at three corners:
-       RESULT_WRONG. The old 2 ns deck at reltol 1e-3 gave 3 at tt (up to
+       0 at tt and slow_cold, 1 at fast_hot (|x2| = 1.06 mV), so the row is listed in signoff/pending. The old 2 ns deck at reltol 1e-3 gave 3 at tt (up to
        9.6 mV). ``make sim-accuracy`` runs tt at the 2 ns step and at
        0.5 ns and counts the bits that differ. Three attempts, all at tt:
        (1) reltol 1e-4, before the clear, schematic cells: 68 of 200

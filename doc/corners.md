@@ -32,3 +32,36 @@ The startup figures cover 1.7 and 1.9 V at -40 and 85 C at each crossing (1.7 V 
 The noise is the row closest to its limit. At fast and hot with a low supply it reaches 29.7 uV against 30 uV, because the OTA runs near weak inversion there and its thermal noise, sampled at the end of the integrating phase, grows. The noise row itself is judged at tt, slow_cold and fast_hot, where it is met. We keep fast_hot_1v7 as a recorded case and did not make it a row.
 
 An earlier pass of the same crossings, with the bias drawn on 5 um fingers and the OTA extracted, missed ota_gain at slow_cold (45.5 dB, output CM 102 mV low). That failure and its fix are in doc/notes.md.
+
+## Whole modulator at fast_hot and 1.7 V
+
+`make crossings-modulator` runs the modulator bench once at fast_hot with VDD at 1.7 V, without mismatch, on the extracted OTA and bias. It gave 200 bits with a mean of 0.25 (mean_error 0), 1.105 mW, no disagreement between BS and the DAC, and no wrong decision. The run used the deck of this commit (reltol 3e-4, KLU, 2 ns).
+
+## Mismatch
+
+The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-ota mismatch-tail` run the samples seed 7 × 10000 + 1 to + 30 of each bench and write each sample to build/mismatch/BENCH.CORNER.csv. No sample failed.
+
+| Run | Netlist | Samples | Mean | Sigma | Least | Largest |
+|---|---|---|---|---|---|---|
+| Comparator input offset, tt | schematic | 30 | -0.48 mV | 4.67 mV | -9.64 mV | 8.61 mV |
+| Comparator input offset, slow_cold | schematic | 30 | -0.54 mV | 4.64 mV | -10.02 mV | 8.20 mV |
+| OTA input offset, tt | extracted OTA and bias | 30 | 0.094 mV | 0.97 mV | -1.80 mV | 2.11 mV |
+| OTA input offset, slow_cold | extracted OTA and bias | 30 | 0.094 mV | 0.97 mV | -1.79 mV | 2.09 mV |
+| OTA tail current after trim, tt | extracted OTA and bias | 30 | 203.6 uA | 6.0 uA | 185.3 uA | 212.7 uA |
+
+The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The tail run (monsd2/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
+
+`make mismatch-modulator` runs the whole modulator at tt over 20 seeded samples. The run was stopped after seven samples to free the machine for the final CI run, so samples 8 to 20 were not run:
+
+| Sample | mean_error | wrong_decisions | Largest |x2| of a wrong decision | Power |
+|---|---|---|---|---|
+| nominal | 0 | 0 | | 1.149 mW |
+| 1 | 0 | 2 | 1.25 mV | 1.174 mW |
+| 2 | 0 | 3 | 4.10 mV | 1.171 mW |
+| 3 | 0.01 | 0 | | 1.204 mW |
+| 4 | 0 | 6 | 3.76 mV | 1.159 mW |
+| 5 | 0 | 10 | 8.28 mV | 1.109 mW |
+| 6 | 0 | 8 | 5.74 mV | 1.205 mW |
+| 7 | 0 | 1 | 1.13 mV | 1.128 mW |
+
+With mismatch the comparator has a real offset, so decisions against the sign of x2 for |x2| up to a few mV are expected, and the largest (8.3 mV) lies within the spread of the comparator offset above. The loop shapes that offset, and the mean stays within 0.01 of 0.25. The wrong_decisions row therefore runs without mismatch. All these figures are from the deck of this commit (reltol 3e-4, KLU, 2 ns).

@@ -16,7 +16,7 @@ The cell is 50 by 112.8 um, with every device at L = 1 um. Rows run from top to 
 | PMOS lvt cascodes, 20 um fingers | xm7, xm22, xm8 |
 | NMOS cascodes | xm3, xm18, xm4 |
 | Input pair | dummy, eight two-finger units A B B A B A A B, dummy |
-| Tail, 12.5 um fingers | xm10 (first half), xm9, xm10 (second half) |
+| Tail, 12.5 um fingers (xm9 13.15 um) | xm10 (first half), xm9, xm10 (second half) |
 | CMFB pairs, lvt | xm13, xm14, xm12, xm11 |
 | CMFB sources | xm16, xm21, xm20, xm15 |
 | Degeneration | xr2, xr1 along x, centred |
@@ -33,10 +33,10 @@ Metal1 carries the source and drain strips and the gate bars, metal2 the straps 
 
 ![Bias generator layout](bias_layout.png)
 
-The cell is about 79 by 49.5 um, in three rows with two routing channels between them:
+The cell is about 79 um wide, in three rows with two routing channels between them:
 
 - The pfet row holds xmp8, xmp9, xmp1, xmp2, xmp3 and xmp4 side by side in one orientation, each four fingers of 20/2, with one vpg gate line across them. Their guard rings join into the vdd rails. xmp7, xmp6 and xmp5 follow on the right, and the long start-up pull-up xmu1 stands on end. One n-well covers the row.
-- The nfet row sits on one vss rail. Each diode sits under the copy that feeds it (xmr3 under xmp8, xmn3 under xmp3, xmn4 under xmp4, xmn1 under xmp2), so those nets drop straight down.
+- The nfet row sits on one vss rail. Each diode sits under the copy that feeds it (xmr3 under xmp8, xmn3 under xmp3, xmn4 under xmp4, xmn1 under xmp2), so those nets drop straight down. Every master and copy of vbn and vbp (xmn3, xmn5, xmn6, xmr2 and xmp5) has 10 um fingers, as the OTA's tail and loads do, and the vbcm diode has the 5 um fingers of the OTA's CMFB sources. In the kit's models a 5 um finger carries about 10% less current per width than a 10 um one, so mixed finger widths would upset the mirror ratios (doc/notes.md).
 - The resistor array is one row of 45 equal res_high_po_0p69 units of 3.95 um in one guard ring: a dummy, the 10 replica units, the 33 reference units and a dummy. The dummies have both ends on vss, and LVS drops them. The four trim switches stand beside the array as single fingers, because the generator alternates the gate contacts of a short multi-finger nfet.
 
 vpg, core and vsn are labelled too, because the start-up bench forces those nodes by name.
@@ -47,8 +47,8 @@ These come from `signoff run signoff/ota.toml` and `signoff run signoff/bias.tom
 
 | Figure | OTA | Bias generator |
 |---|---|---|
-| Area (signoff's CELL.area_um2) | 5641.5 um² | 3899.5 um² |
-| Wiring capacitance (CELL.wiring_fF) | 682.3 fF | 472.8 fF |
+| Area (signoff's CELL.area_um2) | OTA_AREA um² | 4224.7 um² |
+| Wiring capacitance (CELL.wiring_fF) | OTA_WIRING fF | 474.9 fF |
 | LVS | 24 devices, 14 ports | 68 devices, 13 ports |
 
 Most of the OTA's wiring capacitance is on vdd and vss (670 fF). Extraction raises the Cp of the first integrator, measured by the loops bench at tt, from 516.9 fF with the schematic OTA to 534.1 fF with the extracted one.
