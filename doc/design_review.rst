@@ -7,9 +7,10 @@ R2-1 comes from a second reading of the plan. R3-1 to R3-5 come from a
 review of the first cut on transistors, which read its netlists and the
 waveforms of the whole run at tt and slow_cold. Each row gives the failing
 case, its severity, the fix that the design carries, and the test or run
-that covers it with its present result. Results of DR1 to R2-1 are schematic simulations at trim code 8. R3-1 to
-R3-5 were run with the OTA and the bias generator extracted from their
-layouts. Rows of the specification are judged by
+that covers it with its present result. The design-review runs without a row (make dr1, dr2, dr3) are schematic
+simulations at trim code 8. The rows that signoff judges, and R3-1 to R3-5,
+were run with the OTA and the bias generator extracted from their layouts,
+in the CI run of the commit that last changed this table. Rows of the specification are judged by
 ``signoff run signoff/monsd2.toml``; the other runs are make targets that
 call ``signoff sim``.
 
@@ -78,23 +79,25 @@ call ``signoff sim``.
        closest.
      - tests/test_trim.py (k = 0.85, 1.0, 1.215 give codes 12, 8, 3 in
        both orders, garbled and missing records fail): passes. Row
-       bias_trim at five corners: worst error 2.15%.
+       bias_trim at five corners: worst error -1.77%, extracted bias.
    * - DR7
      - The unity-gain frequency was aimed at slow_cold, while fast_hot
        gives about 0.83 of it.
      - serious
      - 60 MHz aimed at every corner.
-     - Row ota_ugf at three corners: least 163 MHz against 40 MHz.
+     - Row ota_ugf at three corners: least 166 MHz against 40 MHz,
+       extracted OTA.
    * - DR8
      - Wide switches and a pair sized for flicker put 0.7 to 1.0 pF on
        the summing node, and the noise reaches 33 to 35 uV.
      - serious
      - Cp budget of 0.5 pF including switches, kT/C at cap low.
      - loops and noise measure Cp on the first integrator network:
-       517, 514 and 524 fF at tt, slow_cold and fast_hot, about 3% over the 0.5 pF budget, which we have not
-       recovered yet. The noise bench refers the OTA noise with the
+       537, 535 and 543 fF at tt, slow_cold and fast_hot with the OTA
+       extracted, 7 to 9% over the 0.5 pF budget, which we have not
+       recovered. The noise bench refers the OTA noise with the
        measured Cp, and row noise is met at three corners (worst
-       25.3 uV against 30 uV).
+       29.8 uV against 30 uV with the sampled thermal term of R3-4).
    * - DR9
      - 20 + 200 cycles is exactly 44 us, with no room for reset and the
        synchroniser.
@@ -150,7 +153,7 @@ call ``signoff sim``.
        masters were redrawn with the OTA's finger width, and the fixed
        tail was resized for the remaining ratio error.
      - ota_gain prints the CM error at zero and at both ends of its sweep,
-       extracted: RESULT_CM. The crossings in doc/corners.md stay within
+       extracted, at zero and at the ends: 0.8 / -1.3 mV at tt, -0.7 / 13.9 mV at slow_cold, 2.6 / 3.3 mV at fast_hot (before the change -47 mV at the ends at slow_cold). The crossings in doc/corners.md stay within
        14 mV.
    * - R3-3
      - The trim procedure gives code 0 and exit status 0 to a part still 9%
@@ -168,7 +171,7 @@ call ``signoff sim``.
      - The noise bench adds that term from the white density of .noise and
        the closed-loop noise bandwidth, referred by (1 + Cp/Cs1) and
        divided by the OSR, and prints it apart.
-     - Row noise at three corners, extracted: RESULT_NOISE.
+     - Row noise at three corners, extracted: 26.7, 23.9 and 29.8 uV at tt, slow_cold and fast_hot, of which the sampled thermal term is 12.3, 10.4 and 14.8 uV. The first-order bandwidth may be low, because the input-referred density rises above 500 MHz. Integrating the spectrum to 2 GHz gave about 1.4 times the rms, which would put fast_hot near 32 uV. Not resolved.
    * - R3-5
      - The waveform review's x1 and x2 peaks include the recovery from
        reset.
@@ -177,4 +180,7 @@ call ``signoff sim``.
        over the counted window, and the peak apart.
      - tests/test_waves.py (a peak during reset recovery that the settled
        figure must not see, the larger value at the end of either phase):
-       passes. The waves bench itself was not run again after the change.
+       passes. waves at tt: settled |x1| 0.207 V and |x2| 0.142 V, peaks
+       0.304 V and 0.163 V. At slow_cold: settled 0.189 V and 0.131 V,
+       peaks 0.266 V at 7.0 us and 0.153 V at 10.2 us, inside a phase
+       of the counted window. No peak now comes from the reset recovery.

@@ -14,34 +14,40 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), at trim code 8, from `signoff run signoff/monsd2.toml` as CI runs it (the run of the commit that adds this table, schematic netlists, 2026-12-25). The model rows are not built yet.
+The OTA and the bias generator are drawn, and every row below simulates them as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The figures are from `signoff run` on each configuration as CI runs it (the run of the commit that adds this table, 2026-12-25), at trim code 8 unless the row trims. The model rows are not built yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| DC mean error, quarter scale, 200 bits, whole circuit | 0.02 max | 0 | 0 | 0.01 | schematic, transistors |
-| DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | schematic, transistors |
-| Supply power, whole circuit | 3 mW max | 1.10 mW | | | schematic, transistors |
-| OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.7 dB | 71.0 dB | 66.3 dB | schematic |
-| OTA unity-gain frequency, first-integrator load | 40 MHz min | 163 MHz | 168 MHz | 165 MHz | schematic |
-| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 23.1 uV | 21.1 uV | 25.3 uV | schematic, .noise estimate plus kT/C |
-| Phase margin, integrator 1 differential / common mode | 45 deg min | 93 / 90 | 92 / 92 | 88 / 88 | schematic |
-| Phase margin, integrator 2 differential / common mode | 45 deg min | 91 / 80 | 80 / 85 | 87 / 79 | schematic |
-| Reference current after start-up, share of 10 uA, 1.7 and 1.9 V, -40 and 85 C | 0.5 to 1.5 | 0.90 to 1.12 | 0.81 to 1.01 | 1.02 to 1.27 | schematic |
-| Bias current error after trim, 27 C | ±6% | -0.03% | 2.15% | 1.65% | schematic |
+| DC mean error, quarter scale, 200 bits, whole circuit | 0.02 max | 0 | 0 | 0 | extracted OTA and bias, other blocks schematic |
+| DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | extracted OTA and bias, other blocks schematic |
+| Supply power, whole circuit | 3 mW max | 1.15 mW | | | extracted OTA and bias, other blocks schematic |
+| Decisions against the sign of x2 over 1 mV, whole circuit | 0 max | 0 | 0 | 1 (open) | extracted OTA and bias, other blocks schematic |
+| OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.1 dB | 71.6 dB | 64.2 dB | extracted OTA and bias |
+| OTA unity-gain frequency, first-integrator load | 40 MHz min | 166 MHz | 172 MHz | 168 MHz | extracted OTA and bias |
+| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 26.7 uV | 23.9 uV | 29.8 uV | extracted OTA and bias, schematic integrator, .noise estimate plus sampled thermal and kT/C |
+| Phase margin, integrator 1 differential / common mode | 45 deg min | 93 / 95 | 91 / 98 | 88 / 92 | extracted OTA and bias, schematic integrator |
+| Phase margin, integrator 2 differential / common mode | 45 deg min | 90 / 86 | 79 / 92 | 86 / 81 | extracted OTA and bias, schematic integrator |
+| Reference current after start-up, share of 10 uA, 1.7 and 1.9 V, -40 and 85 C | 0.5 to 1.5 | 0.90 to 1.12 | 0.82 to 1.01 | 1.03 to 1.27 | extracted bias, OTA loads |
+| Bias current error after trim, 27 C | ±6% | 0.43% | -1.77% | -1.70% | extracted bias |
 | SNDR, -6 dBFS, model | 72 dB min | | not built | | model |
 
-The trim row also runs at the resistor crossings: after trim the error is 0.44% at slow_res_low and 1.17% at fast_res_high, from an untrimmed +22.2% and -15.8% (code 8). The untrimmed error is -0.03% at tt, -10.6% at slow_cold and +14.8% at fast_hot.
+The drawn cells are also judged alone: signoff/ota.toml gives ota_ugf_drawn 165.6, 171.7 and 167.2 MHz at tt, slow_cold and fast_hot, and signoff/bias.toml gives bias_trim_drawn within 1.8% at all five corners. Both end SIGNOFF PASS, with zero DRC errors and an LVS match (doc/layout.md). The OTA's output CM stays within 14 mV of VCM over ±0.4 V differential at the three corners (0.8 / -1.3 mV at tt, -0.7 / 13.9 mV at slow_cold and 2.6 / 3.3 mV at fast_hot, at zero and at the ends of the ota_gain sweep).
 
-The whole-circuit run at tt (230 cycles, 46 us) takes about 4 to 5 minutes on one thread (275 s for the waveform run below, with other simulations sharing the machine; about 7 minutes each when CI runs eight of them at once on 8 cores). `make waves` runs the same testbench at tt with more nodes saved and reads its waveforms from the first cycle after reset to the last counted bit (monsd2/waves.py; the CM errors are read 2 ns before each rising clock edge):
+The trim row also runs at the resistor crossings: after trim the error is 1.11% at slow_res_low and 1.42% at fast_res_high, from an untrimmed +23.0% and -15.6% (code 8). The untrimmed error is 0.43% at tt, -10.0% at slow_cold and +15.1% at fast_hot. In the mismatch samples of dc_mean_mismatch, decisions against the sign of x2 are expected up to the comparator's offset (sigma 4.7 mV), and doc/corners.md lists them.
 
-| What | Figure |
-|---|---|
-| Least non-overlap of p1 and p2 | 2.65 ns |
-| Least lead of the early phases' fall | 2.38 ns |
-| Largest |x1| and |x2|, differential | 0.30 V, 0.16 V |
-| OTA output CM at the end of each phase, largest error from VCM | 2.4 mV |
-| Summing-node CM at the end of each phase, largest error from VCMI | 9.6 mV |
-| Bits of BS that differ from the decision the DAC used | 0 of 200 |
+The whole-circuit deck runs at reltol 3e-4 with KLU and a 2 ns maximum step (doc/design_review.rst, R3-1). One run took up to about 15.5 CPU minutes in CI, with eight of them at once on 8 cores, which is over the 12 minutes aimed at, and the whole CI run took 21 minutes. Its bits still change when the step is cut by four (6 of 200 at tt), which stays open in signoff/pending.
+
+`make waves` runs the same testbench with more nodes saved and reads its waveforms (monsd2/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` on this commit (extracted OTA and bias):
+
+| What | tt | slow_cold |
+|---|---|---|
+| Least non-overlap of p1 and p2 | 3.12 ns | 3.96 ns |
+| Least lead of the early phases' fall | 2.55 ns | 2.97 ns |
+| Largest settled |x1| and |x2| | 0.207 V, 0.142 V | 0.189 V, 0.131 V |
+| Peak |x1| and |x2|, and when | 0.304 V at 39.4 us, 0.163 V at 39.6 us | 0.266 V at 7.0 us, 0.153 V at 10.2 us |
+| OTA output CM, largest error from VCM | 2.2 mV | 0.4 mV |
+| Summing-node CM, largest error from VCMI | 9.1 mV | 4.3 mV |
+| Bits of BS that differ from the decision the DAC used | 0 of 200 | 0 of 200 |
 
 ## Blocks
 
@@ -96,4 +102,4 @@ The project needs these tools, which the machine provides: ngspice, Yosys with r
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built. In short: the Python model and the rows that use it (sndr, model_agreement), the logic testbench and OpenROAD flow, the OTA and bias layouts, three of the four planted faults and the datasheet.
+signoff/pending lists every row and part not met or not built. In short: the Python model and the rows that use it (sndr, model_agreement), the logic testbench and OpenROAD flow, two of the four planted faults, the datasheet, one wrong decision at fast_hot, and the whole-circuit deck whose bits still move with the time step.

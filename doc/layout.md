@@ -43,19 +43,19 @@ vpg, core and vsn are labelled too, because the start-up bench forces those node
 
 ## Figures
 
-These come from `signoff run signoff/ota.toml` and `signoff run signoff/bias.toml` on the layouts of this commit (extracted).
+These come from `signoff run signoff/ota.toml` and `signoff run signoff/bias.toml` in the CI run of this commit (extracted).
 
 | Figure | OTA | Bias generator |
 |---|---|---|
-| Area (signoff's CELL.area_um2) | OTA_AREA um² | 4224.7 um² |
-| Wiring capacitance (CELL.wiring_fF) | OTA_WIRING fF | 474.9 fF |
+| Area (signoff's CELL.area_um2) | 5641.5 um² | 4224.7 um² |
+| Wiring capacitance (CELL.wiring_fF) | 684.2 fF | 474.9 fF |
 | LVS | 24 devices, 14 ports | 68 devices, 13 ports |
 
-Most of the OTA's wiring capacitance is on vdd and vss (670 fF). Extraction raises the Cp of the first integrator, measured by the loops bench at tt, from 516.9 fF with the schematic OTA to 534.1 fF with the extracted one.
+Most of the OTA's wiring capacitance is on vdd and vss. Extraction raises the Cp of the first integrator, measured by the loops bench at tt, from 516.9 fF with the schematic OTA to 536.6 fF with the extracted one (534.5 and 543.1 fF at slow_cold and fast_hot).
 
 | Row, extracted | tt | slow_cold | fast_hot | slow_res_low | fast_res_high |
 |---|---|---|---|---|---|
-| ota_ugf_drawn (40 MHz min) | 165.9 MHz | 171.5 MHz | 167.6 MHz | | |
+| ota_ugf_drawn (40 MHz min) | 165.6 MHz | 171.7 MHz | 167.2 MHz | | |
 | bias_trim_drawn (±6%) | 0.43% | -1.77% | -1.70% | 1.11% | 1.42% |
 
 The bias generator's untrimmed error at code 8 is 0.43%, -10.0%, 15.1%, 23.0% and -15.6% at the same five corners.

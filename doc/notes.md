@@ -78,6 +78,7 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **The drawn cells put the output CM 100 mV low.** With both cells extracted, the output CM sat 102 mV low at slow_cold and ota_gain fell to 45 dB. With the schematic OTA and the extracted bias alone it was 123 mV low. The bias drew its vbn and vbp masters as 5 um fingers, while the OTA's tail and loads have 10 to 12.5 um fingers. In the kit's models a 5 um finger carries about 10% less current per width than a 10 um one (ss, -40 C), so the tail ran 10% strong against the loads, and the CMFB could not take that up. The bias now draws every vbn and vbp master and copy (xmn3, xmn5, xmn6, xmr2, xmp5) with 10 um fingers. The remaining offset (+37 mV at all three corners, a fixed ratio error) was taken out with the fixed tail, now 12 fingers of 13.15 um. The CM error over ±0.4 V is then within 14 mV at three corners, extracted.
 - **Comparator decisions against the sign of x2.** In the whole run at tt, 3 of 200 decisions went against the sign of x2 read 2 ns before the clock edge, for |x2| up to 9.6 mV. The comparator bench at a 2 ns maximum step and the default reltol of 1e-3 gets even ±5 mV wrong, while at 10 ps it resolves ±0.5 mV. The error was the simulator's, not the comparator's. With reltol 1e-4 or 3e-4 the bench resolves ±0.05 mV at 2 ns steps, and the whole run shows no wrong decision.
 - **The first decision after reset was a coin toss.** At the edge where INTRST falls, the second integrator is still reset and the comparator sees under 1 uV. Two runs that differed only in their step took opposite first decisions and then followed different trajectories from the third counted bit on (68 of 200 bits differed). The control logic now holds the comparator's latch at -1 through that edge (dclear_n), so every run starts the same way.
+- **Bits that still move with the step.** With the first decision fixed, the tt run at 2 ns and at 0.5 ns (reltol 3e-4, KLU) still differed in 6 of 200 bits, from bit 43 on, because x2 read at the decisions moved by about 1 mV between the two steps and one decision sat at 0.47 mV. Adding chgtol 1e-16, which tightens the truncation test on the small switch and junction capacitances, brought the two runs within 0.41 mV of each other and no bit differed, but a run then took about 27 CPU minutes. CI keeps reltol 3e-4 with KLU, and the item stays open.
 - **Whole run too slow on the extracted cells.** The extracted OTA and bias have their fingers as separate devices, and with reltol 1e-4 a 4 us stretch took 145 s against 89 s on the schematic. KLU in place of Sparse and reltol 3e-4 brought it to 88 s.
 
 ## Layout
