@@ -73,6 +73,8 @@ These are schematic runs of `make comparator clkgen dac ctrl-bench CORNER=...` (
 | ctrl bs_errors | 0 | 0 | 0 |
 | ctrl complement_skew_ns | 0.388 | 0.729 | 0.361 |
 
+These figures predate the latch clear. With the nand3 latch and dclear_n, the comparator bench at tt gave 0.659 ns and 0.539 ns with correct = 1, and the ctrl bench gave dclear_cycles = 1 with every other flag as above. The four crossings of doc/corners.md were run on the present logic.
+
 At fast_hot with VDD at 1.7 V (`--at vdd=1.7`), clkgen gave nonoverlap_ns = 3.12 and early_lead_ns = 2.63. The comparator was run there only before the en gating was added (0.55 ns and 0.47 ns, correct = 1).
 
 The ctrl bench was also run on two netlists built from altered copies of the RTL. Three hold cycles gave intrst_cycles = 3, and BS clocked on the rising edge gave bs_errors = 6.
