@@ -1,11 +1,9 @@
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from monsd2 import trim
-from monsd2.trim_bench import (LEAST_CURRENT, NGSPICE_TIMEOUT, RAMP, SETTLE_TOLERANCE, SETTLE_WINDOWS, STOP,
-                               BenchError, Tester, environment, trim_pins, window_average)
+from monsd2.trim_bench import (LEAST_CURRENT, RAMP, SETTLE_TOLERANCE, SETTLE_WINDOWS, STOP, BenchError, Tester,
+                               environment, run_deck, trim_pins, window_average)
 
 TAIL_NET = "tail"
 GROUND_NET = "vss"
@@ -81,40 +79,6 @@ def tail_devices(netlist):
     if not probes:
         raise BenchError(f"{netlist}: no nfet between {TAIL_NET} and {GROUND_NET} in subcircuit ota")
     return probes
-
-
-def run_deck(folder, name, text):
-    """Run one deck in batch and return its wrdata columns, time first."""
-    deck = folder / f"{name}.sp"
-    data = folder / f"{name}.data"
-    log = folder / f"{name}.log"
-    data.unlink(missing_ok=True)
-    deck.write_text(text.replace("{data}", data.name))
-
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice ran over {NGSPICE_TIMEOUT} s") from None
-    log.write_text(run.stdout)
-
-    if run.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log.name}")
-    trouble = re.search(r"^.*(error|timestep too small|simulation\(s\) aborted|no such vector).*$",
-                        run.stdout, re.IGNORECASE | re.MULTILINE)
-    if trouble:
-        raise BenchError(f"{deck.name}: {trouble.group(0).strip()}")
-    if not data.exists():
-        raise BenchError(f"{deck.name}: ngspice wrote no data")
-
-    rows = [[float(word) for word in line.split()] for line in data.read_text().splitlines() if line.strip()]
-    if not rows or any(len(row) != len(rows[0]) for row in rows):
-        raise BenchError(f"{data.name}: ragged or empty data")
-    columns = list(zip(*rows))
-    times = list(columns[0])
-    if times[-1] < STOP * (1 - 1e-6):
-        raise BenchError(f"{deck.name}: transient stopped before {STOP * 1e6:g} us")
-    return times, [list(column) for column in columns[1::2]]
 
 
 def settled(name, times, values):

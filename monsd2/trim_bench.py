@@ -79,15 +79,47 @@ def trim_pins(code):
     return "\n".join(lines)
 
 
-def read_data(path):
-    times, currents = [], []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) != 2:
-            raise BenchError(f"{path}: unexpected line '{line}'")
-        times.append(float(words[0]))
-        currents.append(float(words[1]))
-    return times, currents
+def run_deck(folder, name, text):
+    """Run one deck in batch and return its wrdata columns, time first.
+
+    text holds {data} where the deck names its wrdata file.
+    """
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.data"
+    log = folder / f"{name}.log"
+    data.unlink(missing_ok=True)
+    deck.write_text(text.replace("{data}", data.name))
+
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice ran over {NGSPICE_TIMEOUT} s") from None
+    log.write_text(run.stdout)
+
+    if run.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log.name}")
+    trouble = re.search(r"^.*(error|timestep too small|simulation\(s\) aborted|no such vector).*$",
+                        run.stdout, re.IGNORECASE | re.MULTILINE)
+    if trouble:
+        raise BenchError(f"{deck.name}: {trouble.group(0).strip()}")
+    if not data.exists():
+        raise BenchError(f"{deck.name}: ngspice wrote no data")
+
+    rows = []
+    for line in data.read_text().splitlines():
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise BenchError(f"{data.name}: unexpected line '{line}'") from None
+    rows = [row for row in rows if row]
+    if not rows or any(len(row) != len(rows[0]) for row in rows):
+        raise BenchError(f"{data.name}: ragged or empty data")
+    columns = list(zip(*rows))
+    times = list(columns[0])
+    if times[-1] < STOP * (1 - 1e-6):
+        raise BenchError(f"{deck.name}: transient stopped before {STOP * 1e6:g} us")
+    return times, [list(column) for column in columns[1::2]]
 
 
 def window_average(times, values, start, stop):
@@ -117,35 +149,12 @@ class Tester:
         return self.readings[code]
 
     def simulate(self, code):
-        name = f"trim_code{code:02d}"
-        deck = self.folder / f"{name}.sp"
-        data = self.folder / f"{name}.data"
-        log = self.folder / f"{name}.log"
-        data.unlink(missing_ok=True)
-        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist,
-                                    ramp=RAMP, stop=STOP, trim_pins=trim_pins(code),
-                                    data=data.name))
-
-        try:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, text=True,
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                 timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck.name}: ngspice ran over {NGSPICE_TIMEOUT} s") from None
-        log.write_text(run.stdout)
-
-        if run.returncode != 0:
-            raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log.name}")
-        trouble = re.search(r"^.*(error|timestep too small|simulation\(s\) aborted).*$",
-                            run.stdout, re.IGNORECASE | re.MULTILINE)
-        if trouble:
-            raise BenchError(f"{deck.name}: {trouble.group(0).strip()}")
-        if not data.exists():
-            raise BenchError(f"{deck.name}: ngspice wrote no data")
-
-        times, currents = read_data(data)
-        if not times or times[-1] < STOP * (1 - 1e-6):
-            raise BenchError(f"{deck.name}: transient stopped before {STOP * 1e6:g} us")
+        text = DECK.format(code=code, header=self.header, netlist=self.netlist, ramp=RAMP, stop=STOP,
+                           trim_pins=trim_pins(code), data="{data}")
+        times, columns = run_deck(self.folder, f"trim_code{code:02d}", text)
+        if len(columns) != 1:
+            raise BenchError(f"trim_code{code:02d}: {len(columns)} vectors, expected ITEST alone")
+        currents = columns[0]
 
         early, late = (window_average(times, currents, *window) for window in SETTLE_WINDOWS)
         if late < LEAST_CURRENT:
