@@ -4,17 +4,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim waves check signoff pending
+.PHONY: all build deps sim waves check signoff pending
 all: build
 
 include $(sort $(wildcard mk/*.mk))
 
 build: build/ctrl/ctrl.sp layout
 
+# PYTHON PACKAGES
+# Installed only when one of requirements.txt is missing, as .ci/run does.
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2> /dev/null \
+		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # WHOLE MODULATOR AT TT
-sim: build
+# The nominal run alone, without the mismatch samples of dc_mean_mismatch
+sim: deps build
 	mkdir -p build/runs
-	$(SIGNOFF) sim signoff/monsd2.toml modulator --corner tt | tee build/runs/modulator.tt.log
+	$(SIGNOFF) sim signoff/monsd2.toml modulator --corner tt --samples 0 | tee build/runs/modulator.tt.log
 	@grep -q 'modulator tt: .*mean_error=' build/runs/modulator.tt.log
 
 # WAVEFORM REVIEW AT TT
@@ -26,7 +33,7 @@ waves: build
 # CI
 # Every configuration runs whole. Only SIGNOFF PASS is signed off, and
 # OPEN passes CI while the pending list names every open item.
-check: build test signoff
+check: deps build test signoff
 
 signoff: build pending
 	mkdir -p build/runs

@@ -77,6 +77,7 @@ foreach k 1 2
   let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
   let loopdb = db(loop)
   let loopph = 180 / pi * cph(loop)
+  wrdata loop_dm{$k}.dat loopdb loopph
   meas ac fc_dm{$k} when loopdb=0 fall=1
   meas ac ph_dm{$k} find loopph at=fc_dm{$k}
   meas ac t0_dm{$k} find loopdb at=1e3
@@ -127,10 +128,20 @@ end
 alterparam i3 = 1
 reset
 ac lin 1 $fcp $fcp
-let ctotal = imag(1 / v(s3p)) / (2 * pi * $fcp)
-let cunit = imag(1 / v(cu)) / (2 * pi * $fcp)
-let cp = ctotal - 20 * cunit
-let cpff = real(cp) * 1e15
+let ctotal = real(imag(1 / v(s3p)) / (2 * pi * $fcp))
+set ctotal = $&ctotal
+alterparam i3 = 0
+alterparam r3 = 1
+reset
+ac lin 1 $fcp $fcp
+let cs1 = $ctotal * real(v(s3p) / v(vrefp))
+set cs1 = $&cs1
+alterparam r3 = 0
+alterparam o3 = 1
+reset
+ac lin 1 $fcp $fcp
+let ci1 = $ctotal * real(v(s3p) / v(x3g))
+let cpff = ($ctotal - $cs1 - ci1) * 1e15
 echo "cp_ff = $&cpff"
 .endc
 .end

@@ -133,6 +133,7 @@ meas ac phase_ugf find phase_deg at=$&ugf
 let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phase_ugf
 let dc_gain_db = gain_db[0]
+wrdata ota_ac.dat gain_db phase_deg
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 echo "dc_gain_db = $&dc_gain_db"

@@ -2,8 +2,8 @@
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
-vsrefp srefp 0 1.1
-vsrefn srefn 0 0.7
+vsrefp srefp 0 dc 1.1 ac {r3}
+vsrefn srefn 0 dc 0.7 ac {-r3}
 vsvcm svcm 0 0.9
 vsvcmi svcmi 0 1.0
 rsrefp srefp vrefp 10
@@ -38,15 +38,19 @@ xrstb intrst 0 0 vdd vdd intrst_n sky130_fd_sc_hd__inv_2
 * SUMMING-NODE CAPACITANCE
 * A third copy of the first integrator with its OTA outputs held at AC
 * ground. A differential current into the summing nodes sees Cs1, Ci1
-* and Cp. Cs1 and Ci1 come from one unit capacitor measured alongside.
+* and Cp. Driving VREFP (r3), which the DAC puts on Cs1, or the held
+* positive output (o3) divides onto the floating summing node in the
+* ratio of Cs1 or Ci1 to the whole.
 xint3 vinp vinn vrefp vrefn vcm vcmi s3p s3n x3p x3n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
 xota3 s3n s3p x3p x3n x3p x3n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
-cg3p x3p 0 1u
-cg3n x3n 0 1u
+cg3p x3p x3g 1u
+vg3p x3g 0 dc 0 ac {o3}
+cg3n x3n x3h 1u
+vg3n x3h 0 dc 0 ac {-o3}
 rb3p s3p vcmi 10g noisy=0
 rb3n s3n vcmi 10g noisy=0
-.param i3=0
+.param i3=0 r3=0 o3=0
 ii3p 0 s3p dc 0 ac {i3}
 ii3n 0 s3n dc 0 ac {-i3}
 xunit cu 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11

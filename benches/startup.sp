@@ -53,8 +53,9 @@ xota2c vcmic vcmic out2pc out2nc out2pc out2nc vcmc vbnc vbcmc vbncc vbpc vbpcc 
 
 .control
 set num_threads=1
-save i(vtestera) i(vtesterb) i(vtesterc)
+save i(vtestera) i(vtesterb) i(vtesterc) vdda
 tran 0.1u 1.2m 0 0.5u
+wrdata startup.dat v(vdda) i(vtestera)
 
 * REFERENCE CURRENT
 * taken through the ITEST copy into the tester at 0.9 V, against its 10 uA design value

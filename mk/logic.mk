@@ -30,3 +30,13 @@ comparator clkgen dac: build/ctrl/ctrl.sp
 
 ctrl-bench: build/ctrl/ctrl.sp
 	$(call run_bench,ctrl)
+
+# LOGIC FLOW
+# The flow bench has no corners of its own, and its rows stand at tt.
+.PHONY: flow
+flow:
+	mkdir -p build/runs
+	signoff sim signoff/monsd2.toml flow --corner tt > build/runs/flow.tt.log 2>&1 \
+		|| { tail -n 40 build/runs/flow.tt.log; exit 1; }
+	cat build/runs/flow.tt.log
+	@grep -q 'flow tt: .*hold_slack_ns=' build/runs/flow.tt.log

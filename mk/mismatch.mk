@@ -10,7 +10,7 @@ MISMATCH_TROUBLE := (^|[[:space:]])(Error|ERROR)|timestep too small|aborted
 # Every sample gets a line in build/mismatch/BENCH.CORNER.csv. A sample whose
 # log lacks a figure or shows an ngspice error is written and counted as
 # failed, and the target then fails after printing its statistics.
-.PHONY: mismatch mismatch-comparator mismatch-ota mismatch-tail
+.PHONY: mismatch mismatch-comparator mismatch-ota mismatch-tail mismatch-caps
 
 # $(1) bench, $(2) corner, $(3) figures
 define mismatch_run
@@ -73,7 +73,7 @@ define mismatch_verdict
 endef
 
 mismatch:
-	$(MAKE) --no-print-directory -j1 -k mismatch-comparator mismatch-ota mismatch-tail
+	$(MAKE) --no-print-directory -j1 -k mismatch-comparator mismatch-ota mismatch-tail mismatch-caps
 
 mismatch-comparator:
 	$(call mismatch_run,comparator_offset,tt,offset_mv)
@@ -88,3 +88,7 @@ mismatch-ota:
 mismatch-tail:
 	$(call mismatch_run,tail_trim,tt,tail_ua code)
 	$(call mismatch_verdict,tail_trim.tt)
+
+mismatch-caps:
+	$(call mismatch_run,cap_ratio,tt,g1_ratio g2_ratio g2g3_ratio)
+	$(call mismatch_verdict,cap_ratio.tt)

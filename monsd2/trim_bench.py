@@ -1,10 +1,8 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from monsd2 import trim
+from monsd2 import ngspice, trim
 
 RAMP = 10e-6  # s, supply ramp from zero
 STOP = 40e-6  # s
@@ -13,11 +11,6 @@ SETTLE_TOLERANCE = 1e-3  # relative change allowed between the windows
 LEAST_CURRENT = 1e-6  # A, below this the reference is taken as not started
 NGSPICE_TIMEOUT = 120  # s
 
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-"""
 
 DECK = """\
 trim bench, bias at code {code}
@@ -84,27 +77,14 @@ def run_deck(folder, name, text):
 
     text holds {data} where the deck names its wrdata file.
     """
-    deck = folder / f"{name}.sp"
     data = folder / f"{name}.data"
-    log = folder / f"{name}.log"
     data.unlink(missing_ok=True)
-    deck.write_text(text.replace("{data}", data.name))
-
     try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice ran over {NGSPICE_TIMEOUT} s") from None
-    log.write_text(run.stdout)
-
-    if run.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log.name}")
-    trouble = re.search(r"^.*(error|timestep too small|simulation\(s\) aborted|no such vector).*$",
-                        run.stdout, re.IGNORECASE | re.MULTILINE)
-    if trouble:
-        raise BenchError(f"{deck.name}: {trouble.group(0).strip()}")
+        ngspice.run(folder, name, text.replace("{data}", data.name), NGSPICE_TIMEOUT)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
     if not data.exists():
-        raise BenchError(f"{deck.name}: ngspice wrote no data")
+        raise BenchError(f"{name}.sp: ngspice wrote no data")
 
     rows = []
     for line in data.read_text().splitlines():
@@ -141,7 +121,6 @@ class Tester:
         self.netlist = netlist
         self.log = []
         self.readings = {}
-        (folder / ".spiceinit").write_text(SPICEINIT)
 
     def __call__(self, code):
         if code not in self.readings:

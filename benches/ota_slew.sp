@@ -1,0 +1,58 @@
+OTA slew current, input pair fully steered, outputs held at VCM
+.include $ROOT/cir/bias.sp
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+vcmisrc vcmisrc 0 1.0
+rcmi vcmisrc vcmi 10
+vvcmsrc vcmsrc 0 0.9
+rvcm vcmsrc vcm 10
+
+* TRIM CODE 8 AND TESTER
+vtrim0 trim0src 0 0
+vtrim1 trim1src 0 0
+vtrim2 trim2src 0 0
+vtrim3 trim3src 0 {vdd}
+rtrim0 trim0src trim0 1k
+rtrim1 trim1src trim1 1k
+rtrim2 trim2src trim2 1k
+rtrim3 trim3src trim3 1k
+vtester testsrc 0 0.9
+rtester testsrc itest 10
+
+* BIAS AND BOTH OTAS
+xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
+xota inp inn outp outn outp outn vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+
+* INPUT
+* 0.4 V differential about VCMI, twice what fully steers the pair
+vinp inpsrc 0 {1.0 + step/2}
+vinn innsrc 0 {1.0 - step/2}
+rinp inpsrc inp 1k
+rinn innsrc inn 1k
+.param step=0.4
+
+* OUTPUTS HELD AT VCM
+* The held outputs keep the cascodes saturated and the CMFB at its
+* balance, so each source takes the current that would charge the load.
+voutp outp 0 0.9
+voutn outn 0 0.9
+
+.control
+set num_threads=1
+op
+let source_p = -i(voutp)
+let source_n = -i(voutn)
+let slew_ua = 1e6 * (abs(source_p) + abs(source_n)) / 2
+let imbalance_ua = 1e6 * (source_p + source_n)
+let shares = source_p * source_n
+if shares ge 0
+  echo "ERROR: both outputs source or sink, the pair is not steered"
+  quit 1
+end
+echo "slew_ua = $&slew_ua"
+echo "imbalance_ua = $&imbalance_ua"
+quit 0
+.endc
+.end

@@ -1,0 +1,21 @@
+DATASHEET_RUN ?= build/signoff/monsd2
+DATASHEET_ITEST := build/signoff/datasheet-itest
+TRIM_CORNERS := tt slow_cold fast_hot slow_res_low fast_res_high
+
+# DATASHEET PLOTS
+# Drawn from the folder of the last `signoff run signoff/monsd2.toml` (make check)
+# and from ITEST at every code at the five corners, 27 C.
+.PHONY: datasheet datasheet-itest
+datasheet: datasheet-itest
+	@$(PYTHON) -c "import matplotlib" 2> /dev/null \
+		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check -r scripts/requirements-plots.txt
+	$(PYTHON) scripts/datasheet_plots.py --run $(DATASHEET_RUN) --itest $(DATASHEET_ITEST)
+
+datasheet-itest: build
+	@mkdir -p $(DATASHEET_ITEST)
+	@for corner in $(TRIM_CORNERS); do \
+		$(SIGNOFF) sim signoff/monsd2.toml itest_codes --corner $$corner --at temp=27 \
+			--out $(DATASHEET_ITEST)/$$corner > $(DATASHEET_ITEST).$$corner.log 2>&1 \
+			|| { tail -n 20 $(DATASHEET_ITEST).$$corner.log; exit 1; }; \
+		tail -n 2 $(DATASHEET_ITEST).$$corner.log | head -n 1; \
+	done

@@ -1,0 +1,251 @@
+"""Behavioural model of the monsd2 modulator, written as its difference equations.
+
+Signals are differential voltages. The loop is
+
+    x1[n+1] = p1 x1[n] + a1 g1 (u[n] + e1[n] - v[n] Vref)
+    x2[n+1] = p2 x2[n] + a2 (g2 (x1[n] + e2[n]) - g2g3 v[n] Vref)
+    v[n]    = sign(x2[n] + offset)
+
+where p and a are the leakage and gain error of an integrator with a finite
+OTA gain, e are the sampled noise voltages, and each step of an integrator
+output is then cut short by its settling in the integrating phase.
+"""
+
+import cmath
+from dataclasses import dataclass
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23  # J/K
+FULL_SCALE_DBFS = 0.0  # a sine of amplitude Vref
+
+
+@dataclass(frozen=True)
+class Parameters:
+    clock_hz: float = 5e6  # Hz
+    band_hz: float = 9.8e3  # Hz, signal band
+    reference_v: float = 0.4  # V, VREFP - VREFN, differential full scale
+    cs1_f: float = 1e-12  # F, input and DAC, first integrator
+    ci1_f: float = 4e-12  # F
+    cs2_f: float = 0.5e-12  # F, x1 sampling, second integrator
+    cd2_f: float = 0.25e-12  # F, DAC, second integrator
+    ci2_f: float = 1e-12  # F
+    cp1_f: float = 0.5e-12  # F, summing-node parasitic a side, first integrator
+    cp2_f: float = 0.5e-12  # F, the same for the second integrator
+    output_wiring_f: float = 50e-15  # F, at each OTA output
+    bench_load_f: float = 0.0  # F, load a side of the bench that measured ota_ugf_hz, 0 for the first integrator's
+    ota_gain: float = 1e4  # V/V, least DC gain over the output swing
+    ota_ugf_hz: float = 165e6  # Hz, loaded by bench_load_f
+    ota_phase_margin_deg: float = 80.0  # deg
+    ota_slew_current_a: float = 100e-6  # A a side, pair fully steered
+    integrating_time_s: float = 97e-9  # s, phase 2 less the non-overlap
+    temperature_c: float = 27.0  # C
+    ota_band_noise_v: float = 0.0  # V rms, 10 Hz to the band edge at the OTA's own input, from .noise
+    ota_white_v_rthz: float = 0.0  # V/sqrt(Hz), white input noise density of the OTA
+    noise_bandwidth_hz: float = 0.0  # Hz, of the first integrator in its integrating phase
+    comparator_offset_v: float = 0.0  # V
+    g1_error: float = 0.0  # relative error of Cs1/Ci1
+    g2_error: float = 0.0  # relative error of Cs2/Ci2
+    g2g3_error: float = 0.0  # relative error of Cd2/Ci2
+
+    @property
+    def oversampling_ratio(self):
+        return self.clock_hz / (2 * self.band_hz)
+
+
+# CAPACITORS
+
+def capacitors(p):
+    """Cs, Ci and Cp of each integrator in farads; Cs of the second holds Cd2 too."""
+    return (p.cs1_f, p.ci1_f, p.cp1_f), (p.cs2_f + p.cd2_f, p.ci2_f, p.cp2_f)
+
+
+def coefficients(p):
+    """g1 = Cs1/Ci1, g2 = Cs2/Ci2 and g2g3 = Cd2/Ci2, with their mismatch."""
+    g1 = p.cs1_f / p.ci1_f * (1 + p.g1_error)
+    g2 = p.cs2_f / p.ci2_f * (1 + p.g2_error)
+    g2g3 = p.cd2_f / p.ci2_f * (1 + p.g2g3_error)
+    return g1, g2, g2g3
+
+
+# FINITE GAIN
+
+def leakage(gain, cs, ci, cp):
+    """Pole and gain factor of a parasitic-insensitive integrator with OTA gain A.
+
+    Charge conservation at the summing node, with vx = -vo/A, gives
+    vo[n+1] (Ci + (Ci + Cs + Cp)/A) = vo[n] (Ci + (Ci + Cp)/A) + Cs (vin - vdac).
+    """
+    closing = 1 + (ci + cs + cp) / (gain * ci)
+    pole = (1 + (ci + cp) / (gain * ci)) / closing
+    return pole, 1 / closing
+
+
+# SETTLING AND SLEW
+
+def load(cs, ci, cp, wiring):
+    """Load a side of the OTA output in the integrating phase."""
+    return ci * (cs + cp) / (ci + cs + cp) + wiring
+
+
+def feedback_factor(cs, ci, cp):
+    return ci / (ci + cs + cp)
+
+
+@dataclass(frozen=True)
+class Loop:
+    crossover: float  # rad/s
+    second_pole: float  # rad/s
+    slew_rate: float  # V/s, differential
+    roots: tuple  # poles of the closed loop, rad/s
+
+
+def closed_loop(p, cs, ci, cp):
+    """Crossover, second pole and differential slew rate of one integrator.
+
+    The unity-gain frequency scales with the load against the bench's, the
+    crossover is the feedback factor times it, and the phase margin places
+    the second pole at crossover times tan(PM).
+    """
+    own_load = load(cs, ci, cp, p.output_wiring_f)
+    bench_load = p.bench_load_f or own_load
+    ugf = 2 * math.pi * p.ota_ugf_hz * bench_load / own_load
+    crossover = feedback_factor(cs, ci, cp) * ugf
+    second_pole = crossover * math.tan(math.radians(p.ota_phase_margin_deg))
+    slew_rate = 2 * p.ota_slew_current_a / own_load
+    # closed loop wc w2 / (s^2 + w2 s + wc w2)
+    root = cmath.sqrt(second_pole ** 2 - 4 * crossover * second_pole)
+    roots = ((-second_pole + root) / 2, (-second_pole - root) / 2)
+    return Loop(crossover, second_pole, slew_rate, roots)
+
+
+def linear_residual(time, loop):
+    """Share of a step not yet settled by the two-pole loop, (s2 e^s1t - s1 e^s2t)/(s2 - s1)."""
+    s1, s2 = loop.roots
+    if abs(s1 - s2) < 1e-6 * abs(s1):
+        # critically damped
+        return ((1 - s1 * time) * cmath.exp(s1 * time)).real
+    return ((s2 * cmath.exp(s1 * time) - s1 * cmath.exp(s2 * time)) / (s2 - s1)).real
+
+
+def settling_residual(step, time, loop):
+    """Part of an output step still missing at the end of the integrating phase.
+
+    Above the slew limit the output ramps at the slew rate until the rest of
+    the step is within the linear range, SR/wc, and settles linearly from there.
+    """
+    size = abs(step)
+    if size == 0:
+        return 0.0
+    if size * loop.crossover <= loop.slew_rate:
+        missing = size * linear_residual(time, loop)
+    else:
+        slewing = size / loop.slew_rate - 1 / loop.crossover
+        if time <= slewing:
+            missing = size - loop.slew_rate * time
+        else:
+            missing = loop.slew_rate / loop.crossover * linear_residual(time - slewing, loop)
+    return missing if step > 0 else -missing
+
+
+# NOISE
+
+def ktc_noise_rms(cap, temperature_c):
+    """Differential kT/C noise of one sample, both phases and both sides: 4kT/C."""
+    return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) / cap)
+
+
+def band_to_sample_rms(band_rms, p):
+    """Sample rms of white noise that puts band_rms into the signal band."""
+    return band_rms * math.sqrt(p.oversampling_ratio)
+
+
+def noise_gain(p):
+    """OTA input noise to modulator input, 1 + Cp/Cs1."""
+    return 1 + p.cp1_f / p.cs1_f
+
+
+def ota_noise_rms(p):
+    """In-band OTA noise at the modulator input.
+
+    The .noise figure over the band, and the white noise that the first
+    integrator samples at the end of phase 2 over its noise bandwidth and folds
+    into the band, both referred by 1 + Cp/Cs1.
+    """
+    sampled = p.ota_white_v_rthz * math.sqrt(p.noise_bandwidth_hz / p.oversampling_ratio)
+    return noise_gain(p) * math.hypot(p.ota_band_noise_v, sampled)
+
+
+def input_noise_rms(p):
+    """Sample rms of the noise referred to the modulator input: kT/C of Cs1 and the OTA."""
+    return math.hypot(ktc_noise_rms(p.cs1_f, p.temperature_c), band_to_sample_rms(ota_noise_rms(p), p))
+
+
+def second_noise_rms(p):
+    """Sample rms of the kT/C noise of Cs2, at the second integrator's input."""
+    _, (cs2, _, _) = capacitors(p)
+    return ktc_noise_rms(cs2, p.temperature_c)
+
+
+# LOOP
+
+def simulate(p, u, seed=1, noise=True, first_decision=-1):
+    """Run the loop on input samples u (V); return the bits and both states (V).
+
+    The first decision is held at first_decision, as the comparator's latch
+    is cleared through the edge that ends the integrator reset.
+    """
+    u = np.asarray(u, dtype=float)
+    count = len(u)
+    (cs1, ci1, cp1), (cs2, ci2, cp2) = capacitors(p)
+    g1, g2, g2g3 = coefficients(p)
+    pole1, gain1 = leakage(p.ota_gain, cs1, ci1, cp1)
+    pole2, gain2 = leakage(p.ota_gain, cs2, ci2, cp2)
+    loop1 = closed_loop(p, cs1, ci1, cp1)
+    loop2 = closed_loop(p, cs2, ci2, cp2)
+    time = p.integrating_time_s
+    reference = p.reference_v
+
+    rng = np.random.default_rng(seed)
+    if noise:
+        e1 = rng.normal(0.0, input_noise_rms(p), count)
+        e2 = rng.normal(0.0, second_noise_rms(p), count)
+    else:
+        e1 = np.zeros(count)
+        e2 = np.zeros(count)
+
+    bits = np.empty(count, dtype=int)
+    x1 = np.empty(count + 1)
+    x2 = np.empty(count + 1)
+    x1[0] = x2[0] = 0.0
+    for n in range(count):
+        if n == 0 and first_decision:
+            v = first_decision
+        else:
+            v = 1 if x2[n] + p.comparator_offset_v > 0 else -1
+        bits[n] = v
+
+        target1 = pole1 * x1[n] + gain1 * g1 * (u[n] + e1[n] - v * reference)
+        step1 = target1 - x1[n]
+        x1[n + 1] = target1 - settling_residual(step1, time, loop1)
+
+        target2 = pole2 * x2[n] + gain2 * (g2 * (x1[n] + e2[n]) - g2g3 * v * reference)
+        step2 = target2 - x2[n]
+        x2[n + 1] = target2 - settling_residual(step2, time, loop2)
+    return bits, x1, x2
+
+
+def dc_mean(p, input_v, settle=20, count=200, noise=False, seed=1):
+    """Mean of count bits after settle cycles, from a reset loop, as the modulator bench counts them."""
+    bits, _, _ = simulate(p, np.full(settle + count, input_v), seed=seed, noise=noise)
+    return float(bits[settle:].mean())
+
+
+def tone(p, level_dbfs=-6.0, frequency_hz=1e3, count=65536, settle=1024, seed=1, noise=True):
+    """Bitstream of count samples for a sine at level_dbfs, after settle cycles."""
+    amplitude = p.reference_v * 10 ** ((level_dbfs - FULL_SCALE_DBFS) / 20)
+    n = np.arange(settle + count)
+    u = amplitude * np.sin(2 * np.pi * frequency_hz / p.clock_hz * n)
+    bits, x1, x2 = simulate(p, u, seed=seed, noise=noise)
+    return bits[settle:], x1[settle:], x2[settle:]

@@ -1,0 +1,157 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from monsd2 import model, sndr
+
+FS = 5e6
+BAND = 9.8e3
+IDEAL = model.Parameters(ota_gain=1e9, ota_ugf_hz=1e12, ota_slew_current_a=1.0)
+
+
+# FINITE GAIN
+
+def charge_step(gain, cs, ci, cp, vo, vin):
+    """One integrating phase solved from the charge at the summing node, vx = -vo/A."""
+    before = -cs * vin + cp * (-vo / gain) + ci * (-vo / gain - vo)
+    # after: cs vx + cp vx + ci (vx - vo'), with vx = -vo'/A and the DAC at zero
+    return before / (-(cs + cp + ci) / gain - ci)
+
+
+@pytest.mark.parametrize("gain", [30.0, 300.0, 3000.0])
+def test_leakage_matches_charge_conservation(gain):
+    cs, ci, cp = 1e-12, 4e-12, 0.5e-12
+    pole, factor = model.leakage(gain, cs, ci, cp)
+    for vo, vin in [(0.2, 0.0), (0.0, 0.1), (-0.3, 0.05)]:
+        expected = charge_step(gain, cs, ci, cp, vo, vin)
+        assert pole * vo + factor * cs / ci * vin == pytest.approx(expected, rel=1e-12, abs=1e-15)
+
+
+def test_leakage_vanishes_with_gain():
+    pole, factor = model.leakage(1e12, 1e-12, 4e-12, 0.5e-12)
+    assert pole == pytest.approx(1, abs=1e-11)
+    assert factor == pytest.approx(1, abs=1e-11)
+    pole, _ = model.leakage(100, 1e-12, 4e-12, 0.5e-12)
+    assert 1 - pole == pytest.approx(0.25 / 100, rel=0.05)
+
+
+# SETTLING AND SLEW
+
+def loop(crossover, phase_margin_deg, slew_rate):
+    second = crossover * math.tan(math.radians(phase_margin_deg))
+    root = complex(second ** 2 - 4 * crossover * second) ** 0.5
+    return model.Loop(crossover, second, slew_rate, ((-second + root) / 2, (-second - root) / 2))
+
+
+def test_settling_is_first_order_with_a_far_second_pole():
+    fast = loop(1e8, 89.999, 1e12)
+    for time in (5e-9, 20e-9, 40e-9):
+        assert model.settling_residual(0.1, time, fast) == pytest.approx(0.1 * math.exp(-1e8 * time), rel=1e-3)
+
+
+def test_settling_starts_from_the_whole_step():
+    assert model.settling_residual(-0.2, 0.0, loop(1e8, 70, 1e12)) == pytest.approx(-0.2)
+
+
+def test_underdamped_loop_overshoots():
+    ringing = loop(1e8, 45, 1e12)
+    residuals = [model.settling_residual(0.1, t * 1e-9, ringing) for t in range(0, 80)]
+    assert min(residuals) < 0
+
+
+def test_slewing_then_linear_settling():
+    crossover, slew_rate = 1e8, 1e7  # linear range SR/wc = 0.1 V
+    limited = loop(crossover, 89.999, slew_rate)
+    step = 0.5
+    slewing = step / slew_rate - 1 / crossover
+    assert model.settling_residual(step, 0.5 * slewing, limited) == pytest.approx(step - slew_rate * 0.5 * slewing)
+    after = 30e-9
+    expected = slew_rate / crossover * math.exp(-crossover * after)
+    assert model.settling_residual(step, slewing + after, limited) == pytest.approx(expected, rel=1e-3)
+    # a step inside the linear range does not slew
+    assert model.settling_residual(0.05, 30e-9, limited) == pytest.approx(0.05 * math.exp(-3), rel=1e-3)
+
+
+def test_closed_loop_scales_with_load_and_feedback():
+    p = replace(IDEAL, ota_ugf_hz=100e6, ota_slew_current_a=100e-6, output_wiring_f=50e-15)
+    cs, ci, cp = 1e-12, 4e-12, 0.5e-12
+    own = model.closed_loop(p, cs, ci, cp)
+    assert own.crossover == pytest.approx(2 * math.pi * 100e6 * 4 / 5.5)
+    assert own.slew_rate == pytest.approx(200e-6 / model.load(cs, ci, cp, 50e-15))
+    heavier = replace(p, bench_load_f=2 * model.load(cs, ci, cp, 50e-15))
+    assert model.closed_loop(heavier, cs, ci, cp).crossover == pytest.approx(2 * own.crossover)
+
+
+# NOISE
+
+def test_ktc_noise():
+    assert model.ktc_noise_rms(1e-12, 27.0) == pytest.approx(128.7e-6, rel=1e-3)
+    assert model.ktc_noise_rms(0.5e-12, 27.0) ** 2 == pytest.approx(2 * model.ktc_noise_rms(1e-12, 27.0) ** 2)
+
+
+def test_ota_noise_is_referred_by_the_parasitic():
+    p = replace(IDEAL, cs1_f=1e-12, cp1_f=0.5e-12, ota_band_noise_v=20e-6, ota_white_v_rthz=10e-9,
+                noise_bandwidth_hz=100e6)
+    sampled = 10e-9 * math.sqrt(100e6 / p.oversampling_ratio)
+    assert model.ota_noise_rms(p) == pytest.approx(1.5 * math.hypot(20e-6, sampled))
+    # Cs1 halved doubles Cp/Cs1
+    assert model.noise_gain(replace(p, cs1_f=0.5e-12)) == pytest.approx(2.0)
+
+
+def test_input_noise_puts_its_band_figure_in_band():
+    p = replace(IDEAL, temperature_c=-273.15, cp1_f=0.0, ota_band_noise_v=25e-6)
+    in_band = model.input_noise_rms(p) / math.sqrt(p.oversampling_ratio)
+    assert in_band == pytest.approx(25e-6, rel=1e-6)
+    warm = replace(p, temperature_c=27.0, ota_band_noise_v=0.0)
+    assert model.input_noise_rms(warm) == pytest.approx(model.ktc_noise_rms(1e-12, 27.0))
+
+
+@pytest.mark.parametrize("noise_uv", [30.0, 60.0])
+def test_sndr_follows_the_input_noise(noise_uv):
+    # no kT/C at absolute zero, so the OTA figure alone sets the noise
+    p = replace(IDEAL, temperature_c=-273.15, cp1_f=0.0, ota_band_noise_v=noise_uv * 1e-6)
+    bits, _, _ = model.tone(p, -6.0, 1e3, 262144, seed=3)
+    expected = 20 * math.log10(0.4 * 10 ** (-6 / 20) / math.sqrt(2) / (noise_uv * 1e-6))
+    assert sndr.measure(bits, FS, BAND).sndr_db == pytest.approx(expected, abs=1.2)
+
+
+# LOOP
+
+def test_ideal_loop_sndr():
+    bits, x1, x2 = model.tone(IDEAL, -6.0, 1e3, 262144, noise=False)
+    assert sndr.measure(bits, FS, BAND).sndr_db > 95
+    # swings of the architecture's ideal run, 0.27 V and 0.21 V
+    assert np.max(np.abs(x1)) == pytest.approx(0.27, abs=0.02)
+    assert np.max(np.abs(x2)) == pytest.approx(0.21, abs=0.02)
+
+
+@pytest.mark.parametrize("input_v, mean", [(0.1, 0.25), (-0.2, -0.5), (0.0, 0.0)])
+def test_long_dc_mean_follows_the_input(input_v, mean):
+    assert model.dc_mean(IDEAL, input_v, settle=100, count=20000) == pytest.approx(mean, abs=2e-3)
+
+
+def test_first_decision_is_held_low():
+    bits, _, _ = model.simulate(IDEAL, np.full(3, 0.3), noise=False)
+    assert bits[0] == -1
+    bits, _, _ = model.simulate(IDEAL, np.full(3, 0.3), noise=False, first_decision=1)
+    assert bits[0] == 1
+
+
+def test_comparator_offset_is_shaped_out_of_the_mean():
+    shifted = replace(IDEAL, comparator_offset_v=20e-3)
+    assert model.dc_mean(shifted, 0.1, settle=100, count=20000) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_low_gain_costs_sndr():
+    # a gain below the OSR moves the NTF zeros out to the band edge
+    leaky = replace(IDEAL, ota_gain=20.0)
+    bits, _, _ = model.tone(leaky, -6.0, 1e3, 65536, noise=False)
+    assert sndr.measure(bits, FS, BAND).sndr_db < 90
+
+
+def test_capacitor_ratio_errors_scale_the_coefficients():
+    p = replace(IDEAL, g1_error=0.01, g2_error=-0.02, g2g3_error=0.03)
+    g1, g2, g2g3 = model.coefficients(p)
+    assert (g1, g2, g2g3) == pytest.approx((0.25 * 1.01, 0.5 * 0.98, 0.25 * 1.03))

@@ -1,0 +1,32 @@
+import pytest
+
+from monsd2 import ngspice
+
+
+def test_figures_read_echo_and_print_lines():
+    output = "Circuit: x\nugf_mhz = 166.3\n  pm_deg = 6.96e+01  \nnote: cm_error_mv = 1\n"
+    assert ngspice.figures(output, ["ugf_mhz", "pm_deg"]) == {"ugf_mhz": 166.3, "pm_deg": 69.6}
+
+
+@pytest.mark.parametrize("output", ["ugf_mhz = 12\n", "pm_deg = 1x\n", "pm_deg = nan\n", "pm_deg =\n", ""])
+def test_missing_or_garbled_figure_fails(output):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.figures(output, ["pm_deg"])
+
+
+def test_error_lines_are_trouble_but_figure_names_are_not():
+    assert ngspice.TROUBLE.search("Error: no such device xm1")
+    assert ngspice.TROUBLE.search("ERROR: gain does not cross 0 dB")
+    assert ngspice.TROUBLE.search("doAnalyses: TRAN:  Timestep too small".lower())
+    assert not ngspice.TROUBLE.search("cm_error_mv = 0.8\nerror_pct = 0.4")
+
+
+def test_compose_drops_listed_cells_and_inlines_the_rest(tmp_path):
+    text = ngspice.compose("benches/ota_ac.sp", "/h/header.spice", "/h/cells.spice", ["bias", "ota"])
+    lines = text.splitlines()
+    assert lines[0].startswith("OTA unity-gain frequency")
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert ".subckt bias" not in text
+    assert "$ROOT" not in text
+    noise = ngspice.compose("benches/noise.sp", "h", "n", ["ota"])
+    assert ".subckt integrator1" in noise

@@ -48,8 +48,19 @@ Every testbench drives CLK through 50 Ohm with 1 ns edges at 5 MHz. The clock li
 | ctrl | intrst_cycles | rising CLK edges from `released` to INTRST falling, must be 2 |
 | ctrl | reset_ok, bs_errors | levels during and after reset, and BS against eight known decisions |
 | ctrl | dclear_cycles | rising CLK edges from INTRST falling to dclear_n rising, must be 1 |
+| logic | failures | output comparisons in ctrl_tb that differ from the reference model, must be 0 |
+| logic | cycles, checks, releases | rising CLK edges, output comparisons and INTRST falls of the model in ctrl_tb |
+| logic | unknown_outputs | outputs found X or Z in ctrl_reset_tb, must be 0 |
+| logic | reset_checks | output checks in ctrl_reset_tb |
 
 We design to 1.5 ns of non-overlap and 1 ns of early lead at every corner, and a 1 mV decision within 20 ns at slow_cold.
+
+The logic bench runs the RTL itself in Icarus Verilog 13 (`iverilog -g2012`). `python3 -m monsd2.logic_bench` compiles and runs the two testbenches of benches/logic and prints their figures. Both clock CLK at 5 MHz and check every output 50 ns after each CLK edge. Inputs change only between edges and sampling times, because zero-delay RTL would otherwise race.
+
+- ctrl_tb compares bs, intrst, intrst_n and dclear_n with ctrl_model, a behavioural model written from the register table. The model counts rising CLK edges since RST_N rose and derives `released` (2 edges), INTRST and intrst_n (4 edges) and dclear_n (5 edges) from that count, and BS takes D at the falling edge while `released` is high.
+- The directed part of ctrl_tb holds reset while D toggles, releases it mid-cycle, runs fixed D patterns and D changes 1 ns either side of the falling edge, and asserts or releases RST_N 1 ns from rising and falling edges. It also asserts RST_N 1 ns before and 1 ns after each of the first six rising edges after a release.
+- The random part of ctrl_tb then runs 5000 cycles. RST_N is asserted in about one half cycle in 40, released in about one in 4, and pulsed within a half cycle in about one in 100, and D takes a random value in about every other half cycle. The seed is 1, passed as `+seed`, and `--seed` and `--cycles` of the runner change it and the length.
+- ctrl_reset_tb starts from X on every flop, CLK, RST_N and D. RST_N is asserted with CLK held low and the outputs are checked 5 ns later, before any clock edge. Reset is then held for four cycles, released and run for 64 cycles, and the same follows a second assertion mid-run. D is X through each reset and the synchroniser and becomes known just after the edge that raises `released`.
 
 ## Results
 
@@ -78,6 +89,56 @@ These figures predate the latch clear. With the nand3 latch and dclear_n, the co
 At fast_hot with VDD at 1.7 V (`--at vdd=1.7`), clkgen gave nonoverlap_ns = 3.12 and early_lead_ns = 2.63. The comparator was run there only before the en gating was added (0.55 ns and 0.47 ns, correct = 1).
 
 The ctrl bench was also run on two netlists built from altered copies of the RTL. Three hold cycles gave intrst_cycles = 3, and BS clocked on the rising edge gave bs_errors = 6.
+
+`signoff sim signoff/monsd2.toml logic --corner tt` gave failures = 0 over 5211 cycles (41688 comparisons, 224 releases) and unknown_outputs = 0 over 1124 checks. A run at seed 7 with 20000 random cycles also gave failures = 0. The planted fault tests/faults/ctrl_dclear_early.patch takes dclear_n from hold[0], so it rises with intrst_n, and gives failures = 438. Altered copies of the RTL were also run once each through the same testbenches:
+
+| Change | failures | unknown_outputs |
+|---|---|---|
+| three hold cycles | 1291 | 0 |
+| three synchroniser stages | 1528 | 0 |
+| BS clocked on the rising edge | 2131 | 0 |
+| BS cleared from RST_N instead of `released` | 440 | 4 |
+| intrst from hold[1] | 438 | 0 |
+| intrst without its set | 924 | 11 |
+| hold without its reset | 2884 | 19 |
+| BS without its asynchronous clear | 134 | 2 |
+
+## Layout flow
+
+We place and route ctrl with the stock OpenROAD flow on sky130hd. flow/ctrl/config.mk reads rtl/ctrl.sv as it is, with the constraints in flow/ctrl/constraint.sdc. The die is 60 µm square, and the core is fixed at 49.68 by 48.96 µm on the site and row grid, so that the stock power grid has straps of both supplies on met4 and met5 inside it. The design takes 13% of the core. `make flow` runs `signoff sim signoff/monsd2.toml flow --corner tt`, which calls monsd2/flow_bench.py. It runs the whole flow in the bench's own folder (build/flow when run outside signoff) and then times the routed design.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 200 ns, driven by buf_4, uncertainty 0.2 ns for setup and 0.05 ns for hold | 5 MHz sampling clock |
+| d | input delay 30 ns max and 0 min after the rising edge, driven by nand3_1 | the comparator decides within 30 ns, and dclear_n can clear its latch just after the edge |
+| rst_n | false path, driven by buf_4 | asynchronous, see below |
+| dclear_n | high within 2 ns of the rising edge (output delay 198 ns), 10 fF | must reach the SR latch ahead of p1e and p1 |
+| intrst, intrst_n | within 10 ns of the rising edge (output delay 190 ns), 0.1 pF | integrator reset switches, released early in phase 1 |
+| bs | output delay 10 ns before the rising edge, 20 fF | pad buffer and the reader's setup |
+
+The switch drivers act as soon as an output moves, so their output delays are set as the period less the time allowed after the edge. bs is timed as it is built, launched at the falling edge and read at the next rising edge, and the path from d into it is a half-cycle path from the rising edge. Its asynchronous clear from `released` is checked for recovery and removal against the falling edge. The path from rst_n is false because every register that rst_n clears, other than sync[0], already has its reset value at D when the reset is released.
+
+The flow repairs timing at two corners, the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, with 0.1 ns of setup and hold margin. After routing, each corner is timed alone in OpenROAD on 6_final.odb with the flow's extracted SPEF, propagated clocks and a 5% derate (0.95 early, 1.05 late) on cell and net delays. The worst of the two corners gives setup_slack_ns and hold_slack_ns. route_violations is the detailed router's count after its last iteration, from its log. The bench fails when a tool, log or figure is missing or a number cannot be read.
+
+These figures are from `signoff sim signoff/monsd2.toml flow --corner tt`, which took 58 s with OpenROAD on two threads.
+
+| Figure | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| Worst setup slack | 0.184 ns | 1.273 ns |
+| Worst hold slack | 0.627 ns | 0.159 ns |
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_ns | 0.184 |
+| hold_slack_ns | 0.159 |
+| cells (taps and fill aside) | 19 |
+| registers, of which on the falling edge | 7, 1 |
+| core_area_um2 | 2432.3 |
+
+The worst setup path is from the dclear_n register to its port at the slow corner. The d to bs path has 69.4 ns of slack there, and the recovery check of bs 99.7 ns. The worst hold path is hold[0] to hold[1] at the fast corner, and the other register-to-register paths are within 10 ps of it.
+
+Note that the routed netlist differs from build/ctrl/ctrl.sp, which the SPICE benches use. It has a two-level clock tree of three clkbuf_8, and a buffer on every port other than clk. The flow chose delay cells for some of these buffers (clkdlybuf4s15_1 on d, rst_n and bs, dlymetal6s2s_1 on dclear_n), and the one on dclear_n takes 0.36 ns of its 2 ns at the slow corner. intrst and intrst_n are driven by buf_2, with a 0.77 ns slew into 0.1 pF at the slow corner.
 
 ## Open points
 

@@ -96,3 +96,12 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Trip point moved with the step.** At 100 ps steps the comparator's trip point moved by about 0.2 mV and showed a false hysteresis of 0.08 to 0.23 mV. At 20 ps it agreed with 10 ps within 0.03 mV, so the offset search is coarse at 100 ps and fine at 20 ps.
 - **Control-language traps.** `repeat $var` is not expanded, so the searches loop with `while`. `meas` refuses noise plots, so the white density comes from one-point noise runs. A `let` vector is lost once a later analysis opens a new plot, so values are kept with `set`.
 - **Extracted device names.** The extracted OTA splits xm9 and xm10 into renumbered fingers, so the tail-current bench finds the tail devices by their nets, and sums |id| because ngspice gives a BSIM4 finger's id positive whichever end is the drain.
+
+## Model, logic and flow
+
+- **Overshoot read as undershoot.** The model's settling residual kept the magnitude of an underdamped response and took the sign of the step, so a ringing loop never overshot. The residual now keeps its own sign, and tests/test_model.py has a 45 degree loop that must overshoot.
+- **Cs1 and Cp taken from unit counts.** The noise and loop benches computed Cs1 as four unit capacitors and Cp as the summing-node capacitance less twenty units. With three of the four Cs1 units removed, Cp came out negative and the noise bench refused to run. Both benches now drive the references and then the held outputs and read the division onto the floating summing nodes, which gives Cs1 and Ci1 as built.
+- **Single-ended drive of the division.** Driving only VREFP gave Cs1 2% high and Cp 94 fF low, because the input pair's tail followed half of the summing-node swing and hid part of the gate capacitance. The references and the outputs are now driven in antiphase, and the figures agree with the unit counts within 0.01%.
+- **Noise plot renamed.** With three more AC runs before it, the noise analysis no longer produced a plot named noise2, and the bench stopped on `setplot noise2`. It now reads the totals from the current plot, which is the one that noise made last.
+- **A first fault the bench could not take.** Summing-node wiring of 30 pF (a unit slip) dropped the closed-loop bandwidth so far that the white density was read within ten times the flicker corner, and the noise bench refused rather than reporting. The planted fault removes Cs1 units instead, which the benches measure.
+- **A 2 ns budget on INTRST.** The flow first gave intrst and intrst_n 2 ns after the rising edge, like dclear_n, and missed it at the slow corner by 0.13 ns (set flop into 0.1 pF). The reset release only needs to land early in phase 1, so its budget is 10 ns.

@@ -1,0 +1,45 @@
+# Behavioural model
+
+monsd2/model.py runs the modulator's difference equations on differential voltages. Each effect is one function, and the parameters are the fields of `model.Parameters`, with their units.
+
+    x1[n+1] = p1 x1[n] + a1 g1 (u[n] + e1[n] - v[n] Vref)
+    x2[n+1] = p2 x2[n] + a2 (g2 (x1[n] + e2[n]) - g2g3 v[n] Vref)
+    v[n]    = sign(x2[n] + Vos)
+
+| Effect | Function | Form |
+|---|---|---|
+| Capacitor ratios | `coefficients` | g1 = Cs1/Ci1, g2 = Cs2/Ci2, g2g3 = Cd2/Ci2, each times (1 + its mismatch) |
+| Finite OTA gain | `leakage` | pole p and gain factor a from charge conservation at the summing node with vx = -vo/A |
+| Settling | `closed_loop`, `settling_residual` | two-pole loop with crossover beta times the UGF (scaled by the load against the bench's) and second pole at crossover times tan(PM) |
+| Slew | `settling_residual` | ramp at 2 I_slew / C_load until the rest of the step is within SR/wc, then linear settling |
+| kT/C noise | `ktc_noise_rms` | 4kT/Cs1 a sample, both phases and both sides |
+| OTA noise | `ota_noise_rms` | the .noise figure over the band and the white density over the noise bandwidth, both times 1 + Cp/Cs1 |
+| Comparator offset | `simulate` | Vos added to x2 before the sign |
+
+Each integrator output step is cut short by what settling leaves at the end of the integrating phase. The first decision after reset is held at -1, as the comparator's latch is cleared through that edge. Noise enters as white sequences from a seeded generator, the OTA's at the in-band power of its estimate, which is pessimistic for its flicker part.
+
+## Parameters
+
+The model bench (monsd2/model_bench.py, the `model` bench of signoff/monsd2.toml) takes every parameter from block benches run at its own corner through signoff's header and netlist, with the OTA and the bias extracted from their layouts:
+
+| Parameter | Bench | Figure |
+|---|---|---|
+| OTA gain | ota_gain | gain_min_db, the least over ±0.4 V differential output |
+| Unity-gain frequency and phase margin | ota_ac | ugf_mhz and pm_deg, first-integrator load |
+| Slew current | ota_slew | slew_ua, output current a side with the pair fully steered |
+| Cs1, Ci1, Cp, OTA noise, temperature | noise | measured in the first integrator network in its integrating phase |
+| Cs2, Cd2, Ci2 | noise | unit capacitance times the drawn area in cir/integrator2.sp |
+| Integrating time | clkgen | half the period less nonoverlap_ns |
+
+Two inputs come from the mismatch runs of doc/corners.md rather than from the corner: the comparator offset (3 sigma of 4.67 mV at tt and 4.64 mV at slow_cold, 30 samples each, and the tt sigma at fast_hot, which was not run) and the capacitor ratios (3 sigma of the cap_ratio run, 30 samples at tt, divided by the square root of two for the mean of two sides). The SNDR run uses both, and the mean run uses neither, because the transistor run that it is compared with has no mismatch.
+
+## Figures
+
+The bench prints every parameter, then:
+
+- `sndr_db`, for a -6 dBFS 1 kHz tone over 262144 cycles after 1024 cycles of settling, measured by monsd2/sndr.py (Kaiser window, 9.8 kHz band). 262144 cycles keep the scatter of the noise estimate near 0.4 dB rms.
+- `model_mean`, the mean of the same 20 + 200 window as the modulator bench, for the quarter-scale input, without noise or mismatch.
+- `transistor_mean`, from the same whole-circuit transient as the modulator bench, run inside this bench.
+- `mean_agreement`, their difference.
+
+`tests/test_model.py` checks each function against a case with a known answer: the leakage against charge conservation solved directly, first-order settling, slewing, the noise referral, the SNDR of a loop whose noise is known, the ideal loop's swings and SNDR, and the mean of a long DC run.
