@@ -133,9 +133,10 @@ def loops_plot(run, out, source):
 def itest_plot(itest_runs, out, source):
     fig, axis = plt.subplots(figsize=SIZE)
     for corner in TRIM_CORNERS:
-        log = itest_runs / corner / f"spec/itest_codes/{corner}_temp_27/run.log"
-        if not log.is_file():
-            log = itest_runs / corner / f"spec/itest_codes/{corner}/run.log"
+        logs = sorted((itest_runs / corner / "spec/itest_codes").glob(f"{corner}_temp_27*/run.log"))
+        if len(logs) != 1:
+            sys.exit(f"{itest_runs / corner}: expected one 27 C run of itest_codes, found {len(logs)}")
+        log = logs[0]
         values = figures(log, "itest_code")
         codes = range(16)
         axis.plot(codes, [values[f"itest_code{code}_ua"] for code in codes], "o-", ms=3, label=corner)
@@ -150,14 +151,20 @@ def itest_plot(itest_runs, out, source):
 
 def startup_plot(run, out, source):
     fig, axis = plt.subplots(figsize=SIZE)
+    supply_axis = axis.twinx()
     for folder in sorted((run / "spec/startup").glob("tt_*")):
         time, supply, current = columns(folder / "startup.dat", 2)
-        early = time < 60e-6
-        axis.plot(time[early] * 1e6, -current[early] * 1e6, label=folder.name.replace("tt_", "tt, "))
+        early = time < 40e-6
+        line, = axis.plot(time[early] * 1e6, current[early] * 1e6, label=folder.name.replace("tt_", "tt, "))
+        supply_axis.plot(time[early] * 1e6, supply[early], ":", color=line.get_color(), lw=0.8)
+    # below 0.9 V of supply the tester's pin forward-biases the ITEST drain into the well
+    axis.set_ylim(-5, 20)
+    supply_axis.set_ylim(0, 2.5)
+    supply_axis.set_ylabel("VDD (V), dotted")
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("ITEST (uA)")
     axis.set_title("Reference start-up, 10 us supply ramp from zero")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=8, loc="lower right")
     axis.grid(True, lw=0.3)
     save(fig, out, source)
 

@@ -14,28 +14,34 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
 
 ## Results
 
-The OTA and the bias generator are drawn, and every row below simulates them as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The figures are from `signoff run` on each configuration as CI runs it (the run of the commit that adds this table, 2026-12-25), at trim code 8 unless the row trims. The model rows are not built yet.
+The OTA and the bias generator are drawn, and every row below simulates them as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The figures are from `signoff run` on each configuration as CI runs it, in the CI run of commit eaf7f75 (2026-12-25), at trim code 8 unless the row trims. doc/datasheet.md gives every row with its plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
+| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band | 72 dB min at slow_cold | 74.1 dB | 75.1 dB | 73.2 dB | model with the corner's block parameters |
+| Model mean against transistor mean | 0.02 max | 0 | 0 | 0 | model and whole circuit |
 | DC mean error, quarter scale, 200 bits, whole circuit | 0.02 max | 0 | 0 | 0 | extracted OTA and bias, other blocks schematic |
 | DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | extracted OTA and bias, other blocks schematic |
 | Supply power, whole circuit | 3 mW max | 1.15 mW | | | extracted OTA and bias, other blocks schematic |
 | Decisions against the sign of x2 over 1 mV, whole circuit | 0 max | 0 | 0 | 1 (open) | extracted OTA and bias, other blocks schematic |
 | OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.1 dB | 71.6 dB | 64.2 dB | extracted OTA and bias |
 | OTA unity-gain frequency, first-integrator load | 40 MHz min | 166 MHz | 172 MHz | 168 MHz | extracted OTA and bias |
-| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 26.7 uV | 23.9 uV | 29.8 uV | extracted OTA and bias, schematic integrator, .noise estimate plus sampled thermal and kT/C |
+| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 26.7 uV | 23.9 uV | 29.7 uV | extracted OTA and bias, schematic integrator, .noise estimate plus sampled thermal and kT/C |
 | Phase margin, integrator 1 differential / common mode | 45 deg min | 93 / 95 | 91 / 98 | 88 / 92 | extracted OTA and bias, schematic integrator |
 | Phase margin, integrator 2 differential / common mode | 45 deg min | 90 / 86 | 79 / 92 | 86 / 81 | extracted OTA and bias, schematic integrator |
 | Reference current after start-up, share of 10 uA, 1.7 and 1.9 V, -40 and 85 C | 0.5 to 1.5 | 0.90 to 1.12 | 0.82 to 1.01 | 1.03 to 1.27 | extracted bias, OTA loads |
 | Bias current error after trim, 27 C | ±6% | 0.43% | -1.77% | -1.70% | extracted bias |
-| SNDR, -6 dBFS, model | 72 dB min | | not built | | model |
+| Control logic against its reference model, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+| Routing violations, worst setup and hold slack with a 5% derate | 0, 0 ns, 0 ns | 0, 0.184 ns, 0.159 ns | | | ctrl through the stock OpenROAD flow, slow and fast Liberty |
+| SNDR stretch goal | 78 dB | 74.1 dB | 75.1 dB | 73.2 dB | model, not met |
 
 The drawn cells are also judged alone: signoff/ota.toml gives ota_ugf_drawn 165.6, 171.7 and 167.2 MHz at tt, slow_cold and fast_hot, and signoff/bias.toml gives bias_trim_drawn within 1.8% at all five corners. Both end SIGNOFF PASS, with zero DRC errors and an LVS match (doc/layout.md). The OTA's output CM stays within 14 mV of VCM over ±0.4 V differential at the three corners (0.8 / -1.3 mV at tt, -0.7 / 13.9 mV at slow_cold and 2.6 / 3.3 mV at fast_hot, at zero and at the ends of the ota_gain sweep).
 
 The trim row also runs at the resistor crossings: after trim the error is 1.11% at slow_res_low and 1.42% at fast_res_high, from an untrimmed +23.0% and -15.6% (code 8). The untrimmed error is 0.43% at tt, -10.0% at slow_cold and +15.1% at fast_hot. In the mismatch samples of dc_mean_mismatch, decisions against the sign of x2 are expected up to the comparator's offset (sigma 4.7 mV), and doc/corners.md lists them.
 
-The whole-circuit deck runs at reltol 3e-4 with KLU and a 2 ns maximum step (doc/design_review.rst, R3-1). One run took up to about 15.5 CPU minutes in CI, with eight of them at once on 8 cores, which is over the 12 minutes aimed at, and the whole CI run took 21 minutes. Its bits still change when the step is cut by four (6 of 200 at tt), which stays open in signoff/pending.
+The four planted faults are caught in that run: the dead start-up by bias_startup, the shorted input-pair drains of the OTA layout by LVS, three missing Cs1 units by sndr (68.3 dB at slow_cold) and an early comparator clear by logic_selfcheck (438 failures).
+
+The whole-circuit deck runs at reltol 3e-4 with KLU and a 2 ns maximum step (doc/design_review.rst, R3-1). One run took about 10 minutes in CI with eight at once on 8 cores, and the model bench runs the same transient again at each corner. The whole CI run took 35 minutes, over the 30 minutes aimed at. The bits still change when the step is cut by four (6 of 200 at tt), which stays open in signoff/pending.
 
 `make waves` runs the same testbench with more nodes saved and reads its waveforms (monsd2/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` on this commit (extracted OTA and bias):
 
@@ -62,7 +68,7 @@ The whole-circuit deck runs at reltol 3e-4 with KLU and a 2 ns maximum step (doc
 | integrator1, integrator2 | cir/integrator1.sp, cir/integrator2.sp | bottom-plate sampled networks on unit cap_mim_m3_1, lvt switches, pfet_01v8_lvt top-plate switches in a VCMI well |
 | monsd2 | cir/monsd2.sp | top level |
 
-The design notes are doc/analog.md (OTA and bias), doc/layout.md (the drawn cells), doc/logic.md (comparator, clocks and control), doc/trim.md (production trim and the tester record), doc/corners.md (crossings and mismatch), doc/design_review.rst and doc/notes.md (failures met and their fixes).
+The datasheet is doc/datasheet.md. The design notes are doc/analog.md (OTA and bias), doc/model.md (the behavioural model and its bench), doc/layout.md (the drawn cells), doc/logic.md (comparator, clocks and control), doc/trim.md (production trim and the tester record), doc/corners.md (crossings and mismatch), doc/design_review.rst and doc/notes.md (failures met and their fixes).
 
 ## Pins
 
@@ -83,7 +89,7 @@ The design notes are doc/analog.md (OTA and bias), doc/layout.md (the drawn cell
 
 Two commands do everything on a fresh machine:
 
-- `make sim` runs the whole modulator at tt and prints the mean, the bit count and the power.
+- `make sim` runs the whole modulator at tt, without mismatch samples, and prints the mean, the bit count and the power.
 - `make check` is what CI runs: it builds the control logic netlist and the two layouts, runs the Python tests, then `signoff run` on every configuration in signoff/ (monsd2, ota and bias) and prints signoff/pending.
 
 Other targets run outside CI:
@@ -96,10 +102,12 @@ Other targets run outside CI:
 | `make comparator clkgen dac ctrl-bench CORNER=...` | the block benches of the logic |
 | `make crossings`, `make crossings-modulator` | the corner crossings of doc/corners.md |
 | `make sim-accuracy` | the tt run at its step and at a quarter of it, with the count of bits that differ |
-| `make mismatch-comparator mismatch-ota mismatch-tail mismatch-modulator` | the seeded mismatch runs of doc/corners.md |
+| `make mismatch-comparator mismatch-ota mismatch-tail mismatch-caps mismatch-modulator` | the seeded mismatch runs of doc/corners.md |
+| `make flow` | the OpenROAD flow of ctrl and its timing at the slow and fast corners |
+| `make datasheet` | ITEST at every code at five corners, then the datasheet's plots from the last `signoff run` |
 
-The project needs these tools, which the machine provides: ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. Python 3.11 with numpy, scipy and pytest (requirements.txt) runs the trim procedure, the bench post-processing and the tests.
+The project needs these tools, which the machine provides: ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. Python 3.11 with numpy, scipy and pytest (requirements.txt) runs the model, the SNDR measurement, the trim procedure, the bench post-processing and the tests, and `make sim` and `make check` install them when one is missing. Icarus Verilog runs the logic testbenches, and OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME runs the flow of ctrl. `make datasheet` also needs matplotlib (scripts/requirements-plots.txt), which it installs when missing.
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built. In short: the Python model and the rows that use it (sndr, model_agreement), the logic testbench and OpenROAD flow, two of the four planted faults, the datasheet, one wrong decision at fast_hot, and the whole-circuit deck whose bits still move with the time step.
+signoff/pending lists every row and part not met. In short: one wrong decision at fast_hot, and the whole-circuit deck whose bits still move with the time step. The SNDR stretch goal is not met, and CI takes longer than the 30 minutes aimed at.

@@ -39,7 +39,7 @@ An earlier pass of the same crossings, with the bias drawn on 5 um fingers and t
 
 ## Mismatch
 
-The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-ota mismatch-tail` run the samples seed 7 × 10000 + 1 to + 30 of each bench and write each sample to build/mismatch/BENCH.CORNER.csv. No sample failed.
+The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-ota mismatch-tail mismatch-caps` run the samples seed 7 × 10000 + 1 to + 30 of each bench and write each sample to build/mismatch/BENCH.CORNER.csv. No sample failed.
 
 | Run | Netlist | Samples | Mean | Sigma | Least | Largest |
 |---|---|---|---|---|---|---|
@@ -48,10 +48,13 @@ The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-
 | OTA input offset, tt | extracted OTA and bias | 30 | 0.094 mV | 0.97 mV | -1.80 mV | 2.11 mV |
 | OTA input offset, slow_cold | extracted OTA and bias | 30 | 0.094 mV | 0.97 mV | -1.79 mV | 2.09 mV |
 | OTA tail current after trim, tt | extracted OTA and bias | 30 | 203.6 uA | 6.0 uA | 185.3 uA | 212.7 uA |
+| Cs1/Ci1 over its design ratio, one side, tt | schematic unit capacitors | 30 | 1.0000 | 0.024% | 0.9994 | 1.0005 |
+| Cs2/Ci2 over its design ratio, one side, tt | schematic unit capacitors | 30 | 1.0000 | 0.030% | 0.9993 | 1.0005 |
+| Cd2/Ci2 over its design ratio, one side, tt | schematic unit capacitors | 30 | 1.0000 | 0.039% | 0.9992 | 1.0009 |
 
-The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The tail run (monsd2/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
+The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The capacitor run (benches/cap_ratio.sp) measures the unit groups of one side of both integrators, so the differential ratio, the mean of two independent sides, has sigmas smaller by the square root of two. The model takes its capacitor ratios at 3 sigma of these. The tail run (monsd2/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
 
-`make mismatch-modulator` runs the whole modulator at tt over 20 seeded samples. That run was stopped after its first seven samples to free the machine for the final CI run, so its samples 8 to 20 were not run. Eight more samples were then started with `signoff sim signoff/monsd2.toml modulator --corner tt --samples 8 --seed 2 -j 8` (seeds 20001 to 20008), and seven of them finished before the session closed. Fourteen samples in all were run, against the 20 asked for:
+`make mismatch-modulator` runs the whole modulator at tt over 20 seeded samples. That run was stopped after its first seven samples to free the machine for the final CI run, so its samples 8 to 20 were not run. Eight more samples were then started with `signoff sim signoff/monsd2.toml modulator --corner tt --samples 8 --seed 2 -j 8` (seeds 20001 to 20008), and seven of them finished before the session closed. Six more came later from `signoff sim signoff/monsd2.toml modulator --corner tt --samples 6 --seed 3 -j 6` (seeds 30001 to 30006), on the deck and cells of the commit that adds the model, which leaves the modulator unchanged. That makes 20 samples, drawn from three seed sets rather than the target's one:
 
 | Sample | mean_error | wrong_decisions | Largest |x2| of a wrong decision | Power |
 |---|---|---|---|---|
@@ -70,5 +73,11 @@ The comparator offset search (benches/comparator_offset.sp) bisects the trip poi
 | 20005 | 0.01 | 4 | 4.20 mV | 1.137 mW |
 | 20006 | 0 | 1 | 1.38 mV | 1.196 mW |
 | 20007 | 0 | 13 | 11.43 mV | 1.185 mW |
+| 30001 | 0 | 4 | 3.94 mV | 1.172 mW |
+| 30002 | 0 | 2 | 2.44 mV | 1.095 mW |
+| 30003 | 0 | 0 | | 1.121 mW |
+| 30004 | 0.01 | 5 | 3.67 mV | 1.131 mW |
+| 30005 | 0 | 0 | | 1.156 mW |
+| 30006 | 0 | 8 | 7.12 mV | 1.143 mW |
 
-With mismatch the comparator has a real offset, so decisions against the sign of x2 for |x2| up to a few mV are expected, and the largest (11.4 mV) lies near the edge of the spread of the comparator offset above (-10.0 to 8.6 mV over 60 samples). The loop shapes that offset, and the mean stays within 0.01 of 0.25. The wrong_decisions row therefore runs without mismatch. All these figures are from the deck of this commit (reltol 3e-4, KLU, 2 ns).
+With mismatch the comparator has a real offset, so decisions against the sign of x2 for |x2| up to a few mV are expected, and the largest (11.4 mV) lies near the edge of the spread of the comparator offset above (-10.0 to 8.6 mV over 60 samples). The loop shapes that offset, and over the 20 samples the mean stays within 0.01 of 0.25 (mean_error 0.01 in four of them). The wrong_decisions row therefore runs without mismatch. All these figures are from the deck of this commit (reltol 3e-4, KLU, 2 ns).

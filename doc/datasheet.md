@@ -1,0 +1,134 @@
+# monsd2 datasheet
+
+monsd2 is the modulator of a power-management telemetry ADC, delivered as a hard macro on SKY130. It is a second-order, one-bit, switched-capacitor delta-sigma modulator that turns a ±0.4 V differential input at 0.9 V common mode into a bitstream at 5 MHz. In a 9.8 kHz band (OSR 256) it gives 72 dB SNDR or more at the slow cold corner. A production trim sets its bias current, and a tester reads that current on the ITEST pin.
+
+Both integrators use the same OTA, a fully differential telescopic cascode with continuous-time common-mode feedback. The bias comes from a threshold-voltage reference on res_high_po with four trim bits. A StrongARM comparator, a non-overlapping clock generator with early phases, a one-bit DAC on the bench references and a small control block close the loop. The OTA and the bias generator are drawn, and every circuit figure below simulates them as extracted from their layouts.
+
+## Block diagram
+
+```
+ VINP/VINN --[integrator1 + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS
+                 ^  Cs1 shared with the DAC      ^  Cd2 DAC                            |
+ VREFP/VREFN --[DAC switches, p2.D and p2.D']<-------------------------------------------+
+ VCM, VCMI  -- OTA output CM and bottom-plate level (VCM), top-plate and summing-node level (VCMI)
+ CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator, ctrl
+ TRIM[3:0]  --[bias: Vth reference, res_high_po trim, start-up, Sooch mirrors]-- both OTAs, ITEST
+ RST_N      --[ctrl]-- INTRST, which holds both integrators reset
+```
+
+The loop is two delaying integrators with g1 = Cs1/Ci1 = 0.25, g2 = Cs2/Ci2 = 0.5 and a second DAC coefficient Cd2/Ci2 = 0.25, which gives the noise transfer function (1 - z^-1)^2. Every capacitor is built from 0.25 pF cap_mim_m3_1 units.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | single supply |
+| VINP, VINN | in | 0.9 V ± 0.2 V | differential input, ±0.4 V full scale |
+| VREFP, VREFN | in | 1.1 V, 0.7 V | DAC references, VREFP - VREFN is full scale |
+| VCM | in | 0.9 V | OTA output CM and bottom-plate level |
+| VCMI | in | 1.0 V | top-plate and summing-node level, well of the top-plate switches |
+| CLK | in | CMOS | 5 MHz, high is phase 1 |
+| RST_N | in | CMOS | asynchronous reset, active low |
+| TRIM[3:0] | in | CMOS, static | bias trim code, mid code 8 |
+| ITEST | out | 0.6 to 1.2 V | 1:1 copy of the 10 uA reference current, sourced into the tester |
+| BS | out | CMOS | bitstream, 1 means +1, valid at the rising edge of CLK |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.7 to 1.9 V |
+| Junction temperature | -40 to 85 C |
+| Input common mode | 0.9 V ± 50 mV |
+| Clock | 5 MHz, about 50% duty |
+| Reference sources | 10 Ohm or less, input sources 1 kOhm or less a side |
+
+The figures are judged at three corners: tt (typical, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.9 V, 85 C, low resistors and capacitors). The trim rows also run at slow_res_low and fast_res_high (slow transistors with low resistors, and the reverse, 1.8 V, 27 C).
+
+## Characteristics
+
+The figures are from the CI run of commit eaf7f75 (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/monsd2.toml, ota.toml and bias.toml). "Extracted" means the OTA and the bias generator as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The model rows use the model with the block parameters that the model bench measured at that corner (doc/model.md).
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| SNDR, -6 dBFS 1 kHz, 9.8 kHz band | 72 dB min at slow_cold | 74.1 dB | 75.1 dB | 73.2 dB | model |
+| SNDR stretch goal | 78 dB | 74.1 dB | 75.1 dB | 73.2 dB | model, not met |
+| Model mean against transistor mean, quarter-scale input | 0.02 max | 0 | 0 | 0 | model and whole circuit, extracted |
+| DC mean error, quarter scale, 200 bits after reset and 20 cycles | 0.02 max | 0 | 0 | 0 | whole circuit, extracted |
+| DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | whole circuit, extracted |
+| Supply power | 3 mW max | 1.149 mW | | | whole circuit, extracted |
+| Decisions against the sign of x2 above 1 mV | 0 max | 0 | 0 | 1 (open) | whole circuit, extracted |
+| OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.1 dB | 71.6 dB | 64.2 dB | extracted |
+| OTA unity-gain frequency, first-integrator load | 40 MHz min | 166.3 MHz | 172.5 MHz | 167.6 MHz | extracted |
+| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 26.7 uV | 23.9 uV | 29.7 uV | extracted OTA and bias, schematic integrator, .noise estimate with sampled thermal and kT/C terms |
+| Phase margin, integrator 1, differential / common mode | 45 deg min | 92.6 / 94.6 | 90.8 / 98.1 | 87.7 / 91.7 | extracted OTA and bias, schematic integrator |
+| Phase margin, integrator 2, differential / common mode | 45 deg min | 90.4 / 85.5 | 79.2 / 91.7 | 86.3 / 81.5 | extracted OTA and bias, schematic integrator |
+| Reference current after start-up, share of 10 uA, at 1.7 and 1.9 V and at -40 and 85 C | 0.5 to 1.5 | 0.90 to 1.12 | 0.82 to 1.01 | 1.03 to 1.27 | extracted |
+| Bias current error after trim, 27 C | ±6% | 0.43% | -1.77% | -1.70% | extracted |
+| Bias current error at code 8, 27 C | reported | 0.43% | -10.0% | +15.1% | extracted |
+| Control logic against its reference model | 0 failures | 0 | | | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
+| Violations after detailed routing | 0 | 0 | | | stock OpenROAD flow, sky130hd |
+| Worst setup / hold slack, slow and fast Liberty, 5% derate | 0 ns min | 0.184 / 0.159 ns | | | routed ctrl, OpenROAD timing |
+
+The trim rows also run at the resistor crossings: after trim the error is 1.11% at slow_res_low and 1.42% at fast_res_high, from +23.0% and -15.6% at code 8. The drawn cells alone (signoff/ota.toml and signoff/bias.toml) give an OTA unity-gain frequency of 165.6, 171.7 and 167.2 MHz and a trimmed bias error within 1.8% at all five corners, with zero DRC errors and an LVS match. The OTA takes 5641.5 um2 and the bias generator 4224.7 um2.
+
+At slow_cold the SNDR is set by noise. Of the 24.0 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.0 uV after referral by 1 + Cp/Cs1 = 1.47. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs, and neither moves the SNDR by more than the scatter of the estimate (75.06, 75.25 and 75.51 dB with them over three seeds, 75.10, 75.21 and 75.46 dB without). Settling is complete, because the first integrator's loop crosses over at 124 MHz and its largest step in that run (0.150 V differential) stays under the 0.203 V where slewing would start.
+
+## Typical curves
+
+Every plot names its run in its corner. `make datasheet` draws them again from the last `signoff run signoff/monsd2.toml` and from ITEST at every code (scripts/datasheet_plots.py).
+
+![Output spectrum from the model at slow_cold](datasheet_spectrum.png)
+
+The model's output spectrum for a -6 dBFS 1 kHz tone over 262144 cycles, Kaiser window, with the slow_cold parameters of the CI run.
+
+![SNDR against input level](datasheet_sndr_level.png)
+
+SNDR against input level from the same model. It grows 1 dB a dB up to -5 dBFS (76.1 dB), and the loop overloads at full scale (52.1 dB at 0 dBFS).
+
+![OTA gain and phase](datasheet_ota_ac.png)
+
+OTA differential gain with the first integrator's load, extracted, from the ota_ac bench of the CI run. The legend gives the unity-gain frequency at each corner.
+
+![Loop gain of both integrators](datasheet_loops.png)
+
+Differential loop gain of both integrators in their integrating phase by Middlebrook's double injection, from the loops bench of the CI run.
+
+![ITEST against trim code](datasheet_itest.png)
+
+ITEST against code at the five corners and 27 C, extracted bias, from `make datasheet-itest` on the commit before eaf7f75, whose bias is the same. The grey band is ±6% around 10 uA.
+
+![Start-up](datasheet_startup.png)
+
+ITEST while the supply ramps from zero in 10 us at tt, at both supply and temperature ends, from the startup bench of the CI run. Below about 0.9 V of supply the tester's pin drives the ITEST drain junction forward, so the current first runs into the part.
+
+![OTA layout](ota_layout.png) ![Bias layout](bias_layout.png)
+
+The drawn OTA (left) and bias generator (right), from scripts/layout_png.py. doc/layout.md gives their floorplans.
+
+## Trim
+
+ITEST is a 1:1 copy of the reference current, read by the tester into a pin held at 0.9 V. Because 1/I is linear in the code, the procedure reads codes 4 and 12, solves the line for 10 uA, reads the rounded code and its neighbours, and keeps the closest. A part whose best code leaves it outside ±6% fails with the end of the range named. `python3 -m monsd2.trim RECORD` runs the same procedure on a tester record. doc/trim.md gives the record format and the checks.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must make its row fail.
+
+| Fault | Slip | Row that catches it | Result in the CI run |
+|---|---|---|---|
+| tests/faults/bias_startup_dead.patch | start-up device's drain on the wrong mirror node, schematic and layout | bias_startup | caught, ITEST near zero at every corner |
+| tests/faults/ota_layout_drain_short.patch | the input pair's two drains shorted in the layout script | LVS in signoff/ota.toml | caught |
+| tests/faults/integrator_cs1_units.patch | three of the four Cs1 units a side left commented out | sndr | caught, 68.3 dB at slow_cold |
+| tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | caught, 438 failures |
+
+## Not met
+
+signoff/pending lists what is open, and CI prints it.
+
+- One decision in 200 at fast_hot goes against the sign of x2 at 1.06 mV, just over the 1 mV that the comparator bench resolves (row wrong_decisions).
+- The whole-circuit deck's bits still change when its maximum step is cut by four (6 of 200 at tt). Three attempts are recorded in doc/design_review.rst (R3-1).
+- The SNDR stretch goal of 78 dB is not met at any corner. It would need about 6 dB less OTA noise, which an unchopped nfet input pair of this size does not give.
+- The noise estimate's first-order bandwidth for the sampled thermal term is not confirmed (R3-4). The margin at fast_hot is 0.3 uV.
+- The summing-node parasitic is 537 fF extracted at tt, against a 0.5 pF budget.
+- CI took 35 minutes on 8 cores, over the 30 minutes aimed at, because the model bench runs the whole-circuit transient again at each corner and its fault runs it once more.
