@@ -143,7 +143,16 @@ call ``signoff sim``.
        differ from bit 43, because x2 moves by about 1 mV with the step.
        (3) chgtol 1e-16 added: no bit differs and x2 stays within
        0.41 mV, but a run takes about 27 CPU minutes against 12. Not met,
-       listed in signoff/pending as sim_accuracy.
+       listed in signoff/pending as sim_accuracy. Device bypass, tried
+       later for CI time, moved x2 by 0.8 to 2.7 mV within 19 cycles and
+       was not taken. At fast_hot the comparator's own trip point is
+       -0.02 mV with 20 ps steps but near -7 mV with 100 ps steps
+       (benches/comparator_offset.sp), and a copy of the comparator bench
+       run with the whole-circuit options (reltol 3e-4, KLU, 2 ns maximum
+       step) resolves ±0.5 mV there but not ±0.05 mV. The fast_hot run at
+       0.5 ns (modulator_fine) has no wrong decision, so the
+       one wrong decision at fast_hot (1.06 mV) is taken to be the deck's
+       resolution rather than the comparator's.
    * - R3-2
      - The second OTA's output CM settles 28 mV below VCM at slow_cold when
        x2 reaches +0.34 V, because the CMFB pairs run out of range.

@@ -105,3 +105,4 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Noise plot renamed.** With three more AC runs before it, the noise analysis no longer produced a plot named noise2, and the bench stopped on `setplot noise2`. It now reads the totals from the current plot, which is the one that noise made last.
 - **A first fault the bench could not take.** Summing-node wiring of 30 pF (a unit slip) dropped the closed-loop bandwidth so far that the white density was read within ten times the flicker corner, and the noise bench refused rather than reporting. The planted fault removes Cs1 units instead, which the benches measure.
 - **A 2 ns budget on INTRST.** The flow first gave intrst and intrst_n 2 ns after the rising edge, like dclear_n, and missed it at the slow corner by 0.13 ns (set flop into 0.1 pF). The reset release only needs to land early in phase 1, so its budget is 10 ns.
+- **Device bypass.** ngspice spends three quarters of a whole-circuit run evaluating devices, and `.options bypass=1` cut a tt run from 578 s to 424 s with the same number of time points. It moved x2 by 0.8 mV at the first counted decision and by 2.7 mV at the nineteenth against the deck without it, and 84 of 200 bits differed, more than a quarter of the step changes. We kept device evaluation at every iteration, and CI stays over its 30-minute aim.
