@@ -54,15 +54,16 @@ set num_threads=1
 save q
 
 * TRIP POINT SEARCH
-* Bisection on the trial input. A coarse pass with 100 ps steps narrows
-* +/-40 mV to 0.63 mV, and a fine pass with 20 ps steps bisects +/-1 mV about
-* it down to 0.031 mV. Steps of 100 ps move the trip point by about 0.2 mV.
-* A pass whose interval still touches an end of its window has missed the
-* trip point, and the run fails.
+* Bisection on the trial input, at 20 ps steps. A coarse pass narrows
+* +/-40 mV to 0.63 mV, and a fine pass bisects +/-1 mV about it down to
+* 0.031 mV. Steps of 100 ps moved the trip point by about 0.2 mV at tt and
+* by about 7 mV at fast_hot, where the latch regenerates fastest. A pass
+* whose interval still touches an end of its window has missed the trip
+* point, and the run fails.
 set lo = -40m
 set hi = 40m
 foreach pass 0 1
-  set tstep = 100p
+  set tstep = 20p
   set steps = 7
   if $pass eq 1
     let centre = ($lo + $hi) / 2
@@ -70,7 +71,6 @@ foreach pass 0 1
     let top = centre + 1m
     set lo = $&bottom
     set hi = $&top
-    set tstep = 20p
     set steps = 6
   end
   set window_lo = $lo

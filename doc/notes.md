@@ -93,7 +93,7 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 ## Mismatch benches
 
 - **No single mismatch sample.** `signoff sim --samples 1` is refused, so each mismatch target runs all its samples in one call, two at a time, and reads each sample's folder.
-- **Trip point moved with the step.** At 100 ps steps the comparator's trip point moved by about 0.2 mV and showed a false hysteresis of 0.08 to 0.23 mV. At 20 ps it agreed with 10 ps within 0.03 mV, so the offset search is coarse at 100 ps and fine at 20 ps.
+- **Trip point moved with the step.** At 100 ps steps the comparator's trip point moved by about 0.2 mV and showed a false hysteresis of 0.08 to 0.23 mV. At 20 ps it agreed with 10 ps within 0.03 mV, so the offset search was coarse at 100 ps and fine at 20 ps. At fast_hot the 100 ps coarse pass put the trip point near -7 mV and the fine pass then found no trip point in its window, so both passes now run at 20 ps (-0.02 mV at fast_hot, nominal). The 30-sample runs at tt and slow_cold in doc/corners.md were made with the 100 ps coarse pass, whose fine pass set every figure.
 - **Control-language traps.** `repeat $var` is not expanded, so the searches loop with `while`. `meas` refuses noise plots, so the white density comes from one-point noise runs. A `let` vector is lost once a later analysis opens a new plot, so values are kept with `set`.
 - **Extracted device names.** The extracted OTA splits xm9 and xm10 into renumbered fingers, so the tail-current bench finds the tail devices by their nets, and sums |id| because ngspice gives a BSIM4 finger's id positive whichever end is the drain.
 
