@@ -47,7 +47,7 @@ The figures are judged at three corners: tt (typical, 1.8 V, 27 C), slow_cold (s
 
 ## Characteristics
 
-The figures are from the CI run of commit eaf7f75 (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/monsd2.toml, ota.toml and bias.toml). "Extracted" means the OTA and the bias generator as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The model rows use the model with the block parameters that the model bench measured at that corner (doc/model.md).
+The figures are from the CI run of commit eaf7f75 (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/monsd2.toml, ota.toml and bias.toml). The CI run of commit 134ad60 gave the same figure for every row. "Extracted" means the OTA and the bias generator as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The model rows use the model with the block parameters that the model bench measured at that corner (doc/model.md).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Differential loop gain of both integrators in their integrating phase by Middleb
 
 ![ITEST against trim code](datasheet_itest.png)
 
-ITEST against code at the five corners and 27 C, extracted bias, from `make datasheet-itest` on the commit before eaf7f75, whose bias is the same. The grey band is ±6% around 10 uA.
+ITEST against code at the five corners and 27 C, extracted bias, from `make datasheet-itest`, run before eaf7f75 was committed, on the bias and OTA layouts that it leaves unchanged. The grey band is ±6% around 10 uA.
 
 ![Start-up](datasheet_startup.png)
 
@@ -131,4 +131,4 @@ signoff/pending lists what is open, and CI prints it.
 - The SNDR stretch goal of 78 dB is not met at any corner. It would need about 6 dB less OTA noise, which an unchopped nfet input pair of this size does not give.
 - The noise estimate's first-order bandwidth for the sampled thermal term is not confirmed (R3-4). The margin at fast_hot is 0.3 uV.
 - The summing-node parasitic is 537 fF extracted at tt, against a 0.5 pF budget.
-- CI took 35 minutes on 8 cores, over the 30 minutes aimed at, because the model bench runs the whole-circuit transient again at each corner and its fault runs it once more.
+- CI took 35 minutes on 8 cores in both runs, over the 30 minutes aimed at, because the model bench runs the whole-circuit transient again at each corner and its fault runs it once more.
