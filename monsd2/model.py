@@ -13,6 +13,7 @@ output is then cut short by its settling in the integrating phase.
 
 import cmath
 from dataclasses import dataclass
+from functools import cached_property
 import math
 
 import numpy as np
@@ -98,7 +99,12 @@ class Loop:
     crossover: float  # rad/s
     second_pole: float  # rad/s
     slew_rate: float  # V/s, differential
-    roots: tuple  # poles of the closed loop, rad/s
+
+    @cached_property
+    def roots(self):
+        """Poles of the closed loop wc w2 / (s^2 + w2 s + wc w2), rad/s."""
+        root = cmath.sqrt(self.second_pole ** 2 - 4 * self.crossover * self.second_pole)
+        return (-self.second_pole + root) / 2, (-self.second_pole - root) / 2
 
 
 def closed_loop(p, cs, ci, cp):
@@ -114,10 +120,7 @@ def closed_loop(p, cs, ci, cp):
     crossover = feedback_factor(cs, ci, cp) * ugf
     second_pole = crossover * math.tan(math.radians(p.ota_phase_margin_deg))
     slew_rate = 2 * p.ota_slew_current_a / own_load
-    # closed loop wc w2 / (s^2 + w2 s + wc w2)
-    root = cmath.sqrt(second_pole ** 2 - 4 * crossover * second_pole)
-    roots = ((-second_pole + root) / 2, (-second_pole - root) / 2)
-    return Loop(crossover, second_pole, slew_rate, roots)
+    return Loop(crossover, second_pole, slew_rate)
 
 
 def linear_residual(time, loop):

@@ -1,7 +1,6 @@
 from dataclasses import asdict, replace
 import json
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -169,28 +168,13 @@ def print_parameters(p):
 # WHOLE CIRCUIT
 
 def start_transient(folder, header, netlist):
-    text = ngspice.compose("benches/modulator.sp", header, netlist, CELLS)
     work = folder / "transient"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(ngspice.SPICEINIT)
-    (work / "modulator.sp").write_text(text)
-    log = open(work / "modulator.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "modulator.sp"], cwd=work, stdout=log,
-                            stderr=subprocess.STDOUT, text=True), work
+    text = ngspice.compose("benches/modulator.sp", header, netlist, CELLS)
+    return ngspice.start(work, "modulator", text), work
 
 
 def finish_transient(process, work, vdd):
-    try:
-        status = process.wait(timeout=TRANSIENT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise BenchError(f"whole-circuit transient ran over {TRANSIENT_TIMEOUT} s") from None
-    output = (work / "modulator.log").read_text()
-    if status != 0:
-        raise BenchError(f"whole-circuit transient: ngspice exited with {status}")
-    trouble = ngspice.TROUBLE.search(output)
-    if trouble:
-        raise BenchError(f"whole-circuit transient: {trouble.group(0).strip()}")
+    ngspice.finish(process, work, "modulator", TRANSIENT_TIMEOUT)
     return transient_figures(work, vdd)
 
 

@@ -20,31 +20,44 @@ class NgspiceError(Exception):
     pass
 
 
-def run(folder, name, text, timeout):
-    """Write name.sp in folder, run it in batch and return what ngspice printed.
-
-    Fails on a non-zero exit, a time-out and any error line in the output.
-    """
+def start(folder, name, text):
+    """Write name.sp in folder and start ngspice on it in batch, its output going to name.log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise NgspiceError("ngspice is not on the path") from None
+
+
+def finish(process, folder, name, timeout, trouble=TROUBLE):
+    """Wait for a run that start began and return what ngspice printed.
+
+    Fails on a non-zero exit, a time-out and any line that trouble matches.
+    """
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
+        status = process.wait(timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{deck.name}: ngspice ran over {timeout} s") from None
-    except FileNotFoundError:
-        raise NgspiceError("ngspice is not on the path") from None
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise NgspiceError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
-    trouble = TROUBLE.search(result.stdout)
-    if trouble:
-        raise NgspiceError(f"{deck.name}: {trouble.group(0).strip()}")
-    return result.stdout
+        process.kill()
+        process.wait()
+        raise NgspiceError(f"{name}.sp: ngspice ran over {timeout} s") from None
+    log = Path(folder) / f"{name}.log"
+    output = log.read_text()
+    if status != 0:
+        raise NgspiceError(f"{name}.sp: ngspice exited with {status}, see {log}")
+    found = trouble.search(output)
+    if found:
+        raise NgspiceError(f"{name}.sp: {found.group(0).strip()}")
+    return output
+
+
+def run(folder, name, text, timeout, trouble=TROUBLE):
+    """Run name.sp in folder in batch and return what ngspice printed."""
+    return finish(start(folder, name, text), folder, name, timeout, trouble)
 
 
 def figures(output, names, source="ngspice"):

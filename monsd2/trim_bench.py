@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,9 @@ SETTLE_WINDOWS = ((30e-6, 35e-6), (35e-6, 40e-6))  # s, read and compared
 SETTLE_TOLERANCE = 1e-3  # relative change allowed between the windows
 LEAST_CURRENT = 1e-6  # A, below this the reference is taken as not started
 NGSPICE_TIMEOUT = 120  # s
+# These decks print no figure names, so any line with "error" in it stops the bench.
+TROUBLE = re.compile(r"^.*(error|timestep too small|simulation\(s\) aborted|no such vector).*$",
+                     re.IGNORECASE | re.MULTILINE)
 
 
 DECK = """\
@@ -80,7 +84,7 @@ def run_deck(folder, name, text):
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     try:
-        ngspice.run(folder, name, text.replace("{data}", data.name), NGSPICE_TIMEOUT)
+        ngspice.run(folder, name, text.replace("{data}", data.name), NGSPICE_TIMEOUT, TROUBLE)
     except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
     if not data.exists():
@@ -98,7 +102,7 @@ def run_deck(folder, name, text):
     columns = list(zip(*rows))
     times = list(columns[0])
     if times[-1] < STOP * (1 - 1e-6):
-        raise BenchError(f"{deck.name}: transient stopped before {STOP * 1e6:g} us")
+        raise BenchError(f"{name}.sp: transient stopped before {STOP * 1e6:g} us")
     return times, [list(column) for column in columns[1::2]]
 
 

@@ -58,7 +58,7 @@ def spectrum_plot(p, out, source):
     power = sndr.power_spectrum(bits)
     frequency = np.arange(len(power)) * p.clock_hz / len(bits)
     fig, axis = plt.subplots(figsize=SIZE)
-    axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / 0.5 + 1e-30), lw=0.6)
+    axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / sndr.FULL_SCALE_POWER + 1e-30), lw=0.6)
     axis.axvline(p.band_hz, color="0.5", ls="--", lw=0.8)
     axis.set_xlim(frequency[1], p.clock_hz / 2)
     axis.set_ylim(-180, 0)

@@ -40,9 +40,7 @@ def test_leakage_vanishes_with_gain():
 # SETTLING AND SLEW
 
 def loop(crossover, phase_margin_deg, slew_rate):
-    second = crossover * math.tan(math.radians(phase_margin_deg))
-    root = complex(second ** 2 - 4 * crossover * second) ** 0.5
-    return model.Loop(crossover, second, slew_rate, ((-second + root) / 2, (-second - root) / 2))
+    return model.Loop(crossover, crossover * math.tan(math.radians(phase_margin_deg)), slew_rate)
 
 
 def test_settling_is_first_order_with_a_far_second_pole():
