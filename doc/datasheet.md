@@ -128,7 +128,7 @@ signoff/pending lists what is open, and CI prints it.
 
 - One decision in 200 at fast_hot goes against the sign of x2 at 1.06 mV, just over the 1 mV that the comparator bench resolves (row wrong_decisions).
 - The whole-circuit deck's bits still change when its maximum step is cut by four (6 of 200 at tt). Three attempts are recorded in doc/design_review.rst (R3-1).
-- The SNDR stretch goal of 78 dB is not met at any corner. It would need about 6 dB less OTA noise, which an unchopped nfet input pair of this size does not give.
+- The SNDR stretch goal of 78 dB is not met at any corner. It would need 2.9 dB (slow_cold) to 5.4 dB (fast_hot) less OTA noise at the input, 17.8 uV in all, which an unchopped nfet input pair of this size does not give.
 - The noise estimate's first-order bandwidth for the sampled thermal term is not confirmed (R3-4). The margin at fast_hot is 0.3 uV.
-- The summing-node parasitic is 537 fF extracted at tt, against a 0.5 pF budget.
+- The summing-node parasitic is 536.5 fF at tt with the extracted OTA (noise bench of the CI run), against a 0.5 pF budget.
 - CI took 35 minutes on 8 cores in both runs, over the 30 minutes aimed at, because the model bench runs the whole-circuit transient again at each corner and its fault runs it once more.

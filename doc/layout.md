@@ -43,7 +43,7 @@ vpg, core and vsn are labelled too, because the start-up bench forces those node
 
 ## Figures
 
-These come from `signoff run signoff/ota.toml` and `signoff run signoff/bias.toml` in the CI run of this commit (extracted).
+These come from `signoff run signoff/ota.toml` and `signoff run signoff/bias.toml` in the CI run of commit eccb9fa (extracted). The CI run of commit 134ad60 gave the same areas and wiring.
 
 | Figure | OTA | Bias generator |
 |---|---|---|
