@@ -41,7 +41,7 @@ The trim row also runs at the resistor crossings: after trim the error is 1.11% 
 
 The four planted faults are caught in that run: the dead start-up by bias_startup, the shorted input-pair drains of the OTA layout by LVS, three missing Cs1 units by sndr (68.3 dB at slow_cold) and an early comparator clear by logic_selfcheck (438 failures).
 
-The whole-circuit deck runs at reltol 3e-4 with KLU and a 2 ns maximum step (doc/design_review.rst, R3-1). One run took about 10 minutes in CI with eight at once on 8 cores, and the model bench runs the same transient again at each corner. The whole CI run took 35 minutes (35 min 21 s and 35 min 23 s in the two runs), over the 30 minutes aimed at. The bits still change when the step is cut by four (6 of 200 at tt), which stays open in signoff/pending.
+The whole-circuit deck runs at reltol 3e-4 with KLU and a 2 ns maximum step (doc/design_review.rst, R3-1). One run took about 10 minutes in CI with eight at once on 8 cores, and the model bench runs the same transient again at each corner. The whole CI run took 34 to 35 minutes (35 min 21 s, 35 min 23 s and 34 min 26 s on commits eaf7f75, 134ad60 and a216491, all with the same figures), over the 30 minutes aimed at. The bits still change when the step is cut by four (6 of 200 at tt), which stays open in signoff/pending.
 
 `make waves` runs the same testbench with more nodes saved and reads its waveforms (monsd2/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` on commit 193ba07 (extracted OTA and bias), whose circuits and whole-circuit deck the later commits leave unchanged:
 
