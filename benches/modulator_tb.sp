@@ -3,8 +3,10 @@
 * ACCURACY
 * At the default reltol of 1e-3 the time steps around a StrongARM decision are too
 * coarse, and inputs of several mV are resolved the wrong way. 3e-4 resolves 0.1 mV
-* at 2 ns steps. KLU is about 25% faster than Sparse on this circuit.
-.options reltol=3e-4 klu
+* at 2 ns steps. KLU is about 25% faster than Sparse on this circuit. Device
+* bypass saves a quarter of the run, and against a run at chgtol 1e-16 it moves
+* x2 no more than the same deck without it does.
+.options reltol=3e-4 klu bypass=1
 
 * SUPPLY
 * Ramped from zero, so the bias starts as it does on the tester

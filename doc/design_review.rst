@@ -128,31 +128,30 @@ call ``signoff sim``.
      - serious
      - The cause is numerical. The comparator bench at a 2 ns maximum step
        and reltol 1e-3 gets ±5 mV wrong, and resolves ±0.05 mV with reltol
-       3e-4. The whole-circuit decks now run at reltol 3e-4 with KLU. The
-       first decision after reset was taken on a reset integrator and went
-       either way with the step, so the control logic now clears the
-       comparator's latch through that edge (dclear_n).
+       3e-4. The whole-circuit decks now run at reltol 3e-4 with KLU and
+       device bypass. The first decision after reset was taken on a reset
+       integrator and went either way with the step, so the control logic
+       now clears the comparator's latch through that edge (dclear_n).
      - The modulator bench prints wrong_decisions (decisions against the
        sign of x2 where |x2| exceeds 1 mV), a row at three corners:
-       0 at tt and slow_cold, 1 at fast_hot (|x2| = 1.06 mV), so the row is listed in signoff/pending. The old 2 ns deck at reltol 1e-3 gave 3 at tt (up to
-       9.6 mV). ``make sim-accuracy`` runs tt at the 2 ns step and at
-       0.5 ns and counts the bits that differ. Three attempts, all at tt:
-       (1) reltol 1e-4, before the clear, schematic cells: 68 of 200
-       differ from bit 3, the first decision after reset having gone both
-       ways. (2) reltol 3e-4 with KLU, the deck that CI runs: 6 of 200
-       differ from bit 43, because x2 moves by about 1 mV with the step.
-       (3) chgtol 1e-16 added: no bit differs and x2 stays within
-       0.41 mV, but a run takes about 27 CPU minutes against 12. Not met,
-       listed in signoff/pending as sim_accuracy. Device bypass, tried
-       later for CI time, moved x2 by 0.8 to 2.7 mV within 19 cycles and
-       was not taken. At fast_hot the comparator's own trip point is
-       -0.02 mV with 20 ps steps but near -7 mV with 100 ps steps
-       (benches/comparator_offset.sp), and a copy of the comparator bench
-       run with the whole-circuit options (reltol 3e-4, KLU, 2 ns maximum
-       step) resolves ±0.5 mV there but not ±0.05 mV. The fast_hot run at
-       0.5 ns (modulator_fine) has no wrong decision, so the
-       one wrong decision at fast_hot (1.06 mV) is taken to be the deck's
-       resolution rather than the comparator's.
+       0 at tt, slow_cold and fast_hot. The deck without bypass gave 1 at
+       fast_hot (|x2| = 1.06 mV), and none with chgtol 1e-15 or trtol 3
+       added, so that miss was the deck's. The old 2 ns deck at reltol 1e-3
+       gave 3 at tt (up to 9.6 mV). ``make sim-accuracy`` runs tt at the
+       2 ns step and at 0.5 ns and counts the bits that differ. Attempts,
+       all at tt: (1) reltol 1e-4, before the clear, schematic cells: 68 of
+       200 differ from bit 3, the first decision after reset having gone
+       both ways. (2) reltol 3e-4 with KLU: 6 of 200 differ from bit 43,
+       and 32 from bit 87 once the cells were drawn. (3) chgtol 1e-16
+       added: no bit differs and x2 stays within 0.41 mV, but a run takes
+       about 27 CPU minutes against 12. (4) Device bypass added, the deck
+       that CI runs: 12 of 200 differ from bit 12. A run at chgtol 1e-16
+       showed that the 0.5 ns run is no closer to it than the 2 ns run, and
+       that bypass moves x2 no more than the deck without it (doc/notes.md),
+       so the step comparison tests the deck's repeatability rather than
+       its accuracy. Not met, listed in signoff/pending as sim_accuracy.
+       At fast_hot the comparator's own trip point is -0.02 mV with 20 ps
+       steps (benches/comparator_offset.sp).
    * - R3-2
      - The second OTA's output CM settles 28 mV below VCM at slow_cold when
        x2 reaches +0.34 V, because the CMFB pairs run out of range.
@@ -189,7 +188,9 @@ call ``signoff sim``.
        over the counted window, and the peak apart.
      - tests/test_waves.py (a peak during reset recovery that the settled
        figure must not see, the larger value at the end of either phase):
-       passes. waves at tt: settled |x1| 0.207 V and |x2| 0.142 V, peaks
-       0.304 V and 0.163 V. At slow_cold: settled 0.189 V and 0.131 V,
-       peaks 0.266 V at 7.0 us and 0.153 V at 10.2 us, inside a phase
-       of the counted window. No peak now comes from the reset recovery.
+       passes. waves at tt: settled |x1| 0.193 V and |x2| 0.123 V, peaks
+       0.290 V and 0.138 V. At slow_cold: settled 0.188 V and 0.127 V,
+       peaks 0.266 V at 3.8 us, in the settling cycles before the counted
+       window, and 0.150 V at 10.2 us. At fast_hot: settled 0.192 V and
+       0.126 V, peaks 0.307 V and 0.143 V. No peak comes from the reset
+       itself.

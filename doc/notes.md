@@ -78,8 +78,10 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **The drawn cells put the output CM 100 mV low.** With both cells extracted, the output CM sat 102 mV low at slow_cold and ota_gain fell to 45 dB. With the schematic OTA and the extracted bias alone it was 123 mV low. The bias drew its vbn and vbp masters as 5 um fingers, while the OTA's tail and loads have 10 to 12.5 um fingers. In the kit's models a 5 um finger carries about 10% less current per width than a 10 um one (ss, -40 C), so the tail ran 10% strong against the loads, and the CMFB could not take that up. The bias now draws every vbn and vbp master and copy (xmn3, xmn5, xmn6, xmr2, xmp5) with 10 um fingers. The remaining offset (+37 mV at all three corners, a fixed ratio error) was taken out with the fixed tail, now 12 fingers of 13.15 um. The CM error over ±0.4 V is then within 14 mV at three corners, extracted.
 - **Comparator decisions against the sign of x2.** In the whole run at tt, 3 of 200 decisions went against the sign of x2 read 2 ns before the clock edge, for |x2| up to 9.6 mV. The comparator bench at a 2 ns maximum step and the default reltol of 1e-3 gets even ±5 mV wrong, while at 10 ps it resolves ±0.5 mV. The error was the simulator's, not the comparator's. With reltol 1e-4 or 3e-4 the bench resolves ±0.05 mV at 2 ns steps, and the whole run shows no wrong decision.
 - **The first decision after reset was a coin toss.** At the edge where INTRST falls, the second integrator is still reset and the comparator sees under 1 uV. Two runs that differed only in their step took opposite first decisions and then followed different trajectories from the third counted bit on (68 of 200 bits differed). The control logic now holds the comparator's latch at -1 through that edge (dclear_n), so every run starts the same way.
-- **Bits that still move with the step.** With the first decision fixed, the tt run at 2 ns and at 0.5 ns (reltol 3e-4, KLU) still differed in 6 of 200 bits, from bit 43 on, because x2 read at the decisions moved by about 1 mV between the two steps and one decision sat at 0.47 mV. Adding chgtol 1e-16, which tightens the truncation test on the small switch and junction capacitances, brought the two runs within 0.41 mV of each other and no bit differed, but a run then took about 27 CPU minutes. CI keeps reltol 3e-4 with KLU, and the item stays open.
+- **Bits that still move with the step.** With the first decision fixed, the tt run at 2 ns and at 0.5 ns (reltol 3e-4, KLU) still differed in 6 of 200 bits, from bit 43 on, because x2 read at the decisions moved by about 1 mV between the two steps and one decision sat at 0.47 mV. Adding chgtol 1e-16, which tightens the truncation test on the small switch and junction capacitances, brought the two runs within 0.41 mV of each other and no bit differed, but a run then took about 27 CPU minutes. CI keeps reltol 3e-4 with KLU, now with device bypass (below), and the item stays open.
 - **Whole run too slow on the extracted cells.** The extracted OTA and bias have their fingers as separate devices, and with reltol 1e-4 a 4 us stretch took 145 s against 89 s on the schematic. KLU in place of Sparse and reltol 3e-4 brought it to 88 s.
+- **The quarter step is no reference.** With the drawn cells, the CI deck at 2 ns and at 0.5 ns differed in 32 of 200 bits at tt, and against a run at chgtol 1e-16 the 0.5 ns run was further off (x2 1.15 mV away at the tenth counted decision) than the 2 ns one (0.70 mV). The time points crowd into the 10 ns after each clock edge (about 60% of them), where the truncation test and not the maximum step sets the step. x1 read at the decisions walks away from the reference by some tens of uV a cycle, and x2 integrates that, so the bits of any two decks part after 20 to 150 decisions. The tighter truncation tests converge: chgtol 1e-15 was 0.07 mV off at the tenth decision and parted at the 65th, trtol 3 0.13 mV and the 65th, Gear 0.59 mV and the 65th, for 1.36, 1.26 and 1.25 times the run time of the CI deck (seven runs at once on 8 cores, 632 s for the CI deck and 1176 s for chgtol 1e-16).
+- **Device bypass judged against the wrong run.** ngspice spends three quarters of a whole-circuit run evaluating devices, and `.options bypass=1` cut a tt run from 578 s to 424 s. Against the deck without it, x2 moved by 0.8 to 2.7 mV within the first 19 counted decisions and 84 of 200 bits differed, so we first left it out. That deck is no reference, though. Against the chgtol 1e-16 run the deck with bypass was 0.40 mV off at the tenth decision and its bits parted at the 75th (18 of 200 differ), against 0.70 mV and the 19th (84 differ) without it. The whole-circuit decks now run with bypass. Its error grows with the number of time points, so the same deck at 0.5 ns is 2.6 mV off at the tenth decision.
 
 ## Layout
 
@@ -105,4 +107,3 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Noise plot renamed.** With three more AC runs before it, the noise analysis no longer produced a plot named noise2, and the bench stopped on `setplot noise2`. It now reads the totals from the current plot, which is the one that noise made last.
 - **A first fault the bench could not take.** Summing-node wiring of 30 pF (a unit slip) dropped the closed-loop bandwidth so far that the white density was read within ten times the flicker corner, and the noise bench refused rather than reporting. The planted fault removes Cs1 units instead, which the benches measure.
 - **A 2 ns budget on INTRST.** The flow first gave intrst and intrst_n 2 ns after the rising edge, like dclear_n, and missed it at the slow corner by 0.13 ns (set flop into 0.1 pF). The reset release only needs to land early in phase 1, so its budget is 10 ns.
-- **Device bypass.** ngspice spends three quarters of a whole-circuit run evaluating devices, and `.options bypass=1` cut a tt run from 578 s to 424 s with the same number of time points. It moved x2 by 0.8 mV at the first counted decision and by 2.7 mV at the nineteenth against the deck without it, and 84 of 200 bits differed, more than a quarter of the step changes. We kept device evaluation at every iteration, and CI stays over its 30-minute aim.
