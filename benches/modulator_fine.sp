@@ -8,6 +8,8 @@ monsd2 whole modulator, quarter-scale DC input, a quarter of the maximum step
 
 .control
 set num_threads=1
+* Steps after a clock edge can be under 0.1 ps, so time is written in full
+set numdgt=16
 save v(bs) v(clk) v(xdut.intrst) i(vdd) v(xdut.d) v(xdut.x2p) v(xdut.x2n)
 tran 0.5n 46u 0 0.5n
 wrdata modulator.dat v(clk) v(bs) v(xdut.intrst) i(vdd) v(xdut.d) v(xdut.x2p) v(xdut.x2n)

@@ -2,31 +2,10 @@ Input-referred noise of the first integrator
 .include $ROOT/cir/switches.sp
 .include $ROOT/cir/integrator1.sp
 .include $ROOT/benches/phase2_env.sp
+.include $ROOT/benches/noise_int1.sp
 
 .option sparse
 * Sparse rather than KLU, because KLU breaks .noise
-
-* FIRST INTEGRATOR, INTEGRATING PHASE
-* vnref sits in series with the OTA's positive input, so inoise is the
-* amplifier's noise referred to its own input in this network.
-xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
-+ p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xota1 n1 s1p x1p x1n x1p x1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
-vnref n1 s1n dc 0 ac 1
-
-* SECOND OTA ON THE BIAS LINES
-xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
-
-* DC PATHS
-* Noiseless, with poles far below 10 Hz. They hold the summing nodes near
-* VCMI and close the loop at DC.
-rf1p x1p s1p 100g noisy=0
-rf1n x1n s1n 100g noisy=0
-rb1p s1p vcmi 10g noisy=0
-rb1n s1n vcmi 10g noisy=0
-
-* TEMPERATURE
-btemp tempc 0 v=temper
 
 .control
 set num_threads=1

@@ -179,7 +179,20 @@ call ``signoff sim``.
      - The noise bench adds that term from the white density of .noise and
        the closed-loop noise bandwidth, referred by (1 + Cp/Cs1) and
        divided by the OSR, and prints it apart.
-     - Row noise at three corners, extracted: 26.7, 23.9 and 29.8 uV at tt, slow_cold and fast_hot, of which the sampled thermal term is 12.3, 10.4 and 14.8 uV. The first-order bandwidth may be low, because the input-referred density rises above 500 MHz. Integrating the spectrum to 2 GHz gave about 1.4 times the rms, which would put fast_hot near 32 uV. A second attempt integrated the normalised power gain from the series noise source to the summing nodes up to 20 GHz. That gain does not fall above 1 GHz, because the series source divides onto the summing nodes through the OTA's gate capacitance, so the integral (4.9 GHz at fast_hot) is no physical bandwidth, and part of what rises at high frequency is switch noise that kT/C already counts. The first-order bandwidth stays. Not resolved.
+     - Row noise at three corners, extracted: 26.7, 23.9 and 29.7 uV at
+       tt, slow_cold and fast_hot, of which the sampled thermal term is
+       12.3, 10.4 and 14.8 uV. That term takes the summing-node noise as
+       the white density times the first-order noise bandwidth (128, 113
+       and 146 uV rms). The charge that the phase leaves behind is Cs1
+       times the voltage across Cs1 when the top-plate switch opens, and
+       that switch filters the summing node. ``make noise-sampled``
+       integrates the first OTA's device noise across Cs1 from 1 kHz to
+       20 GHz: 105.8, 80.9 and 130.3 uV (within 0.2% of the same run to
+       2 GHz), below the first-order figures. On the summing node the same
+       noise is 212, 193 and 223 uV, most of it above the switch's
+       bandwidth, which is why the earlier integrals of that node's
+       spectrum came out about 1.4 times higher. The first-order term
+       bounds the sampled one, so the row keeps it.
    * - R3-5
      - The waveform review's x1 and x2 peaks include the recovery from
        reset.

@@ -12,3 +12,15 @@ dr3:
 
 # Benches of the design review that have no row
 design-review: dr1 dr2 dr3
+
+# SAMPLED OTA NOISE
+# The first OTA's noise on Cs1 and on the summing nodes at the three corners
+.PHONY: noise-sampled
+noise-sampled: build
+	mkdir -p build/runs
+	@for corner in $(DR1_CORNERS); do \
+		$(SIGNOFF) sim signoff/monsd2.toml noise_sampled --corner $$corner \
+			> build/runs/noise_sampled.$$corner.log 2>&1 \
+			|| { tail -n 40 build/runs/noise_sampled.$$corner.log; exit 1; }; \
+		grep "^noise_sampled $$corner:" build/runs/noise_sampled.$$corner.log || exit 1; \
+	done

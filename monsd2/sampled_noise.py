@@ -1,0 +1,61 @@
+"""Figures of the sampled-noise bench: the first OTA's integrated noise on Cs1 and on the summing nodes."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+OTA = "xota1"
+
+# Device lines only; a generator's line has one more field after the model
+DEVICE = re.compile(r"^onoise_total\.m\.(?P<path>[\w.]+?)\.msky130_fd_pr__\w+ = (?P<value>\S+)$")
+
+FILES = {
+    "cs1_uvrms": "cs1_totals.txt",
+    "cs1_2ghz_uvrms": "cs1_2ghz_totals.txt",
+    "summing_uvrms": "summing_totals.txt",
+}
+
+
+class TotalsError(Exception):
+    pass
+
+
+def ota_noise(path, ota=OTA):
+    """Root-sum-square of the integrated output noise of every device in ota, in volts."""
+    path = Path(path)
+    if not path.is_file():
+        raise TotalsError(f"{path}: no noise totals")
+    power = 0.0
+    devices = 0
+    for line in path.read_text().splitlines():
+        match = DEVICE.match(line.strip())
+        if not match or match["path"].split(".")[0] != ota:
+            continue
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise TotalsError(f"{path}: not a number in {line.strip()!r}") from None
+        power += value ** 2
+        devices += 1
+    if devices == 0:
+        raise TotalsError(f"{path}: no device of {ota}")
+    return math.sqrt(power), devices
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        figures = {name: ota_noise(folder / file) for name, file in FILES.items()}
+    except TotalsError as error:
+        print(f"noise_sampled: {error}", file=sys.stderr)
+        return 1
+    for name, (volts, devices) in figures.items():
+        print(f"{name} = {volts * 1e6:.2f}")
+    print(f"ota_devices = {figures['cs1_uvrms'][1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

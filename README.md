@@ -43,17 +43,19 @@ The four planted faults are caught in that run: the dead start-up by bias_startu
 
 The whole-circuit deck runs at reltol 3e-4 with KLU and a 2 ns maximum step (doc/design_review.rst, R3-1). One run took about 10 minutes in CI with eight at once on 8 cores, and the model bench runs the same transient again at each corner. The whole CI run took 34 to 35 minutes (35 min 21 s, 35 min 23 s and 34 min 26 s on commits eaf7f75, 134ad60 and a216491, all with the same figures), over the 30 minutes aimed at. The bits still change when the step is cut by four (6 of 200 at tt), which stays open in signoff/pending.
 
-`make waves` runs the same testbench with more nodes saved and reads its waveforms (monsd2/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` on commit 193ba07 (extracted OTA and bias), whose circuits and whole-circuit deck the later commits leave unchanged:
+`make waves` runs the same testbench with more nodes saved and reads its waveforms (monsd2/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` with the whole-circuit deck of commit d1b817e (extracted OTA and bias, device bypass):
 
-| What | tt | slow_cold |
-|---|---|---|
-| Least non-overlap of p1 and p2 | 3.12 ns | 3.96 ns |
-| Least lead of the early phases' fall | 2.55 ns | 2.97 ns |
-| Largest settled |x1| and |x2| | 0.207 V, 0.142 V | 0.189 V, 0.131 V |
-| Peak |x1| and |x2|, and when | 0.304 V at 39.4 us, 0.163 V at 39.6 us | 0.266 V at 7.0 us, 0.153 V at 10.2 us |
-| OTA output CM, largest error from VCM | 2.2 mV | 0.4 mV |
-| Summing-node CM, largest error from VCMI | 9.1 mV | 4.3 mV |
-| Bits of BS that differ from the decision the DAC used | 0 of 200 | 0 of 200 |
+| What | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Least non-overlap of p1 and p2 | 3.12 ns | 3.96 ns | 2.64 ns |
+| Least lead of the early phases' fall | 2.55 ns | 2.97 ns | 2.19 ns |
+| Largest settled |x1| and |x2| | 0.193 V, 0.123 V | 0.188 V, 0.127 V | 0.192 V, 0.126 V |
+| Peak |x1| and |x2|, and when | 0.290 V at 19.2 us, 0.138 V at 10.2 us | 0.266 V at 3.8 us, 0.150 V at 10.2 us | 0.307 V at 45.8 us, 0.143 V at 17.8 us |
+| OTA output CM, largest error from VCM | 2.3 mV | 0.6 mV | 5.0 mV |
+| Summing-node CM, largest error from VCMI | 9.2 mV | 4.4 mV | 16.0 mV |
+| Bits of BS that differ from the decision the DAC used | 0 of 200 | 0 of 200 | 0 of 200 |
+
+The x1 peak at slow_cold falls in the 20 settling cycles before the counted window, which starts at 5.7 us.
 
 ## Blocks
 

@@ -35,7 +35,7 @@ An earlier pass of the same crossings, with the bias drawn on 5 um fingers and t
 
 ## Whole modulator at fast_hot and 1.7 V
 
-`make crossings-modulator` runs the modulator bench once at fast_hot with VDD at 1.7 V, without mismatch, on the extracted OTA and bias. It gave 200 bits with a mean of 0.25 (mean_error 0), 1.105 mW, no disagreement between BS and the DAC, and no wrong decision. The run used the deck of commit eccb9fa (reltol 3e-4, KLU, 2 ns), which the later commits leave unchanged.
+`make crossings-modulator` runs the modulator bench once at fast_hot with VDD at 1.7 V, without mismatch, on the extracted OTA and bias. It gave 200 bits with a mean of 0.25 (mean_error 0), 1.105 mW, no disagreement between BS and the DAC, and no wrong decision. The run used the deck of commit eccb9fa (reltol 3e-4, KLU, 2 ns). It was not repeated with device bypass, which the whole-circuit decks have had since commit d1b817e.
 
 ## Mismatch
 
@@ -80,4 +80,4 @@ The comparator offset search (benches/comparator_offset.sp) bisects the trip poi
 | 30005 | 0 | 0 | | 1.156 mW |
 | 30006 | 0 | 8 | 7.12 mV | 1.143 mW |
 
-With mismatch the comparator has a real offset, so decisions against the sign of x2 for |x2| up to a few mV are expected, and the largest (11.4 mV) lies near the edge of the spread of the comparator offset above (-10.0 to 8.6 mV over 60 samples). The loop shapes that offset, and over the 20 samples the mean stays within 0.01 of 0.25 (mean_error 0.01 in four of them). The wrong_decisions row therefore runs without mismatch. All these figures come from that same deck (reltol 3e-4, KLU, 2 ns), first on commit eccb9fa and, for seeds 30001 to 30006, on the tree of commit eaf7f75.
+With mismatch the comparator has a real offset, so decisions against the sign of x2 for |x2| up to a few mV are expected, and the largest (11.4 mV) lies near the edge of the spread of the comparator offset above (-10.0 to 8.6 mV over 60 samples). The loop shapes that offset, and over the 20 samples the mean stays within 0.01 of 0.25 (mean_error 0.01 in four of them). The wrong_decisions row therefore runs without mismatch. All these figures come from that same deck (reltol 3e-4, KLU, 2 ns, without device bypass), first on commit eccb9fa and, for seeds 30001 to 30006, on the tree of commit eaf7f75.

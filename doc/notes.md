@@ -82,6 +82,7 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Whole run too slow on the extracted cells.** The extracted OTA and bias have their fingers as separate devices, and with reltol 1e-4 a 4 us stretch took 145 s against 89 s on the schematic. KLU in place of Sparse and reltol 3e-4 brought it to 88 s.
 - **The quarter step is no reference.** With the drawn cells, the CI deck at 2 ns and at 0.5 ns differed in 32 of 200 bits at tt, and against a run at chgtol 1e-16 the 0.5 ns run was further off (x2 1.15 mV away at the tenth counted decision) than the 2 ns one (0.70 mV). The time points crowd into the 10 ns after each clock edge (about 60% of them), where the truncation test and not the maximum step sets the step. x1 read at the decisions walks away from the reference by some tens of uV a cycle, and x2 integrates that, so the bits of any two decks part after 20 to 150 decisions. The tighter truncation tests converge: chgtol 1e-15 was 0.07 mV off at the tenth decision and parted at the 65th, trtol 3 0.13 mV and the 65th, Gear 0.59 mV and the 65th, for 1.36, 1.26 and 1.25 times the run time of the CI deck (seven runs at once on 8 cores, 632 s for the CI deck and 1176 s for chgtol 1e-16).
 - **Device bypass judged against the wrong run.** ngspice spends three quarters of a whole-circuit run evaluating devices, and `.options bypass=1` cut a tt run from 578 s to 424 s. Against the deck without it, x2 moved by 0.8 to 2.7 mV within the first 19 counted decisions and 84 of 200 bits differed, so we first left it out. That deck is no reference, though. Against the chgtol 1e-16 run the deck with bypass was 0.40 mV off at the tenth decision and its bits parted at the 75th (18 of 200 differ), against 0.70 mV and the 19th (84 differ) without it. The whole-circuit decks now run with bypass. Its error grows with the number of time points, so the same deck at 0.5 ns is 2.6 mV off at the tenth decision.
+- **Time points written alike.** With device bypass, the model bench's own run of the whole circuit at tt took three time points within 0.1 ps of each other at 39.6 us. ngspice wrote them alike at its default nine digits (the runs that signoff starts write eleven), and the bench stopped on a time that did not increase. The whole-circuit decks now write 17 significant digits.
 
 ## Layout
 
@@ -107,3 +108,4 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Noise plot renamed.** With three more AC runs before it, the noise analysis no longer produced a plot named noise2, and the bench stopped on `setplot noise2`. It now reads the totals from the current plot, which is the one that noise made last.
 - **A first fault the bench could not take.** Summing-node wiring of 30 pF (a unit slip) dropped the closed-loop bandwidth so far that the white density was read within ten times the flicker corner, and the noise bench refused rather than reporting. The planted fault removes Cs1 units instead, which the benches measure.
 - **A 2 ns budget on INTRST.** The flow first gave intrst and intrst_n 2 ns after the rising edge, like dclear_n, and missed it at the slow corner by 0.13 ns (set flop into 0.1 pF). The reset release only needs to land early in phase 1, so its budget is 10 ns.
+- **Sampled noise read on the summing node.** Integrating the summing node's noise spectrum to 2 GHz gave about 1.4 times the first-order sampled term, which would have put the noise row near 32 uV at fast_hot. The summing node's noise above a few hundred MHz never reaches Cs1, because the top-plate switch and Cs1 filter it, and the charge that the integrating phase leaves behind is Cs1 times the voltage across Cs1. benches/noise_sampled.sp integrates that voltage: 130.3 uV at fast_hot against the 145.7 uV of the first-order estimate, which the noise bench keeps as a bound.
