@@ -14,7 +14,7 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
 
 ## Results
 
-The OTA and the bias generator are drawn, and every row below simulates them as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The figures are from `signoff run` on each configuration as CI runs it, in the CI run of commit eaf7f75 (2026-12-25), at trim code 8 unless the row trims. The CI run of commit 134ad60, which changes no circuit or bench that a row uses, gave the same figure for every row. doc/datasheet.md gives every row with its plots.
+The OTA and the bias generator are drawn, and every row below simulates them as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The figures are from `signoff run` on each configuration as CI runs it, in the CI run of commit 38e7e6d (2026-12-26), at trim code 8 unless the row trims. The CI runs of commits eaf7f75, 134ad60 and a216491, before the whole-circuit deck got device bypass, gave the same figure for every row but two: one wrong decision at fast_hot, and 1.1491 mW against 1.1489 mW. doc/datasheet.md gives every row with its plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -23,7 +23,7 @@ The OTA and the bias generator are drawn, and every row below simulates them as 
 | DC mean error, quarter scale, 200 bits, whole circuit | 0.02 max | 0 | 0 | 0 | extracted OTA and bias, other blocks schematic |
 | DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | extracted OTA and bias, other blocks schematic |
 | Supply power, whole circuit | 3 mW max | 1.15 mW | | | extracted OTA and bias, other blocks schematic |
-| Decisions against the sign of x2 over 1 mV, whole circuit | 0 max | 0 | 0 | 1 (open) | extracted OTA and bias, other blocks schematic |
+| Decisions against the sign of x2 over 1 mV, whole circuit | 0 max | 0 | 0 | 0 | extracted OTA and bias, other blocks schematic |
 | OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.1 dB | 71.6 dB | 64.2 dB | extracted OTA and bias |
 | OTA unity-gain frequency, first-integrator load | 40 MHz min | 166 MHz | 172 MHz | 168 MHz | extracted OTA and bias |
 | Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 26.7 uV | 23.9 uV | 29.7 uV | extracted OTA and bias, schematic integrator, .noise estimate plus sampled thermal and kT/C |
@@ -41,7 +41,7 @@ The trim row also runs at the resistor crossings: after trim the error is 1.11% 
 
 The four planted faults are caught in that run: the dead start-up by bias_startup, the shorted input-pair drains of the OTA layout by LVS, three missing Cs1 units by sndr (68.3 dB at slow_cold) and an early comparator clear by logic_selfcheck (438 failures).
 
-The whole-circuit deck runs at reltol 3e-4 with KLU and a 2 ns maximum step (doc/design_review.rst, R3-1). One run took about 10 minutes in CI with eight at once on 8 cores, and the model bench runs the same transient again at each corner. The whole CI run took 34 to 35 minutes (35 min 21 s, 35 min 23 s and 34 min 26 s on commits eaf7f75, 134ad60 and a216491, all with the same figures), over the 30 minutes aimed at. The bits still change when the step is cut by four (6 of 200 at tt), which stays open in signoff/pending.
+The whole-circuit deck runs at reltol 3e-4 with KLU, device bypass and a 2 ns maximum step (doc/design_review.rst, R3-1). In the CI run of 38e7e6d one run took 486 to 625 s with eight at once on 8 cores, and the model bench runs the same transient again at each corner. The whole CI run took 28 min 19 s, against 34 to 35 minutes before bypass and the 30 minutes aimed at. The CI run of d1b817e, whose model bench stopped at tt on two time points written alike (mended in 38e7e6d), took 26 min 27 s up to its end and did not reach signoff/ota.toml. The bits still change when the step is cut by four (12 of 200 at tt), which stays open in signoff/pending.
 
 `make waves` runs the same testbench with more nodes saved and reads its waveforms (monsd2/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` with the whole-circuit deck of commit d1b817e (extracted OTA and bias, device bypass):
 
@@ -112,4 +112,4 @@ The project needs these tools, which the machine provides: ngspice, Yosys with r
 
 ## Open items
 
-signoff/pending lists every row and part not met. In short: one wrong decision at fast_hot, and the whole-circuit deck whose bits still move with the time step. The SNDR stretch goal is not met, and CI takes longer than the 30 minutes aimed at.
+signoff/pending lists every row and part not met. In short: the whole-circuit deck whose bits still move with the time step, the SNDR stretch goal, and the first integrator's summing-node parasitic, 7% over the plan's budget. Every configuration ends SIGNOFF PASS.

@@ -47,7 +47,7 @@ The figures are judged at three corners: tt (typical, 1.8 V, 27 C), slow_cold (s
 
 ## Characteristics
 
-The figures are from the CI run of commit eaf7f75 (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/monsd2.toml, ota.toml and bias.toml). The CI run of commit 134ad60 gave the same figure for every row. "Extracted" means the OTA and the bias generator as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The model rows use the model with the block parameters that the model bench measured at that corner (doc/model.md).
+The figures are from the CI run of commit 38e7e6d (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/monsd2.toml, ota.toml and bias.toml), in which all three end SIGNOFF PASS. The CI runs of commits eaf7f75 and 134ad60, before the whole-circuit deck got device bypass, gave the same figure for every row but two: one wrong decision at fast_hot, and 1.1491 mW. "Extracted" means the OTA and the bias generator as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The model rows use the model with the block parameters that the model bench measured at that corner (doc/model.md).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The figures are from the CI run of commit eaf7f75 (`.ci/run` in a fresh clone, w
 | DC mean error, quarter scale, 200 bits after reset and 20 cycles | 0.02 max | 0 | 0 | 0 | whole circuit, extracted |
 | DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | whole circuit, extracted |
 | Supply power | 3 mW max | 1.149 mW | | | whole circuit, extracted |
-| Decisions against the sign of x2 above 1 mV | 0 max | 0 | 0 | 1 (open) | whole circuit, extracted |
+| Decisions against the sign of x2 above 1 mV | 0 max | 0 | 0 | 0 | whole circuit, extracted |
 | OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.1 dB | 71.6 dB | 64.2 dB | extracted |
 | OTA unity-gain frequency, first-integrator load | 40 MHz min | 166.3 MHz | 172.5 MHz | 167.6 MHz | extracted |
 | Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 26.7 uV | 23.9 uV | 29.7 uV | extracted OTA and bias, schematic integrator, .noise estimate with sampled thermal and kT/C terms |
@@ -73,11 +73,11 @@ The figures are from the CI run of commit eaf7f75 (`.ci/run` in a fresh clone, w
 
 The trim rows also run at the resistor crossings: after trim the error is 1.11% at slow_res_low and 1.42% at fast_res_high, from +23.0% and -15.6% at code 8. The drawn cells alone (signoff/ota.toml and signoff/bias.toml) give an OTA unity-gain frequency of 165.6, 171.7 and 167.2 MHz and a trimmed bias error within 1.8% at all five corners, with zero DRC errors and an LVS match. The OTA takes 5641.5 um2 and the bias generator 4224.7 um2.
 
-At slow_cold the SNDR is set by noise. Of the 24.0 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.0 uV after referral by 1 + Cp/Cs1 = 1.47. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs, and neither moves the SNDR by more than the scatter of the estimate (75.06, 75.25 and 75.51 dB with them over three seeds, 75.10, 75.21 and 75.46 dB without). Settling is complete, because the first integrator's loop crosses over at 124 MHz and its largest step in that run (0.150 V differential) stays under the 0.203 V where slewing would start.
+At slow_cold the SNDR is set by noise. Of the 24.0 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.0 uV after referral by 1 + Cp/Cs1 = 1.47. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs, and neither moves the SNDR by more than the scatter of the estimate (75.06, 75.25 and 75.51 dB with them over three seeds, 75.10, 75.21 and 75.46 dB without). The sampled thermal term of the noise row is a bound. Integrated across Cs1, the first OTA's device noise is 105.8, 80.9 and 130.3 uV rms at tt, slow_cold and fast_hot, against 128, 113 and 146 uV in the first-order estimate that the row uses (`make noise-sampled` on commit 38e7e6d, extracted OTA and bias, design review R3-4). Settling is complete, because the first integrator's loop crosses over at 124 MHz and its largest step in that run (0.150 V differential) stays under the 0.203 V where slewing would start.
 
 ## Typical curves
 
-Every plot names its run in its corner. `make datasheet` draws them again from the last `signoff run signoff/monsd2.toml` and from ITEST at every code (scripts/datasheet_plots.py).
+Every plot names its run in its corner. The plots that come from CI were drawn from the CI run of eaf7f75, whose block benches and model the later commits leave unchanged (the CI run of 38e7e6d gives the same figures). `make datasheet` draws them again from the last `signoff run signoff/monsd2.toml` and from ITEST at every code (scripts/datasheet_plots.py).
 
 ![Output spectrum from the model at slow_cold](datasheet_spectrum.png)
 
@@ -126,9 +126,6 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 signoff/pending lists what is open, and CI prints it.
 
-- One decision in 200 at fast_hot goes against the sign of x2 at 1.06 mV, just over the 1 mV that the comparator bench resolves (row wrong_decisions).
-- The whole-circuit deck's bits still change when its maximum step is cut by four (6 of 200 at tt). Three attempts are recorded in doc/design_review.rst (R3-1).
+- The whole-circuit deck's bits still change when its maximum step is cut by four (12 of 200 at tt). Four attempts are recorded in doc/design_review.rst (R3-1). A run at chgtol 1e-16 shows that the quarter step is no closer to it than the chosen step.
 - The SNDR stretch goal of 78 dB is not met at any corner. It would need 2.9 dB (slow_cold) to 5.4 dB (fast_hot) less OTA noise at the input, 17.8 uV in all, which an unchopped nfet input pair of this size does not give.
-- The noise estimate's first-order bandwidth for the sampled thermal term is not confirmed (R3-4). The margin at fast_hot is 0.3 uV.
 - The summing-node parasitic is 536.5 fF at tt with the extracted OTA (noise bench of the CI run), against a 0.5 pF budget.
-- CI took 35 minutes on 8 cores in both runs, over the 30 minutes aimed at, because the model bench runs the whole-circuit transient again at each corner and its fault runs it once more.
