@@ -11,7 +11,7 @@ crossings: $(CROSSING_RUNS)
 	@for log in $(CROSSING_RUNS); do \
 		case=$$(basename $$log .log); \
 		if [ -e $$log.failed ]; then echo "$$case: run failed"; fi; \
-		grep -h "^[a-z_0-9]* [a-z_0-9]*: \|^row " $$log | sed "s/^/$$case: /"; \
+		grep -hE "^[a-z_0-9]+ [a-z_0-9]+( [a-z]+=[0-9.]+)*: |^row " $$log | sed "s/^/$$case: /"; \
 	done | tee build/crossings/summary.txt
 
 crossing_args = $(if $(filter fast_hot_1v7,$(1)),--corner fast_hot --at vdd=1.7,--corner $(1))

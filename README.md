@@ -101,6 +101,7 @@ Other targets run outside CI:
 | `make layout` | the Magic scripts, writing build/layout/ota.gds and bias.gds |
 | `make layout-png` | the layout pictures in doc/ from the GDS |
 | `make design-review` | the benches of the design review that have no row |
+| `make noise-sampled` | the first OTA's noise integrated across Cs1 and on the summing nodes, at three corners |
 | `make comparator clkgen dac ctrl-bench CORNER=...` | the block benches of the logic |
 | `make crossings`, `make crossings-modulator` | the corner crossings of doc/corners.md |
 | `make sim-accuracy` | the tt run at its step and at a quarter of it, with the count of bits that differ |

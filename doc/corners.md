@@ -4,7 +4,7 @@ The rows of signoff/monsd2.toml run at tt, slow_cold (ss, 1.7 V, -40 C, resistor
 
 ## Crossings
 
-`make crossings` runs ten block benches at four crossings, one `signoff sim` each, and writes build/crossings/summary.txt. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), slow_res_low is ss at 1.8 V and 27 C with low resistors and capacitors, and fast_res_high is ff with high ones. The figures below are from the run of the commit that adds this note. The OTA and the bias generator are extracted from their layouts, and the integrators, comparator, clock generator, DAC and logic are schematic. Every run completed and no row was missed.
+`make crossings` runs ten block benches at four crossings, one `signoff sim` each, and writes build/crossings/summary.txt. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), slow_res_low is ss at 1.8 V and 27 C with low resistors and capacitors, and fast_res_high is ff with high ones. The figures below are from the run of commit 736d487, which repeated every figure of the first run on the commit that added this note except the summing-node capacitance (within 0.2 fF) and added the sampled-noise bench. The OTA and the bias generator are extracted from their layouts, and the integrators, comparator, clock generator, DAC and logic are schematic. Every run completed and no row was missed.
 
 | Bench and figure | Limit | slow_cold | fast_hot_1v7 | slow_res_low | fast_res_high |
 |---|---|---|---|---|---|
@@ -14,9 +14,11 @@ The rows of signoff/monsd2.toml run at tt, slow_cold (ss, 1.7 V, -40 C, resistor
 | ota_ac ugf_mhz | 40 min | 172.5 | 162.6 | 200.5 | 139.6 |
 | loops pm_dm1_deg / pm_cm1_deg | 45 min | 90.8 / 98.1 | 89.6 / 91.5 | 89.0 / 98.2 | 93.4 / 93.1 |
 | loops pm_dm2_deg / pm_cm2_deg | 45 min | 79.2 / 91.7 | 87.9 / 81.3 | 86.9 / 87.4 | 91.0 / 85.2 |
-| loops cp_ff | | 534.5 | 544.4 | 539.7 | 533.0 |
+| loops cp_ff | | 534.4 | 544.2 | 539.5 | 532.8 |
 | noise input_uvrms | 30 max | 23.9 | 29.7 | 29.0 | 24.9 |
 | noise sampled_thermal_uvrms | | 10.4 | 14.8 | 14.1 | 11.0 |
+| noise_sampled cs1_uvrms, first OTA's noise across Cs1 | | 80.9 | 124.2 | 105.9 | 105.3 |
+| the same estimated first-order (white density times noise bandwidth) | | 112.5 | 145.9 | 139.6 | 119.7 |
 | startup iref_ratio, range | 0.5 to 1.5 | 0.82 to 1.01 | 1.03 to 1.25 | 1.11 to 1.36 | 0.76 to 0.95 |
 | trim error_pct (code) | ±6 | -1.77 (10) | -0.13 (5) | 1.11 (3) | 1.42 (12) |
 | trim untrimmed_pct | | -10.0 | 12.9 | 23.0 | -15.6 |
@@ -29,13 +31,13 @@ The rows of signoff/monsd2.toml run at tt, slow_cold (ss, 1.7 V, -40 C, resistor
 
 The startup figures cover 1.7 and 1.9 V at -40 and 85 C at each crossing (1.7 V only at fast_hot_1v7). The limits of the CM error, the clock timing and the logic flags are design targets (doc/logic.md and the OTA notes in doc/analog.md), not rows.
 
-The noise is the row closest to its limit. At fast and hot with a low supply it reaches 29.7 uV against 30 uV, because the OTA runs near weak inversion there and its thermal noise, sampled at the end of the integrating phase, grows. The noise row itself is judged at tt, slow_cold and fast_hot, where it is met. We keep fast_hot_1v7 as a recorded case and did not make it a row.
+The noise is the row closest to its limit. At fast and hot with a low supply it reaches 29.7 uV against 30 uV, because the OTA runs near weak inversion there and its thermal noise, sampled at the end of the integrating phase, grows. The sampled term in that figure is the first-order estimate, which bounds the noise that the integrating phase actually leaves on Cs1 at every crossing (the two noise_sampled lines above, design review R3-4). The noise row itself is judged at tt, slow_cold and fast_hot, where it is met. We keep fast_hot_1v7 as a recorded case and did not make it a row.
 
 An earlier pass of the same crossings, with the bias drawn on 5 um fingers and the OTA extracted, missed ota_gain at slow_cold (45.5 dB, output CM 102 mV low). That failure and its fix are in doc/notes.md.
 
 ## Whole modulator at fast_hot and 1.7 V
 
-`make crossings-modulator` runs the modulator bench once at fast_hot with VDD at 1.7 V, without mismatch, on the extracted OTA and bias. It gave 200 bits with a mean of 0.25 (mean_error 0), 1.105 mW, no disagreement between BS and the DAC, and no wrong decision. The run used the deck of commit eccb9fa (reltol 3e-4, KLU, 2 ns). It was not repeated with device bypass, which the whole-circuit decks have had since commit d1b817e.
+`make crossings-modulator` runs the modulator bench once at fast_hot with VDD at 1.7 V, without mismatch, on the extracted OTA and bias. It gave 200 bits with a mean of 0.25 (mean_error 0), 1.105 mW, no disagreement between BS and the DAC, and no wrong decision, first with the deck of commit eccb9fa (reltol 3e-4, KLU, 2 ns) and again with the deck of commit 736d487, which adds device bypass (1.106 mW, the rest the same).
 
 ## Mismatch
 
