@@ -80,6 +80,7 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **The first decision after reset was a coin toss.** At the edge where INTRST falls, the second integrator is still reset and the comparator sees under 1 uV. Two runs that differed only in their step took opposite first decisions and then followed different trajectories from the third counted bit on (68 of 200 bits differed). The control logic now holds the comparator's latch at -1 through that edge (dclear_n), so every run starts the same way.
 - **Bits that still move with the step.** With the first decision fixed, the tt run at 2 ns and at 0.5 ns (reltol 3e-4, KLU) still differed in 6 of 200 bits, from bit 43 on, because x2 read at the decisions moved by about 1 mV between the two steps and one decision sat at 0.47 mV. Adding chgtol 1e-16, which tightens the truncation test on the small switch and junction capacitances, brought the two runs within 0.41 mV of each other and no bit differed, but a run then took about 27 CPU minutes. CI keeps reltol 3e-4 with KLU, now with device bypass (below), and the item stays open.
 - **Whole run too slow on the extracted cells.** The extracted OTA and bias have their fingers as separate devices, and with reltol 1e-4 a 4 us stretch took 145 s against 89 s on the schematic. KLU in place of Sparse and reltol 3e-4 brought it to 88 s.
+- **Crossing summary without the low-supply runs.** The summary of `make crossings` kept lines of the form "bench corner:", so the figure lines of the fast_hot_1v7 runs ("bench fast_hot vdd=1.7:") were left out and only their row lines remained. The pattern now allows settings after the corner.
 - **The quarter step is no reference.** With the drawn cells, the CI deck at 2 ns and at 0.5 ns differed in 32 of 200 bits at tt, and against a run at chgtol 1e-16 the 0.5 ns run was further off (x2 1.15 mV away at the tenth counted decision) than the 2 ns one (0.70 mV). The time points crowd into the 10 ns after each clock edge (about 60% of them), where the truncation test and not the maximum step sets the step. x1 read at the decisions walks away from the reference by some tens of uV a cycle, and x2 integrates that, so the bits of any two decks part after 20 to 150 decisions. The tighter truncation tests converge: chgtol 1e-15 was 0.07 mV off at the tenth decision and parted at the 65th, trtol 3 0.13 mV and the 65th, Gear 0.59 mV and the 65th, for 1.36, 1.26 and 1.25 times the run time of the CI deck (seven runs at once on 8 cores, 632 s for the CI deck and 1176 s for chgtol 1e-16).
 - **Device bypass judged against the wrong run.** ngspice spends three quarters of a whole-circuit run evaluating devices, and `.options bypass=1` cut a tt run from 578 s to 424 s. Against the deck without it, x2 moved by 0.8 to 2.7 mV within the first 19 counted decisions and 84 of 200 bits differed, so we first left it out. That deck is no reference, though. Against the chgtol 1e-16 run the deck with bypass was 0.40 mV off at the tenth decision and its bits parted at the 75th (18 of 200 differ), against 0.70 mV and the 19th (84 differ) without it. The whole-circuit decks now run with bypass. Its error grows with the number of time points, so the same deck at 0.5 ns is 2.6 mV off at the tenth decision.
 - **Time points written alike.** With device bypass, the model bench's own run of the whole circuit at tt took three time points within 0.1 ps of each other at 39.6 us. ngspice wrote them alike at its default nine digits (the runs that signoff starts write eleven), and the bench stopped on a time that did not increase. The whole-circuit decks now write 17 significant digits.
