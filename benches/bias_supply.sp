@@ -7,11 +7,8 @@ rcmi vcmisrc vcmi 10
 vvcmsrc vcmsrc 0 0.9
 rvcm vcmsrc vcm 10
 
-* TRIM CODE 8 AND TESTER
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 vdd trim3 1k
+* TRIM AND TESTER
+.include $ROOT/benches/trim_pins.sp
 vtester testsrc 0 0.9
 rtester itest testsrc 10
 

@@ -35,11 +35,7 @@ rsclk sclk clk 50
 * RESET AND TRIM
 vsrst srst 0 pwl(0 0 850n 0 851n {vdd})
 rsrst srst rst_n 1k
-vstrim3 strim3 0 {vdd}
-rstrim3 strim3 trim3 1k
-rstrim2 0 trim2 1k
-rstrim1 0 trim1 1k
-rstrim0 0 trim0 1k
+.include $ROOT/benches/trim_pins.sp
 
 * TESTER ON ITEST
 vitest itest 0 0.9

@@ -7,15 +7,8 @@ rcmi vcmisrc vcmi 10
 vvcmsrc vcmsrc 0 0.9
 rvcm vcmsrc vcm 10
 
-* TRIM CODE 8 AND TESTER
-vtrim0 trim0src 0 0
-vtrim1 trim1src 0 0
-vtrim2 trim2src 0 0
-vtrim3 trim3src 0 {vdd}
-rtrim0 trim0src trim0 1k
-rtrim1 trim1src trim1 1k
-rtrim2 trim2src trim2 1k
-rtrim3 trim3src trim3 1k
+* TRIM AND TESTER
+.include $ROOT/benches/trim_pins.sp
 vtester testsrc 0 0.9
 rtester testsrc itest 10
 

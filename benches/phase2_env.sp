@@ -16,10 +16,7 @@ rsinp sinp vinp 1k
 rsinn sinn vinn 1k
 
 * BIAS
-rstrim3 vdd trim3 1k
-rstrim2 0 trim2 1k
-rstrim1 0 trim1 1k
-rstrim0 0 trim0 1k
+.include $ROOT/benches/trim_pins.sp
 vitest itest 0 0.9
 xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
 

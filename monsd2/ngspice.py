@@ -107,8 +107,30 @@ def inline(path, dropped, seen=()):
     return lines
 
 
-def compose(deck, header, netlist, cells):
-    """A bench deck on signoff's header and netlist, with its own copies of cells left out."""
+def netlist_cells(path):
+    """Names of the subcircuits that a netlist file defines."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{path}: no netlist")
+    names = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def compose(deck, header, netlist, cells=None, params=None):
+    """A bench deck on signoff's header and netlist, with its own copies of cells left out.
+
+    cells defaults to the subcircuits that the netlist defines. params become
+    one .param line after the netlist.
+    """
+    if cells is None:
+        cells = netlist_cells(netlist)
     dropped = {(ROOT / "cir" / f"{cell}.sp").resolve() for cell in cells}
     title, *body = inline(ROOT / deck, dropped)
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body, ""])
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    return "\n".join([*lines, *body, ""])
