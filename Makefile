@@ -1,7 +1,12 @@
 # monsd2: build, simulate and sign off
 
+# SETTINGS
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+CORNER ?= tt
+CORNERS := tt slow_cold fast_hot
+TRIM_CORNERS := $(CORNERS) slow_res_low fast_res_high
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build deps sim waves check signoff pending
@@ -14,7 +19,7 @@ build: build/ctrl/ctrl.sp layout
 # PYTHON PACKAGES
 # Installed only when one of requirements.txt is missing, as .ci/run does.
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2> /dev/null \
+	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null \
 		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # WHOLE MODULATOR AT TT
@@ -25,7 +30,7 @@ sim: deps build
 	@grep -q 'modulator tt: .*mean_error=' build/runs/modulator.tt.log
 
 # WAVEFORM REVIEW AT TT
-waves: build
+waves: deps build
 	mkdir -p build/runs
 	$(SIGNOFF) sim signoff/monsd2.toml waves --corner tt | tee build/runs/waves.tt.log
 	@grep -q 'waves tt: .*nonoverlap_ns=' build/runs/waves.tt.log

@@ -1,4 +1,8 @@
-* Sources and loads of the whole-modulator testbenches
+* Whole modulator and its sources, shared by every whole-modulator deck
+.include $ROOT/cir/switches.sp
+.include $ROOT/cir/integrator1.sp
+.include $ROOT/cir/integrator2.sp
+.include $ROOT/cir/monsd2.sp
 
 * ACCURACY
 * At the default reltol of 1e-3 the time steps around a StrongARM decision are too
@@ -12,9 +16,8 @@
 * Ramped from zero, so the bias starts as it does on the tester
 vdd vdd 0 pwl(0 0 200n {vdd})
 
-* INPUT, 0.1 V DIFFERENTIAL AT 0.9 V
-vsinp sinp 0 0.95
-vsinn sinn 0 0.85
+* INPUT
+* Each deck drives sinp and sinn, through a 1 kOhm source
 rsinp sinp vinp 1k
 rsinn sinn vinn 1k
 
@@ -29,6 +32,7 @@ rsvcm svcm vcm 10
 rsvcmi svcmi vcmi 10
 
 * CLOCK, 5 MHZ, HIGH IS PHASE 1
+* INTRST falls after the rising edge at 1.5 us, where decision 0 is taken.
 vsclk sclk 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 rsclk sclk clk 50
 

@@ -1,10 +1,9 @@
 monsd2 whole modulator, quarter-scale DC input, waveforms for review
-.include $ROOT/cir/switches.sp
-.include $ROOT/cir/integrator1.sp
-.include $ROOT/cir/integrator2.sp
-.include $ROOT/cir/monsd2.sp
-
 .include $ROOT/benches/modulator_tb.sp
+
+* INPUT, 0.1 V DIFFERENTIAL AT 0.9 V
+vsinp sinp 0 0.95
+vsinn sinn 0 0.85
 
 .control
 set num_threads=1

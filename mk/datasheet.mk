@@ -1,6 +1,5 @@
 DATASHEET_RUN ?= build/signoff/monsd2
 DATASHEET_ITEST := build/signoff/datasheet-itest
-TRIM_CORNERS := tt slow_cold fast_hot slow_res_low fast_res_high
 
 # DATASHEET PLOTS
 # Drawn from the folder of the last `signoff run signoff/monsd2.toml` (make check)

@@ -1,4 +1,3 @@
-PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := ota bias
 

@@ -1,7 +1,5 @@
-PDK_ROOT ?= /opt/pdk
 CTRL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CORNER ?= tt
 
 # CTRL NETLIST
 # abc hangs with a long TMPDIR, so Yosys always runs with /tmp.
@@ -9,7 +7,7 @@ build/ctrl/ctrl.sp: rtl/ctrl.sv scripts/ctrl.ys scripts/ctrl_spice.py
 	mkdir -p build/ctrl
 	ln -sfn $(CTRL_LIBERTY) build/ctrl/cells.lib
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log scripts/ctrl.ys
-	python3 scripts/ctrl_spice.py build/ctrl/ctrl.json --kit-spice $(CTRL_KIT_SPICE) -o $@
+	$(PYTHON) scripts/ctrl_spice.py build/ctrl/ctrl.json --kit-spice $(CTRL_KIT_SPICE) -o $@
 
 .PHONY: ctrl
 ctrl: build/ctrl/ctrl.sp
@@ -19,7 +17,7 @@ ctrl: build/ctrl/ctrl.sp
 # runs benches/ctrl.sp, which needs its [[bench]] entry named ctrl.
 define run_bench
 	mkdir -p build/runs
-	signoff sim signoff/monsd2.toml $(1) --corner $(CORNER) > build/runs/$(1).$(CORNER).log 2>&1 \
+	$(SIGNOFF) sim signoff/monsd2.toml $(1) --corner $(CORNER) > build/runs/$(1).$(CORNER).log 2>&1 \
 		|| { tail -n 40 build/runs/$(1).$(CORNER).log; exit 1; }
 	tail -n 2 build/runs/$(1).$(CORNER).log
 endef
@@ -36,7 +34,7 @@ ctrl-bench: build/ctrl/ctrl.sp
 .PHONY: flow
 flow:
 	mkdir -p build/runs
-	signoff sim signoff/monsd2.toml flow --corner tt > build/runs/flow.tt.log 2>&1 \
+	$(SIGNOFF) sim signoff/monsd2.toml flow --corner tt > build/runs/flow.tt.log 2>&1 \
 		|| { tail -n 40 build/runs/flow.tt.log; exit 1; }
 	cat build/runs/flow.tt.log
 	@grep -q 'flow tt: .*hold_slack_ns=' build/runs/flow.tt.log

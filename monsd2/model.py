@@ -8,7 +8,8 @@ Signals are differential voltages. The loop is
 
 where p and a are the leakage and gain error of an integrator with a finite
 OTA gain, e are the sampled noise voltages, and each step of an integrator
-output is then cut short by its settling in the integrating phase.
+output is then cut short by its settling in the integrating phase and
+clipped at the OTA's output swing.
 """
 
 import cmath
@@ -18,15 +19,17 @@ import math
 
 import numpy as np
 
+from monsd2 import design
+
 BOLTZMANN = 1.380649e-23  # J/K
 FULL_SCALE_DBFS = 0.0  # a sine of amplitude Vref
 
 
 @dataclass(frozen=True)
 class Parameters:
-    clock_hz: float = 5e6  # Hz
-    band_hz: float = 9.8e3  # Hz, signal band
-    reference_v: float = 0.4  # V, VREFP - VREFN, differential full scale
+    clock_hz: float = design.CLOCK_HZ  # Hz
+    band_hz: float = design.BAND_HZ  # Hz, signal band
+    reference_v: float = design.FULL_SCALE_V  # V, VREFP - VREFN, differential full scale
     cs1_f: float = 1e-12  # F, input and DAC, first integrator
     ci1_f: float = 4e-12  # F
     cs2_f: float = 0.5e-12  # F, x1 sampling, second integrator
@@ -40,6 +43,7 @@ class Parameters:
     ota_ugf_hz: float = 165e6  # Hz, loaded by bench_load_f
     ota_phase_margin_deg: float = 80.0  # deg
     ota_slew_current_a: float = 100e-6  # A a side, pair fully steered
+    swing_v: float = math.inf  # V, differential output swing of the OTA, where x1 and x2 clip
     integrating_time_s: float = 97e-9  # s, phase 2 less the non-overlap
     temperature_c: float = 27.0  # C
     ota_band_noise_v: float = 0.0  # V rms, 10 Hz to the band edge at the OTA's own input, from .noise
@@ -52,7 +56,7 @@ class Parameters:
 
     @property
     def oversampling_ratio(self):
-        return self.clock_hz / (2 * self.band_hz)
+        return design.oversampling_ratio(self.clock_hz, self.band_hz)
 
 
 # CAPACITORS
@@ -193,14 +197,19 @@ def second_noise_rms(p):
 
 # LOOP
 
-def simulate(p, u, seed=1, noise=True, first_decision=-1):
+def simulate(p, u, seed=1, noise=True, first_decision=-1, decisions=None):
     """Run the loop on input samples u (V); return the bits and both states (V).
 
     The first decision is held at first_decision, as the comparator's latch
-    is cleared through the edge that ends the integrator reset.
+    is cleared through the edge that ends the integrator reset. Given
+    decisions, the loop replays them in place of its own.
     """
     u = np.asarray(u, dtype=float)
     count = len(u)
+    if decisions is not None:
+        decisions = np.asarray(decisions, dtype=int)
+        if len(decisions) != count or not np.all(np.abs(decisions) == 1):
+            raise ValueError(f"replay needs {count} decisions of +1 or -1")
     (cs1, ci1, cp1), (cs2, ci2, cp2) = capacitors(p)
     g1, g2, g2g3 = coefficients(p)
     pole1, gain1 = leakage(p.ota_gain, cs1, ci1, cp1)
@@ -209,6 +218,7 @@ def simulate(p, u, seed=1, noise=True, first_decision=-1):
     loop2 = closed_loop(p, cs2, ci2, cp2)
     time = p.integrating_time_s
     reference = p.reference_v
+    swing = p.swing_v
 
     rng = np.random.default_rng(seed)
     if noise:
@@ -223,7 +233,9 @@ def simulate(p, u, seed=1, noise=True, first_decision=-1):
     x2 = np.empty(count + 1)
     x1[0] = x2[0] = 0.0
     for n in range(count):
-        if n == 0 and first_decision:
+        if decisions is not None:
+            v = decisions[n]
+        elif n == 0 and first_decision:
             v = first_decision
         else:
             v = 1 if x2[n] + p.comparator_offset_v > 0 else -1
@@ -231,15 +243,19 @@ def simulate(p, u, seed=1, noise=True, first_decision=-1):
 
         target1 = pole1 * x1[n] + gain1 * g1 * (u[n] + e1[n] - v * reference)
         step1 = target1 - x1[n]
-        x1[n + 1] = target1 - settling_residual(step1, time, loop1)
+        x1[n + 1] = clip(target1 - settling_residual(step1, time, loop1), swing)
 
         target2 = pole2 * x2[n] + gain2 * (g2 * (x1[n] + e2[n]) - g2g3 * v * reference)
         step2 = target2 - x2[n]
-        x2[n + 1] = target2 - settling_residual(step2, time, loop2)
+        x2[n + 1] = clip(target2 - settling_residual(step2, time, loop2), swing)
     return bits, x1, x2
 
 
-def dc_mean(p, input_v, settle=20, count=200, noise=False, seed=1):
+def clip(value, swing):
+    return min(swing, max(-swing, value))
+
+
+def dc_mean(p, input_v, settle=design.SETTLE_CYCLES, count=design.COUNTED_BITS, noise=False, seed=1):
     """Mean of count bits after settle cycles, from a reset loop, as the modulator bench counts them."""
     bits, _, _ = simulate(p, np.full(settle + count, input_v), seed=seed, noise=noise)
     return float(bits[settle:].mean())
@@ -252,3 +268,85 @@ def tone(p, level_dbfs=-6.0, frequency_hz=1e3, count=65536, settle=1024, seed=1,
     u = amplitude * np.sin(2 * np.pi * frequency_hz / p.clock_hz * n)
     bits, x1, x2 = simulate(p, u, seed=seed, noise=noise)
     return bits[settle:], x1[settle:], x2[settle:]
+
+
+# NEAR FULL SCALE
+
+NEAR_FULL_SCALE = 0.9  # of full scale
+
+
+def near_full_scale_mean(p):
+    """The DC mean at 0.9 of full scale, counted as the modulator bench counts it."""
+    return dc_mean(p, NEAR_FULL_SCALE * p.reference_v)
+
+
+# OVERLOAD AND RECOVERY
+# The loop runs from reset at quarter scale, is overloaded, and returns to
+# quarter scale. The range of x2 at the quarter-scale decisions before the
+# overload, doubled about its centre, is the steady range. Recovery is counted
+# in decisions from the first one back at quarter scale to the first one from
+# which x2 stays within the steady range to the end of the record.
+# The range is doubled because x2 at a DC input drifts slowly through a limit
+# cycle, and a hundred decisions see only part of its span.
+
+RECOVERY_MARGIN = 0.5  # of the span, added at each end
+RECOVERY_HOLD = 50  # least decisions inside the range at the end of the record
+
+
+@dataclass(frozen=True)
+class Overload:
+    steady: int = 120  # decisions from reset at quarter scale
+    length: int = 100  # decisions at the overload level
+    after: int = 150  # decisions back at quarter scale
+    level: float = 1.2  # of full scale
+    steady_from: int = design.SETTLE_CYCLES  # first decision of the steady range
+
+    @property
+    def step(self):
+        """Index of the first decision back at quarter scale."""
+        return self.steady + self.length
+
+    @property
+    def count(self):
+        return self.steady + self.length + self.after
+
+    def inputs(self, full_scale_v, count=None):
+        """Input at each decision (V differential), quarter scale after the run's own decisions."""
+        u = np.full(count or self.count, design.QUARTER_SCALE_MEAN * full_scale_v)
+        u[self.steady:self.step] = self.level * full_scale_v
+        return u
+
+
+def steady_range(x2, overload):
+    """Range of x2 at the quarter-scale decisions before the overload, widened by the margin."""
+    window = np.asarray(x2[overload.steady_from:overload.steady], dtype=float)
+    if len(window) == 0:
+        raise ValueError("no decisions in the steady window")
+    low, high = float(window.min()), float(window.max())
+    margin = RECOVERY_MARGIN * (high - low)
+    return low - margin, high + margin
+
+
+def recovery_cycles(x2, overload):
+    """Decisions from the step back to quarter scale until x2 stays in its steady range.
+
+    x2 holds the level at each decision from reset on. Returns None when x2
+    does not stay inside for the last RECOVERY_HOLD decisions of the record.
+    """
+    x2 = np.asarray(x2, dtype=float)
+    if len(x2) < overload.count:
+        raise ValueError(f"{len(x2)} decisions in the record, the overload run needs {overload.count}")
+    low, high = steady_range(x2, overload)
+    after = x2[overload.step:overload.count]
+    outside = np.nonzero((after < low) | (after > high))[0]
+    recovered = int(outside[-1]) + 1 if len(outside) else 0
+    if len(after) - recovered < RECOVERY_HOLD:
+        return None
+    return recovered
+
+
+def overload_run(p, overload=Overload()):
+    """Bits and x2 at each decision of the noise-free model in the overload run, and its recovery."""
+    bits, _, x2 = simulate(p, overload.inputs(p.reference_v), noise=False)
+    levels = x2[:overload.count]
+    return bits, levels, recovery_cycles(levels, overload)

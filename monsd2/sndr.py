@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-CLOCK = 5e6  # Hz
-BAND = 9.8e3  # Hz
+from monsd2 import design
+
 FULL_SCALE_POWER = 0.5  # sine of amplitude 1
 
 # Kaiser beta 20 holds all leakage beyond 6 bins from a tone under -158 dBc, so
@@ -113,7 +113,7 @@ def check_rates(fs, band):
 
 # MEASUREMENT
 
-def measure(samples, fs=CLOCK, band=BAND):
+def measure(samples, fs=design.CLOCK_HZ, band=design.BAND_HZ):
     """SNDR of the largest tone in the band from DC to band, for samples taken at fs."""
     check_rates(fs, band)
     samples = np.asarray(samples, dtype=float)
@@ -186,8 +186,8 @@ def main(argv=None):
     parser = _Parser(prog="python3 -m monsd2.sndr",
                      description="SNDR of a record of samples, one number a line.")
     parser.add_argument("record", help="text file of samples (a bitstream is +1 and -1 lines)")
-    parser.add_argument("--fs", type=float, default=CLOCK, help="sample rate in Hz (default %(default)g)")
-    parser.add_argument("--band", type=float, default=BAND, help="band edge in Hz (default %(default)g)")
+    parser.add_argument("--fs", type=float, default=design.CLOCK_HZ, help="sample rate in Hz (default %(default)g)")
+    parser.add_argument("--band", type=float, default=design.BAND_HZ, help="band edge in Hz (default %(default)g)")
     args = parser.parse_args(argv)
 
     try:

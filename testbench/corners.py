@@ -1,9 +1,6 @@
 """Production trim codes of the characterised corners."""
 
-
-class BenchError(Exception):
-    pass
-
+from testbench import BenchError
 
 # The code that monsd2.trim picks for a part at each corner, at 27 C. The trim
 # bench fails where its own choice differs from this table, and every other

@@ -2,23 +2,41 @@
 
 import argparse
 import importlib
-import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from monsd2 import ngspice
-from testbench.corners import BenchError, trimmed_code
+from testbench import BenchError, environment, ngspice
+from testbench.corners import trimmed_code
 
 TIMEOUT = 3600  # s, guard only; signoff's own limit is the bench's minutes
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
+@dataclass(frozen=True)
+class Corner:
+    """The run that signoff set up for one corner or sample of a command bench."""
+
+    folder: Path
+    header: str
+    netlist: str
+    name: str
+    vdd: float
+
+    @classmethod
+    def from_environment(cls):
+        return cls(Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                   environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_VDD")))
+
+    @property
+    def trim_code(self):
+        return trimmed_code(self.name)
+
+    def deck(self, bench):
+        """benches/BENCH.sp on signoff's header and netlist, its bias at this corner's trimmed code."""
+        return ngspice.compose(f"benches/{bench}.sp", self.header, self.netlist,
+                               params={"trim_code": self.trim_code})
 
 
 def main(argv=None):
@@ -27,17 +45,13 @@ def main(argv=None):
     parser.add_argument("--post", help="module whose main() reads what the deck wrote in SIGNOFF_DIR")
     args = parser.parse_args(argv)
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        code = trimmed_code(environment("SIGNOFF_CORNER"))
-        text = ngspice.compose(f"benches/{args.bench}.sp", header, netlist, params={"trim_code": code})
-        output = ngspice.run(folder, args.bench, text, TIMEOUT)
-    except (BenchError, ngspice.NgspiceError) as error:
+        corner = Corner.from_environment()
+        output = ngspice.run(corner.folder, args.bench, corner.deck(args.bench), TIMEOUT)
+    except BenchError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
 
-    print(f"trim_code = {code}")
+    print(f"trim_code = {corner.trim_code}")
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from monsd2.bitstream import (CaptureError, capture, crossings, dac_disagreements, mean_power, read_wrdata,
+from testbench import BenchError
+from testbench.bitstream import ( capture, crossings, dac_disagreements, mean_power, read_wrdata,
                               wrong_decisions)
 
 VDD = 1.8
@@ -71,13 +72,13 @@ def test_bit_between_rails_fails():
     pattern = [1] * 200
     time, clk, bs, intrst = synthetic(pattern)
     bs = np.where(time > time[-1] / 2, VDD / 2, bs)
-    with pytest.raises(CaptureError, match="between the rails"):
+    with pytest.raises(BenchError, match="between the rails"):
         capture(time, clk, bs, intrst, VDD)
 
 
 def test_reset_that_never_releases_fails():
     time, clk, bs, _ = synthetic([1] * 200)
-    with pytest.raises(CaptureError, match="falls 0 times"):
+    with pytest.raises(BenchError, match="falls 0 times"):
         capture(time, clk, bs, np.full_like(time, VDD), VDD)
 
 
@@ -97,17 +98,17 @@ def test_power_sign_and_scale():
 
 
 def test_missing_waveform_file(tmp_path):
-    with pytest.raises(CaptureError, match="no waveform file"):
+    with pytest.raises(BenchError, match="no waveform file"):
         read_wrdata(tmp_path / "absent.dat", ["clk"])
 
 
 def test_garbled_waveform_file(tmp_path):
     path = tmp_path / "garbled.dat"
     path.write_text("0 0 0 1\n1e-9 0.5 1e-9\n")
-    with pytest.raises(CaptureError, match="columns"):
+    with pytest.raises(BenchError, match="columns"):
         read_wrdata(path, ["clk", "bs"])
     path.write_text("0 0 0 1\n1e-9 x 1e-9 1\n")
-    with pytest.raises(CaptureError, match="not a number"):
+    with pytest.raises(BenchError, match="not a number"):
         read_wrdata(path, ["clk", "bs"])
 
 
@@ -126,7 +127,7 @@ def test_dac_disagreements_counts_flipped_decisions():
 def test_dac_decision_between_rails_fails():
     time, clk, bs, intrst = synthetic([1] * 200)
     bits, times = capture(time, clk, bs, intrst, VDD)
-    with pytest.raises(CaptureError, match="between the rails"):
+    with pytest.raises(BenchError, match="between the rails"):
         dac_disagreements(time, np.full_like(time, VDD / 2), bits, times, VDD)
 
 

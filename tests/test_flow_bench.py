@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from monsd2.flow_bench import FlowError, read_report, route_violations, sta_figures
+from testbench import BenchError
+from testbench.flow_bench import read_report, route_violations, sta_figures
 
 CASES = Path(__file__).parent / "cases"
 
@@ -14,13 +15,13 @@ def test_route_violations_takes_the_last_count():
 
 
 def test_route_violations_rejects_an_unfinished_route():
-    with pytest.raises(FlowError, match="did not complete"):
+    with pytest.raises(BenchError, match="did not complete"):
         route_violations(read_report(CASES / "flow_route_unfinished.log"))
 
 
 def test_route_violations_rejects_a_log_without_counts():
     text = read_report(CASES / "flow_route.log").replace("DRT-0199", "DRT-0000")
-    with pytest.raises(FlowError, match="no violation count"):
+    with pytest.raises(BenchError, match="no violation count"):
         route_violations(text)
 
 
@@ -37,21 +38,21 @@ def test_sta_figures_from_a_good_log():
 
 
 def test_missing_report_fails(tmp_path):
-    with pytest.raises(FlowError, match="missing"):
+    with pytest.raises(BenchError, match="missing"):
         read_report(tmp_path / "sta_slow.log")
 
 
 def test_missing_slack_line_fails():
-    with pytest.raises(FlowError, match="0 lines for hold_slack_ns"):
+    with pytest.raises(BenchError, match="0 lines for hold_slack_ns"):
         sta_figures(read_report(CASES / "flow_sta_no_hold.log"))
 
 
 def test_garbled_slack_fails():
-    with pytest.raises(FlowError, match="'0.18-42' is not a number"):
+    with pytest.raises(BenchError, match="'0.18-42' is not a number"):
         sta_figures(read_report(CASES / "flow_sta_garbled.log"))
 
 
 def test_unconstrained_slack_fails():
     text = read_report(CASES / "flow_sta.log").replace("worst slack min 0.6269", "worst slack min INF")
-    with pytest.raises(FlowError, match="not a number"):
+    with pytest.raises(BenchError, match="not a number"):
         sta_figures(text)

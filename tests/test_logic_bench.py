@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from monsd2 import logic_bench as bench
+from testbench import logic_bench as bench
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent

@@ -2,39 +2,48 @@ import math
 
 import pytest
 
-from monsd2 import model, model_bench
+from monsd2 import model
+from testbench import BenchError, model_bench, netlist, ngspice
 
 
 def test_areas_follow_the_unit_counts_of_the_netlist():
     unit = 11 * 11
-    assert model_bench.mim_area("cir/integrator2.sp", {"tp", "bp"}) == 2 * unit
-    assert model_bench.mim_area("cir/integrator2.sp", {"tp", "dp"}) == unit
-    assert model_bench.mim_area("cir/integrator2.sp", {"sp", "outp"}) == 4 * unit
-    assert model_bench.mim_area("cir/integrator1.sp", {"sp", "outp"}) == 16 * unit
+    assert netlist.mim_area("cir/integrator2.sp", {"tp", "bp"}) == 2 * unit
+    assert netlist.mim_area("cir/integrator2.sp", {"tp", "dp"}) == unit
+    assert netlist.mim_area("cir/integrator2.sp", {"sp", "outp"}) == 4 * unit
+    assert netlist.mim_area("cir/integrator1.sp", {"sp", "outp"}) == 16 * unit
 
 
 def test_capacitances_scale_with_the_measured_unit():
-    caps, bench_load = model_bench.capacitances(0.25e-12)
+    caps = model_bench.capacitances(0.25e-12)
     assert caps["cs2_f"] == pytest.approx(0.5e-12)
     assert caps["cd2_f"] == pytest.approx(0.25e-12)
     assert caps["ci2_f"] == pytest.approx(1e-12)
-    # ota_ac: Ci1 of 4 pF against Cs1 of 1 pF and its 0.5 pF Cp, and 50 fF of wiring
-    assert bench_load == pytest.approx(4 * 1.5 / 5.5 * 1e-12 + 50e-15)
 
 
 @pytest.mark.parametrize("line", ["xc1 a b sky130_fd_pr__cap_mim_m3_1 w={unit} l=11",
                                   "xc1 a b sky130_fd_pr__cap_mim_m3_1 l=11"])
-def test_capacitor_without_plain_size_fails(tmp_path, monkeypatch, line):
-    (tmp_path / "cir").mkdir()
-    (tmp_path / "cir/net.sp").write_text(line + "\n")
-    monkeypatch.setattr(model_bench.ngspice, "ROOT", tmp_path)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.mim_area("cir/net.sp", {"a", "b"})
+def test_capacitor_without_plain_size_fails(tmp_path, line):
+    (tmp_path / "net.sp").write_text(line + "\n")
+    with pytest.raises(BenchError):
+        netlist.mim_area(tmp_path / "net.sp", {"a", "b"})
 
 
 def test_missing_capacitor_fails():
-    with pytest.raises(model_bench.BenchError):
-        model_bench.mim_area("cir/integrator2.sp", {"tp", "nowhere"})
+    with pytest.raises(BenchError):
+        netlist.mim_area("cir/integrator2.sp", {"tp", "nowhere"})
+
+
+def test_netlist_reader_joins_continuations_and_finds_subcircuits(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".SUBCKT ota inp inn\n* tail\nXM9 tail b\n+ VSS vss sky130_fd_pr__nfet_01v8 w=1\n.ends\n"
+                    ".subckt bias a\n.ends\n")
+    assert netlist.subcircuits(path) == {"ota", "bias"}
+    assert netlist.devices(path, "ota") == [["xm9", "tail", "b", "vss", "vss", "sky130_fd_pr__nfet_01v8", "w=1"]]
+    with pytest.raises(BenchError, match="no subcircuit dac"):
+        netlist.devices(path, "dac")
+    with pytest.raises(BenchError, match="no netlist"):
+        netlist.subcircuits(tmp_path / "absent.spice")
 
 
 @pytest.mark.parametrize("corner, sigma", [("tt", 4.67e-3), ("slow_cold", 4.64e-3), ("fast_hot", 4.67e-3)])
@@ -43,3 +52,13 @@ def test_mismatch_at_three_sigma(corner, sigma):
     assert matched.comparator_offset_v == pytest.approx(3 * sigma)
     assert matched.g2g3_error == pytest.approx(3 * 3.883e-4 / math.sqrt(2))
     assert model.Parameters().comparator_offset_v == 0
+
+
+def test_block_figures_are_required(tmp_path, monkeypatch):
+    # an ota_gain run that prints its gain but no swing leaves the model without its clipping level
+    def run(folder, name, text, timeout):
+        return {"ota_gain": "gain_min_db = 69.1\n"}.get(name, "")
+    monkeypatch.setattr(ngspice, "run", run)
+    corner = type("Corner", (), {"folder": tmp_path, "deck": lambda self, name: ""})()
+    with pytest.raises(BenchError, match="ota_gain: no figure swing_v"):
+        model_bench.parameters(corner)

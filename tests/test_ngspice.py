@@ -1,6 +1,6 @@
 import pytest
 
-from monsd2 import ngspice
+from testbench import BenchError, ngspice
 
 
 def test_figures_read_echo_and_print_lines():
@@ -10,7 +10,7 @@ def test_figures_read_echo_and_print_lines():
 
 @pytest.mark.parametrize("output", ["ugf_mhz = 12\n", "pm_deg = 1x\n", "pm_deg = nan\n", "pm_deg =\n", ""])
 def test_missing_or_garbled_figure_fails(output):
-    with pytest.raises(ngspice.NgspiceError):
+    with pytest.raises(BenchError):
         ngspice.figures(output, ["pm_deg"])
 
 
@@ -21,12 +21,15 @@ def test_error_lines_are_trouble_but_figure_names_are_not():
     assert not ngspice.TROUBLE.search("cm_error_mv = 0.8\nerror_pct = 0.4")
 
 
-def test_compose_drops_listed_cells_and_inlines_the_rest(tmp_path):
-    text = ngspice.compose("benches/ota_ac.sp", "/h/header.spice", "/h/cells.spice", ["bias", "ota"])
+def test_compose_drops_the_netlist_cells_and_inlines_the_rest(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias a b\n.ends\n.subckt ota a b\n.ends\n")
+    text = ngspice.compose("benches/ota_ac.sp", "/h/header.spice", cells, params={"trim_code": 8})
     lines = text.splitlines()
     assert lines[0].startswith("OTA unity-gain frequency")
-    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert lines[1:4] == [".include /h/header.spice", f".include {cells}", ".param trim_code=8"]
     assert ".subckt bias" not in text
     assert "$ROOT" not in text
-    noise = ngspice.compose("benches/noise.sp", "h", "n", ["ota"])
+    (tmp_path / "ota.spice").write_text(".subckt ota a b\n.ends\n")
+    noise = ngspice.compose("benches/noise.sp", "h", tmp_path / "ota.spice")
     assert ".subckt integrator1" in noise

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from monsd2.sampled_noise import TotalsError, ota_noise
+from testbench import BenchError
+from testbench.sampled_noise import ota_noise
 
 TOTALS = """\
 inoise_total = 8.479867e-04
@@ -40,17 +41,17 @@ def test_schematic_device_names(tmp_path):
 
 
 def test_missing_file(tmp_path):
-    with pytest.raises(TotalsError, match="no noise totals"):
+    with pytest.raises(BenchError, match="no noise totals"):
         ota_noise(tmp_path / "absent.txt")
 
 
 def test_no_ota_device(tmp_path):
     text = "onoise_total = 1e-4\nonoise_total.m.xbias.x3.msky130_fd_pr__nfet_01v8 = 1.0e-03\n"
-    with pytest.raises(TotalsError, match="no device of xota1"):
+    with pytest.raises(BenchError, match="no device of xota1"):
         ota_noise(write(tmp_path, text))
 
 
 def test_garbled_value(tmp_path):
     text = "onoise_total.m.xota1.x0.msky130_fd_pr__nfet_01v8 = nan-ish\n"
-    with pytest.raises(TotalsError):
+    with pytest.raises(BenchError):
         ota_noise(write(tmp_path, text))

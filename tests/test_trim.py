@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from monsd2 import trim as t
-from monsd2.tail_trim_bench import BenchError, tail_devices
+from testbench import BenchError
+from testbench.tail_trim_bench import tail_devices
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = t.DESIGN_CURRENT

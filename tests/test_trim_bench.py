@@ -1,6 +1,6 @@
 import pytest
 
-from monsd2 import trim_bench
+from testbench import BenchError, trim_bench
 
 
 def fake_run(rows):
@@ -21,7 +21,7 @@ def test_run_deck_reads_columns(tmp_path, monkeypatch):
 
 def test_run_deck_fails_on_a_short_transient(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_bench.ngspice, "run", fake_run([(0, 0), (trim_bench.STOP / 2, 1e-5)]))
-    with pytest.raises(trim_bench.BenchError, match="stopped before"):
+    with pytest.raises(BenchError, match="stopped before"):
         trim_bench.run_deck(tmp_path, "deck", "{data}")
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from monsd2.bitstream import CaptureError
-from monsd2.waves import gaps, lead, peak, phase_ends, review, settled_magnitude
+from testbench import BenchError
+from testbench.waves import gaps, lead, peak, phase_ends, review, settled_magnitude
 
 VDD = 1.8
 
@@ -45,9 +45,9 @@ def test_early_phase_lead_and_sign():
 def test_no_edges_fails():
     time = np.linspace(0, 1e-6, 1001)
     flat = np.zeros_like(time)
-    with pytest.raises(CaptureError):
+    with pytest.raises(BenchError):
         gaps(time, flat, flat, VDD / 2)
-    with pytest.raises(CaptureError):
+    with pytest.raises(BenchError):
         lead(time, flat, flat, VDD / 2)
 
 
@@ -181,7 +181,7 @@ def test_settled_magnitude_and_peak():
 
 def test_phase_ends_need_a_clock():
     time = np.linspace(0, 1e-6, 1001)
-    with pytest.raises(CaptureError, match="ends of phase 1"):
+    with pytest.raises(BenchError, match="ends of phase 1"):
         phase_ends(time, np.zeros_like(time), np.array([0.3e-6, 0.5e-6]), VDD)
-    with pytest.raises(CaptureError, match="fewer than two"):
+    with pytest.raises(BenchError, match="fewer than two"):
         phase_ends(time, np.zeros_like(time), np.array([0.3e-6]), VDD)

@@ -1,9 +1,10 @@
-import os
 import re
 import sys
 from pathlib import Path
 
-from monsd2 import ngspice, trim
+from monsd2 import trim
+from testbench import ROOT, BenchError, environment, netlist, ngspice
+from testbench.corners import trimmed_code
 
 RAMP = 10e-6  # s, supply ramp from zero
 STOP = 40e-6  # s
@@ -20,11 +21,13 @@ DECK = """\
 trim bench, bias at code {code}
 .include {header}
 .include {netlist}
-
+{ota}
 * SUPPLY AND REFERENCES
 vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})
 vcmi_source vcmi_drive 0 pwl(0 0 {ramp} 1.0)
 rcmi vcmi_drive vcmi 10
+vcm_source vcm_drive 0 pwl(0 0 {ramp} 0.9)
+rcm vcm_drive vcm 10
 
 * TRIM PINS
 {trim_pins}
@@ -38,15 +41,10 @@ rtester itest itest_force 10
 * DEVICE UNDER TEST
 xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
 
-* GATE LOADS
-* The gates that the two OTAs hang on each bias line, summed from cir/ota.sp and
-* placed as MOS capacitors. A capacitor in inversion slightly overstates the
-* load of a saturated gate, which only slows start-up.
-xload_vbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=20 ad=87 as=87 pd=620 ps=620
-xload_vbcm 0 vbcm 0 0 sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=162 ps=162
-xload_vbnc 0 vbnc 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=162 ps=162
-xload_vbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=24 ad=139 as=139 pd=990 ps=990
-xload_vbpc vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=20 ad=116 as=116 pd=820 ps=820
+* BOTH OTAS ON THE BIAS LINES
+* Inputs on VCMI and outputs tied to their own sense inputs
+xota1 vcmi vcmi out1p out1n out1p out1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 
 .control
 save vtester#branch
@@ -55,17 +53,6 @@ wrdata {data} i(vtester)
 .endc
 .end
 """
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def trim_pins(code):
@@ -83,10 +70,7 @@ def run_deck(folder, name, text):
     """
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
-    try:
-        ngspice.run(folder, name, text.replace("{data}", data.name), NGSPICE_TIMEOUT, TROUBLE)
-    except ngspice.NgspiceError as error:
-        raise BenchError(str(error)) from None
+    ngspice.run(folder, name, text.replace("{data}", data.name), NGSPICE_TIMEOUT, TROUBLE)
     if not data.exists():
         raise BenchError(f"{name}.sp: ngspice wrote no data")
 
@@ -118,11 +102,19 @@ def window_average(times, values, start, stop):
     return area / (stop - start)
 
 
+def ota_include(cells_netlist):
+    """The OTA's schematic where the netlist does not define the cell, as in the bias configuration."""
+    if "ota" in netlist.subcircuits(cells_netlist):
+        return ""
+    return f".include {ROOT / 'cir' / 'ota.sp'}\n"
+
+
 class Tester:
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, cells_netlist):
         self.folder = folder
         self.header = header
-        self.netlist = netlist
+        self.netlist = cells_netlist
+        self.ota = ota_include(cells_netlist)
         self.log = []
         self.readings = {}
 
@@ -132,8 +124,8 @@ class Tester:
         return self.readings[code]
 
     def simulate(self, code):
-        text = DECK.format(code=code, header=self.header, netlist=self.netlist, ramp=RAMP, stop=STOP,
-                           trim_pins=trim_pins(code), data="{data}")
+        text = DECK.format(code=code, header=self.header, netlist=self.netlist, ota=self.ota, ramp=RAMP,
+                           stop=STOP, trim_pins=trim_pins(code), data="{data}")
         times, columns = run_deck(self.folder, f"trim_code{code:02d}", text)
         if len(columns) != 1:
             raise BenchError(f"trim_code{code:02d}: {len(columns)} vectors, expected ITEST alone")
@@ -153,10 +145,9 @@ class Tester:
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        tester = Tester(folder, header, netlist)
+        corner = environment("SIGNOFF_CORNER")
+        tester = Tester(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        expected = trimmed_code(corner)
 
         # interactive trim
         result = trim.trim(tester)
@@ -178,6 +169,13 @@ def main():
     print(f"error_pct = {from_record.error_pct:.4f}")
     print(f"untrimmed_pct = {trim.error_pct(untrimmed):.4f}")
     print(f"code = {from_record.code}")
+
+    # Every other bench runs its bias at the code of testbench/corners.py, so
+    # a different choice here leaves them at a code that production would not set.
+    if from_record.code != expected:
+        print(f"trim bench failed: the trim chose code {from_record.code} at {corner}, "
+              f"testbench/corners.py holds {expected}", file=sys.stderr)
+        return 1
     return 0
 
 

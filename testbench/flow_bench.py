@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from testbench import ROOT, BenchError, environment
+
 FLOW_DIR = ROOT / "flow" / "ctrl"
 DESIGN = "ctrl"
 PLATFORM = "sky130hd"
@@ -19,23 +20,19 @@ STA_TIMEOUT = 300  # s
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class FlowError(Exception):
-    pass
-
-
 def read_report(path):
     path = Path(path)
     if not path.is_file():
-        raise FlowError(f"{path}: missing")
+        raise BenchError(f"{path}: missing")
     return path.read_text(errors="replace")
 
 
 def to_number(text, where):
     if not re.fullmatch(NUMBER, text):
-        raise FlowError(f"{where}: '{text}' is not a number")
+        raise BenchError(f"{where}: '{text}' is not a number")
     value = float(text)
     if not math.isfinite(value):
-        raise FlowError(f"{where}: '{text}' is not finite")
+        raise BenchError(f"{where}: '{text}' is not finite")
     return value
 
 
@@ -43,12 +40,12 @@ def route_violations(log):
     """The detailed router's count after its last iteration."""
     counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$", log, re.MULTILINE)
     if not counts:
-        raise FlowError("route log: no violation count (DRT-0199)")
+        raise BenchError("route log: no violation count (DRT-0199)")
     if "[INFO DRT-0198] Complete detail routing." not in log:
-        raise FlowError("route log: detailed routing did not complete (no DRT-0198)")
+        raise BenchError("route log: detailed routing did not complete (no DRT-0198)")
     value = to_number(counts[-1], "route log")
     if value != int(value) or value < 0:
-        raise FlowError(f"route log: '{counts[-1]}' is not a count")
+        raise BenchError(f"route log: '{counts[-1]}' is not a count")
     return int(value)
 
 
@@ -66,27 +63,27 @@ def sta_figures(log):
     for name, pattern in patterns.items():
         found = re.findall(pattern, log, re.MULTILINE)
         if len(found) != 1:
-            raise FlowError(f"timing log: {len(found)} lines for {name}, expected 1")
+            raise BenchError(f"timing log: {len(found)} lines for {name}, expected 1")
         figures[name] = to_number(found[0], f"timing log, {name}")
     return figures
 
 
-def flow_variable(command, environment, name):
-    run = subprocess.run(command + [f"print-{name}"], env=environment, text=True, capture_output=True,
+def flow_variable(command, variables, name):
+    run = subprocess.run(command + [f"print-{name}"], env=variables, text=True, capture_output=True,
                          timeout=STA_TIMEOUT)
     found = re.findall(rf"^{name}: (.*)$", run.stdout, re.MULTILINE)
     if run.returncode != 0 or len(found) != 1 or not found[0].split():
-        raise FlowError(f"the flow does not give {name}: {run.stderr.strip()[-400:]}")
+        raise BenchError(f"the flow does not give {name}: {run.stderr.strip()[-400:]}")
     return found[0].split()
 
 
 def run_flow(work):
-    flow_home = os.environ.get("FLOW_HOME")
+    flow_home = environment("FLOW_HOME", "")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not hold the OpenROAD flow")
+        raise BenchError("FLOW_HOME does not hold the OpenROAD flow")
     for tool in TOOLS:
         if shutil.which(tool) is None:
-            raise FlowError(f"{tool} is not on PATH")
+            raise BenchError(f"{tool} is not on PATH")
 
     # A stale result must never be read, so the design's folders start empty.
     for kind in ("logs", "objects", "reports", "results"):
@@ -95,53 +92,53 @@ def run_flow(work):
     command = ["make", "-C", flow_home, "--no-print-directory", f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
     # The flow's make starts afresh, outside the jobserver of any make that called signoff.
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    variables = {key: value for key, value in os.environ.items()
+                 if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     log = work / "flow.log"
     try:
         with open(log, "w") as out:
-            run = subprocess.run(command + ["finish"], stdout=out, stderr=subprocess.STDOUT, env=environment,
+            run = subprocess.run(command + ["finish"], stdout=out, stderr=subprocess.STDOUT, env=variables,
                                  timeout=FLOW_TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise FlowError(f"the flow ran over {FLOW_TIMEOUT} s, see {log}") from None
+        raise BenchError(f"the flow ran over {FLOW_TIMEOUT} s, see {log}") from None
     if run.returncode != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
-        raise FlowError(f"the flow exited with {run.returncode}, see {log}\n{tail}")
+        raise BenchError(f"the flow exited with {run.returncode}, see {log}\n{tail}")
 
-    return {corner: flow_variable(command, environment, f"{corner.upper()}_LIB_FILES") for corner in CORNERS}
+    return {corner: flow_variable(command, variables, f"{corner.upper()}_LIB_FILES") for corner in CORNERS}
 
 
 def time_corner(work, results, corner, liberty):
-    environment = dict(os.environ,
-                       FLOW_LIBERTY=" ".join(liberty),
-                       FLOW_ODB=str(results / "6_final.odb"),
-                       FLOW_SPEF=str(results / "6_final.spef"),
-                       FLOW_SDC=str(FLOW_DIR / "constraint.sdc"))
+    variables = dict(os.environ,
+                     FLOW_LIBERTY=" ".join(liberty),
+                     FLOW_ODB=str(results / "6_final.odb"),
+                     FLOW_SPEF=str(results / "6_final.spef"),
+                     FLOW_SDC=str(FLOW_DIR / "constraint.sdc"))
     for name in ("FLOW_ODB", "FLOW_SPEF"):
-        read_report(environment[name])
+        read_report(variables[name])
     log = work / f"sta_{corner}.log"
     try:
         run = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit",
-                              str(FLOW_DIR / "sta.tcl")], cwd=work, env=environment, text=True,
+                              str(FLOW_DIR / "sta.tcl")], cwd=work, env=variables, text=True,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=STA_TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise FlowError(f"timing at {corner} ran over {STA_TIMEOUT} s") from None
+        raise BenchError(f"timing at {corner} ran over {STA_TIMEOUT} s") from None
     log.write_text(run.stdout)
     if run.returncode != 0 or re.search(r"^(Error|\[ERROR)", run.stdout, re.MULTILINE):
-        raise FlowError(f"timing at {corner} failed, see {log}")
+        raise BenchError(f"timing at {corner} failed, see {log}")
     return sta_figures(run.stdout)
 
 
 def main():
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
-    work.mkdir(parents=True, exist_ok=True)
     try:
+        work = Path(environment("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+        work.mkdir(parents=True, exist_ok=True)
         liberty = run_flow(work)
         logs = work / "logs" / PLATFORM / DESIGN / "base"
         results = work / "results" / PLATFORM / DESIGN / "base"
         violations = route_violations(read_report(logs / "5_2_route.log"))
         timing = {corner: time_corner(work, results, corner, liberty[corner]) for corner in CORNERS}
-    except FlowError as error:
+    except BenchError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 

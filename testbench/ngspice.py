@@ -4,7 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from testbench import ROOT, BenchError, netlist
+
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
@@ -14,10 +15,6 @@ TROUBLE = re.compile(r"^.*((^|\s)(Error|ERROR)\b|timestep too small|simulation\(
                      re.MULTILINE)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
-
-
-class NgspiceError(Exception):
-    pass
 
 
 def start(folder, name, text):
@@ -31,7 +28,7 @@ def start(folder, name, text):
             return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True, stdout=log,
                                     stderr=subprocess.STDOUT)
         except FileNotFoundError:
-            raise NgspiceError("ngspice is not on the path") from None
+            raise BenchError("ngspice is not on the path") from None
 
 
 def finish(process, folder, name, timeout, trouble=TROUBLE):
@@ -44,14 +41,14 @@ def finish(process, folder, name, timeout, trouble=TROUBLE):
     except subprocess.TimeoutExpired:
         process.kill()
         process.wait()
-        raise NgspiceError(f"{name}.sp: ngspice ran over {timeout} s") from None
+        raise BenchError(f"{name}.sp: ngspice ran over {timeout} s") from None
     log = Path(folder) / f"{name}.log"
     output = log.read_text()
     if status != 0:
-        raise NgspiceError(f"{name}.sp: ngspice exited with {status}, see {log}")
+        raise BenchError(f"{name}.sp: ngspice exited with {status}, see {log}")
     found = trouble.search(output)
     if found:
-        raise NgspiceError(f"{name}.sp: {found.group(0).strip()}")
+        raise BenchError(f"{name}.sp: {found.group(0).strip()}")
     return output
 
 
@@ -73,13 +70,13 @@ def figures(output, names, source="ngspice"):
     values = {}
     for name in names:
         if name not in found:
-            raise NgspiceError(f"{source}: no figure {name}")
+            raise BenchError(f"{source}: no figure {name}")
         try:
             value = float(found[name])
         except ValueError:
-            raise NgspiceError(f"{source}: {name} = {found[name]} is not a number") from None
+            raise BenchError(f"{source}: {name} = {found[name]} is not a number") from None
         if value != value or value in (float("inf"), float("-inf")):
-            raise NgspiceError(f"{source}: {name} = {found[name]} is not finite")
+            raise BenchError(f"{source}: {name} = {found[name]} is not finite")
         values[name] = value
     return values
 
@@ -88,7 +85,7 @@ def inline(path, dropped, seen=()):
     """Lines of a deck file with its includes inlined, leaving out the files in dropped."""
     path = Path(path).resolve()
     if path in seen:
-        raise NgspiceError(f"{path} includes itself")
+        raise BenchError(f"{path} includes itself")
     lines = []
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line.strip())
@@ -100,37 +97,21 @@ def inline(path, dropped, seen=()):
             if target in dropped:
                 continue
             if not target.is_file():
-                raise NgspiceError(f"{path}: included file {target} is missing")
+                raise BenchError(f"{path}: included file {target} is missing")
             lines.extend(inline(target, dropped, seen + (path,)))
         else:
             lines.append(line)
     return lines
 
 
-def netlist_cells(path):
-    """Names of the subcircuits that a netlist file defines."""
-    path = Path(path)
-    if not path.is_file():
-        raise NgspiceError(f"{path}: no netlist")
-    names = set()
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            names.add(words[1].lower())
-    return names
+def compose(deck, header, cells_netlist, params=None):
+    """A bench deck on signoff's header and netlist, leaving out its own copies of the netlist's cells.
 
-
-def compose(deck, header, netlist, cells=None, params=None):
-    """A bench deck on signoff's header and netlist, with its own copies of cells left out.
-
-    cells defaults to the subcircuits that the netlist defines. params become
-    one .param line after the netlist.
+    params become one .param line after the netlist.
     """
-    if cells is None:
-        cells = netlist_cells(netlist)
-    dropped = {(ROOT / "cir" / f"{cell}.sp").resolve() for cell in cells}
+    dropped = {(ROOT / "cir" / f"{cell}.sp").resolve() for cell in netlist.subcircuits(cells_netlist)}
     title, *body = inline(ROOT / deck, dropped)
-    lines = [title, f".include {header}", f".include {netlist}"]
+    lines = [title, f".include {header}", f".include {cells_netlist}"]
     if params:
         lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
     return "\n".join([*lines, *body, ""])

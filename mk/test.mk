@@ -1,5 +1,4 @@
-PYTHON ?= python3
-
+# PYTHON TESTS
 .PHONY: test
 test:
 	$(PYTHON) -m pytest tests

@@ -2,17 +2,12 @@ from dataclasses import asdict, replace
 import json
 import math
 import sys
-from pathlib import Path
 
-from monsd2 import model, ngspice, sndr
-from monsd2.bitstream import CaptureError
-from monsd2.modulator_post import INPUT_MEAN, transient_figures
-from monsd2.trim_bench import BenchError, environment
+from monsd2 import design, model, sndr
+from testbench import BenchError, netlist, ngspice
+from testbench.deck import Corner
 
-CELLS = ["ota", "bias", "comparator", "clkgen", "dac", "ctrl"]
 BENCH_TIMEOUT = 600  # s, each block bench
-TRANSIENT_TIMEOUT = 3600  # s, whole circuit
-INPUT_V = 0.1  # V, quarter scale
 TONE_DBFS = -6.0
 TONE_HZ = 1e3
 TONE_SAMPLES = 262144  # 0.4 dB rms scatter of the noise estimate, against 0.8 dB at 65536
@@ -27,13 +22,8 @@ CAPACITOR_ROLES = {
     "cd2_f": ("cir/integrator2.sp", {"tp", "dp"}),
     "ci2_f": ("cir/integrator2.sp", {"sp", "outp"}),
 }
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_AREA = 11 * 11  # um2, the unit capacitor of benches/phase2_env.sp
-
-# LOADS OF THE OTA_AC BENCH
-OTA_AC_ROLES = {"cs": {"sump", "refp"}, "ci": {"sump", "outp"}}
-OTA_AC_CP = 0.5e-12  # F, its Cp estimate a side
-OTA_AC_WIRING = 50e-15  # F, at each output
+OUTPUT_WIRING = 50e-15  # F, wiring estimate at each OTA output
 
 # MISMATCH
 # From the 30-sample runs of make mismatch-comparator and make mismatch-caps
@@ -46,71 +36,46 @@ RATIO_SIGMA_ONE_SIDE = {"g1": 2.444e-4, "g2": 2.981e-4, "g2g3": 3.883e-4}
 MISMATCH_SIGMAS = 3
 
 
-# NETLIST
-
-def mim_area(path, nets):
-    """Drawn area (um2) of the MIM capacitors between the two nets in a netlist."""
-    area = 0.0
-    for line in (ngspice.ROOT / path).read_text().splitlines():
-        words = line.split()
-        if len(words) < 4 or words[3] != MIM or set(words[1:3]) != nets:
-            continue
-        sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
-        try:
-            area += float(sizes["w"]) * float(sizes["l"])
-        except (KeyError, ValueError):
-            raise BenchError(f"{path}: no plain w and l in '{line.strip()}'") from None
-    if area == 0:
-        raise BenchError(f"{path}: no {MIM} between {' and '.join(sorted(nets))}")
-    return area
-
+# CAPACITORS
 
 def capacitances(unit):
-    """The second integrator's capacitors, and the ota_ac bench's load a side, from drawn areas.
-
-    The density is that of the noise bench's unit capacitor at this corner.
-    """
+    """The second integrator's capacitors from their drawn areas and the density of the noise bench's unit."""
     density = unit / UNIT_AREA
-    caps = {role: mim_area(path, nets) * density for role, (path, nets) in CAPACITOR_ROLES.items()}
-    bench = {role: mim_area("benches/ota_ac.sp", nets) * density for role, nets in OTA_AC_ROLES.items()}
-    return caps, model.load(bench["cs"], bench["ci"], OTA_AC_CP, OTA_AC_WIRING)
+    return {role: netlist.mim_area(path, nets) * density for role, (path, nets) in CAPACITOR_ROLES.items()}
 
 
 # BLOCK BENCHES
 
-def block(folder, header, netlist, name, figures):
-    text = ngspice.compose(f"benches/{name}.sp", header, netlist, CELLS)
-    output = ngspice.run(folder / name, name, text, BENCH_TIMEOUT)
+def block(corner, name, figures):
+    output = ngspice.run(corner.folder / name, name, corner.deck(name), BENCH_TIMEOUT)
     return ngspice.figures(output, figures, source=name)
 
 
-def parameters(folder, header, netlist):
+def parameters(corner):
     """Model parameters of this corner, from the block benches."""
-    gain = block(folder, header, netlist, "ota_gain", ["gain_min_db"])
-    ac = block(folder, header, netlist, "ota_ac", ["ugf_mhz", "pm_deg"])
-    slew = block(folder, header, netlist, "ota_slew", ["slew_ua"])
-    noise = block(folder, header, netlist, "noise",
-                  ["ota_uvrms", "white_nv_rthz", "noise_bw_mhz", "cs1_pf", "ci1_pf", "cp_ff", "unit_ff",
-                   "temp_c"])
-    clock = block(folder, header, netlist, "clkgen", ["nonoverlap_ns"])
+    gain = block(corner, "ota_gain", ["gain_min_db", "swing_v"])
+    ac = block(corner, "ota_ac", ["ugf_mhz", "pm_deg", "load_ff"])
+    slew = block(corner, "ota_slew", ["slew_ua"])
+    noise = block(corner, "noise",
+                  ["ota_uvrms", "white_nv_rthz", "noise_bw_mhz", "cs1_pf", "ci1_pf", "cp_ff", "unit_ff", "temp_c"])
+    clock = block(corner, "clkgen", ["nonoverlap_ns"])
 
-    clock_hz = model.Parameters().clock_hz
-    caps, bench_load = capacitances(noise["unit_ff"] * 1e-15)
     # the second integrator's Cp is taken equal to the first's, as both have the same OTA and switches
     cp = noise["cp_ff"] * 1e-15
     return model.Parameters(
         cs1_f=noise["cs1_pf"] * 1e-12,
         ci1_f=noise["ci1_pf"] * 1e-12,
-        **caps,
+        **capacitances(noise["unit_ff"] * 1e-15),
         cp1_f=cp,
         cp2_f=cp,
-        output_wiring_f=OTA_AC_WIRING,
-        bench_load_f=bench_load,
+        output_wiring_f=OUTPUT_WIRING,
+        bench_load_f=ac["load_ff"] * 1e-15,
         ota_gain=10 ** (gain["gain_min_db"] / 20),
         ota_ugf_hz=ac["ugf_mhz"] * 1e6,
         ota_phase_margin_deg=ac["pm_deg"],
         ota_slew_current_a=slew["slew_ua"] * 1e-6,
-        integrating_time_s=0.5 / clock_hz - clock["nonoverlap_ns"] * 1e-9,
+        swing_v=gain["swing_v"],
+        integrating_time_s=0.5 / design.CLOCK_HZ - clock["nonoverlap_ns"] * 1e-9,
         temperature_c=noise["temp_c"],
         ota_band_noise_v=noise["ota_uvrms"] * 1e-6,
         ota_white_v_rthz=noise["white_nv_rthz"] * 1e-9,
@@ -146,6 +111,8 @@ def print_parameters(p):
         "ota_ugf_mhz": p.ota_ugf_hz * 1e-6,
         "ota_pm_deg": p.ota_phase_margin_deg,
         "ota_slew_ua": p.ota_slew_current_a * 1e6,
+        "swing_v": p.swing_v,
+        "bench_load_ff": p.bench_load_f * 1e15,
         "integrating_ns": p.integrating_time_s * 1e9,
         "crossover1_mhz": loop1.crossover / (2 * math.pi) * 1e-6,
         "crossover2_mhz": loop2.crossover / (2 * math.pi) * 1e-6,
@@ -165,58 +132,28 @@ def print_parameters(p):
         print(f"{name} = {value:.6g}")
 
 
-# WHOLE CIRCUIT
-
-def start_transient(folder, header, netlist):
-    work = folder / "transient"
-    text = ngspice.compose("benches/modulator.sp", header, netlist, CELLS)
-    return ngspice.start(work, "modulator", text), work
-
-
-def finish_transient(process, work, vdd):
-    ngspice.finish(process, work, "modulator", TRANSIENT_TIMEOUT)
-    return transient_figures(work, vdd)
-
-
 def main():
-    transient = None
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        corner = environment("SIGNOFF_CORNER")
-        vdd = float(environment("SIGNOFF_VDD"))
-
-        transient, work = start_transient(folder, header, netlist)
-        nominal = parameters(folder, header, netlist)
-        matched = with_mismatch(nominal, corner)
+        corner = Corner.from_environment()
+        nominal = parameters(corner)
+        matched = with_mismatch(nominal, corner.name)
 
         # SNDR, with noise and mismatch
         print_parameters(matched)
-        (folder / "model_parameters.json").write_text(
+        (corner.folder / "model_parameters.json").write_text(
             json.dumps({"sndr": asdict(matched), "mean": asdict(nominal)}, indent=1) + "\n")
         bits, _, _ = model.tone(matched, TONE_DBFS, TONE_HZ, TONE_SAMPLES, seed=SEED)
-        (folder / "model_tone.txt").write_text("".join(f"{bit:+d}\n" for bit in bits))
+        (corner.folder / "model_tone.txt").write_text("".join(f"{bit:+d}\n" for bit in bits))
         spectrum = sndr.measure(bits, matched.clock_hz, matched.band_hz)
-
-        # MEAN, as the transient runs: no noise, no mismatch
-        model_mean = model.dc_mean(nominal, INPUT_V)
-        figures = finish_transient(transient, work, vdd)
-    except (BenchError, ngspice.NgspiceError, CaptureError, sndr.SndrError) as error:
+    except (BenchError, sndr.SndrError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    finally:
-        # never leave the transient running behind a failed bench
-        if transient is not None and transient.poll() is None:
-            transient.kill()
-            transient.wait()
 
+    print(f"trim_code = {corner.trim_code}")
     print(f"sndr_db = {spectrum.sndr_db:.2f}")
     print(f"tone_hz = {spectrum.tone_hz:.1f}")
-    print(f"model_mean = {model_mean:.4f}")
-    print(f"transistor_mean = {figures['mean']:.4f}")
-    print(f"transistor_mean_error = {abs(figures['mean'] - INPUT_MEAN):.4f}")
-    print(f"mean_agreement = {abs(model_mean - figures['mean']):.4f}")
+    # without noise or mismatch, as the modulator bench compares it
+    print(f"model_mean = {model.dc_mean(nominal, design.QUARTER_SCALE_V):.4f}")
     return 0
 
 

@@ -1,10 +1,11 @@
 """Figures of the sampled-noise bench: the first OTA's integrated noise on Cs1 and on the summing nodes."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from testbench import BenchError, environment
 
 OTA = "xota1"
 
@@ -18,15 +19,11 @@ FILES = {
 }
 
 
-class TotalsError(Exception):
-    pass
-
-
 def ota_noise(path, ota=OTA):
     """Root-sum-square of the integrated output noise of every device in ota, in volts."""
     path = Path(path)
     if not path.is_file():
-        raise TotalsError(f"{path}: no noise totals")
+        raise BenchError(f"{path}: no noise totals")
     power = 0.0
     devices = 0
     for line in path.read_text().splitlines():
@@ -36,19 +33,19 @@ def ota_noise(path, ota=OTA):
         try:
             value = float(match["value"])
         except ValueError:
-            raise TotalsError(f"{path}: not a number in {line.strip()!r}") from None
+            raise BenchError(f"{path}: not a number in {line.strip()!r}") from None
         power += value ** 2
         devices += 1
     if devices == 0:
-        raise TotalsError(f"{path}: no device of {ota}")
+        raise BenchError(f"{path}: no device of {ota}")
     return math.sqrt(power), devices
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
+        folder = Path(environment("SIGNOFF_DIR"))
         figures = {name: ota_noise(folder / file) for name, file in FILES.items()}
-    except TotalsError as error:
+    except BenchError as error:
         print(f"noise_sampled: {error}", file=sys.stderr)
         return 1
     for name, (volts, devices) in figures.items():

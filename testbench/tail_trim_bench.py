@@ -2,8 +2,9 @@ import sys
 from pathlib import Path
 
 from monsd2 import trim
-from monsd2.trim_bench import (LEAST_CURRENT, RAMP, SETTLE_TOLERANCE, SETTLE_WINDOWS, STOP, BenchError, Tester,
-                               environment, run_deck, trim_pins, window_average)
+from testbench import BenchError, environment, netlist
+from testbench.trim_bench import (LEAST_CURRENT, RAMP, SETTLE_TOLERANCE, SETTLE_WINDOWS, STOP, Tester, run_deck,
+                                  trim_pins, window_average)
 
 TAIL_NET = "tail"
 GROUND_NET = "vss"
@@ -49,35 +50,21 @@ wrdata {data} i(vtester) {save}
 """
 
 
-def tail_devices(netlist):
+def tail_devices(cells_netlist):
     """Probes of the nfets between the OTA's tail and ground.
 
     The devices are found by their nets, because a layout netlist splits and
     renumbers the schematic's xm9 and xm10, and may name either end the drain.
     """
-    lines = []
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    inside, probes = False, []
-    for line in lines:
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == "ota"
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x") and len(words) > 5:
+    probes = []
+    for words in netlist.devices(cells_netlist, "ota"):
+        if words[0].startswith("x") and len(words) > 5:
             name, drain, _, source, _, model = words[:6]
             if model.startswith("sky130_fd_pr__nfet") and {drain, source} == {TAIL_NET, GROUND_NET}:
                 probes.append(f"@m.{OTA_INSTANCE}.{name}.m{model}[id]")
 
     if not probes:
-        raise BenchError(f"{netlist}: no nfet between {TAIL_NET} and {GROUND_NET} in subcircuit ota")
+        raise BenchError(f"{cells_netlist}: no nfet between {TAIL_NET} and {GROUND_NET} in subcircuit ota")
     return probes
 
 
@@ -88,10 +75,10 @@ def settled(name, times, values):
     return late
 
 
-def tail_current(folder, header, netlist, code):
+def tail_current(folder, header, cells_netlist, code):
     """ITEST, the OTA's tail current and its device count, the currents in A, with the bias at code."""
-    probes = tail_devices(netlist)
-    text = DECK.format(code=code, header=header, netlist=netlist, ramp=RAMP, stop=STOP,
+    probes = tail_devices(cells_netlist)
+    text = DECK.format(code=code, header=header, netlist=cells_netlist, ramp=RAMP, stop=STOP,
                        trim_pins=trim_pins(code), save=" ".join(probes), data="{data}")
     times, (tester, *devices) = run_deck(folder, f"tail_code{code:02d}", text)
 
@@ -107,14 +94,14 @@ def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
+        cells_netlist = environment("SIGNOFF_NETLIST")
 
         # production trim on ITEST
-        tester = Tester(folder, header, netlist)
+        tester = Tester(folder, header, cells_netlist)
         result = trim.trim(tester)
 
         # OTA at the trimmed code
-        itest, tail, count = tail_current(folder, header, netlist, result.code)
+        itest, tail, count = tail_current(folder, header, cells_netlist, result.code)
         if abs(itest - result.current) > 2e-3 * result.current:
             raise BenchError(f"ITEST is {itest * 1e6:.4f} uA beside the OTA, "
                              f"{result.current * 1e6:.4f} uA in the trim run")

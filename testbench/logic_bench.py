@@ -1,11 +1,12 @@
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from testbench import BenchError, environment
 
 RTL = Path("rtl/ctrl.sv")
 BENCHES = Path("benches/logic")
@@ -17,10 +18,6 @@ LEAST_ICARUS = 13
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 TROUBLE = re.compile(r"^.*\b(error|fatal|sorry)\b.*$", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -117,14 +114,14 @@ def simulate(testbench, folder, plusargs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m monsd2.logic_bench")
+    parser = argparse.ArgumentParser(prog="python3 -m testbench.logic_bench")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--cycles", type=int, default=RANDOM_CYCLES, help="random cycles of the selfcheck")
     options = parser.parse_args(argv)
 
     try:
         version = icarus_version()
-        folder = Path(os.environ.get("SIGNOFF_DIR") or DEFAULT_FOLDER)
+        folder = Path(environment("SIGNOFF_DIR", DEFAULT_FOLDER))
         folder.mkdir(parents=True, exist_ok=True)
 
         selfcheck, notes = simulate(SELFCHECK, folder, [f"+seed={options.seed}", f"+cycles={options.cycles}"])

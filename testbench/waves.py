@@ -1,25 +1,24 @@
 """Waveform review of the whole-modulator transient at one corner."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from monsd2.bitstream import CaptureError, capture, crossings, dac_disagreements, read_wrdata
+from testbench import BenchError, environment
+from testbench.bitstream import DECISION_LEAD, capture, crossings, dac_disagreements, read_wrdata
 
 NAMES = ["clk", "bs", "intrst", "d", "p1", "p2", "p1e", "p2e",
          "x1p", "x1n", "x2p", "x2n", "s1p", "s1n", "s2p", "s2n"]
 VCM = 0.9
 VCMI = 1.0
-SETTLED_LEAD = 2e-9  # s, levels are read this long before a clock edge
 
 
 def least_delay(starts, stops):
     """Least time from each start to the first stop after it."""
     delays = [stops[stops > start][0] - start for start in starts if np.any(stops > start)]
     if not delays:
-        raise CaptureError("no edge pair to measure")
+        raise BenchError("no edge pair to measure")
     return min(delays)
 
 
@@ -35,19 +34,19 @@ def lead(time, early, main, level):
                        crossings(time, main, level, rising=False))
 
 
-def phase_ends(time, clk, sample_times, vdd, before=SETTLED_LEAD):
+def phase_ends(time, clk, sample_times, vdd, before=DECISION_LEAD):
     """Times just before the end of phase 1 and of phase 2 in the counted cycles.
 
     Each counted cycle ends at the rising edge where its bit is sampled, which
     ends phase 2, and holds the falling edge that ends its phase 1.
     """
     if len(sample_times) < 2:
-        raise CaptureError("fewer than two counted bits")
+        raise BenchError("fewer than two counted bits")
     period = float(np.median(np.diff(sample_times)))
     falls = crossings(time, clk, vdd / 2, rising=False)
     falls = falls[(falls > sample_times[0] - period) & (falls < sample_times[-1])]
     if len(falls) != len(sample_times):
-        raise CaptureError(f"{len(falls)} ends of phase 1 in {len(sample_times)} counted cycles")
+        raise BenchError(f"{len(falls)} ends of phase 1 in {len(sample_times)} counted cycles")
     return falls - before, sample_times - before
 
 
@@ -71,7 +70,7 @@ def review(waves, vdd):
     t = cut["time"]
     half = vdd / 2
     # CM levels are read 2 ns before each rising clock edge.
-    ends = sample_times - SETTLED_LEAD
+    ends = sample_times - DECISION_LEAD
     phase1_ends, phase2_ends = phase_ends(time, waves["clk"], sample_times, vdd)
     x1 = waves["x1p"] - waves["x1n"]
     x2 = waves["x2p"] - waves["x2n"]
@@ -97,11 +96,10 @@ def review(waves, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        figures = review(read_wrdata(folder / "waves.dat", NAMES), vdd)
-    except CaptureError as error:
+        folder = Path(environment("SIGNOFF_DIR"))
+        figures = review(read_wrdata(folder / "waves.dat", NAMES), float(environment("SIGNOFF_VDD")))
+    except BenchError as error:
         print(f"waves: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
