@@ -197,7 +197,7 @@ call ``signoff sim``.
      - The waveform review's x1 and x2 peaks include the recovery from
        reset.
      - minor
-     - monsd2/waves.py reports the settled range at the end of each phase
+     - testbench/waves.py reports the settled range at the end of each phase
        over the counted window, and the peak apart.
      - tests/test_waves.py (a peak during reset recovery that the settled
        figure must not see, the larger value at the end of either phase):

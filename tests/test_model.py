@@ -153,3 +153,70 @@ def test_capacitor_ratio_errors_scale_the_coefficients():
     p = replace(IDEAL, g1_error=0.01, g2_error=-0.02, g2g3_error=0.03)
     g1, g2, g2g3 = model.coefficients(p)
     assert (g1, g2, g2g3) == pytest.approx((0.25 * 1.01, 0.5 * 0.98, 0.25 * 1.03))
+
+
+# CLIPPING
+
+def test_states_clip_at_the_swing():
+    overloaded = np.full(300, 0.48)
+    _, x1, x2 = model.simulate(replace(IDEAL, swing_v=0.3), overloaded, noise=False)
+    assert np.max(np.abs(x1)) == pytest.approx(0.3)
+    assert np.max(np.abs(x2)) == pytest.approx(0.3)
+    _, x1, x2 = model.simulate(IDEAL, overloaded, noise=False)
+    assert np.max(np.abs(x2)) > 10
+
+
+def test_a_swing_beyond_the_states_changes_nothing():
+    free = model.tone(IDEAL, -6.0, 1e3, 8192, noise=False)
+    clipped = model.tone(replace(IDEAL, swing_v=0.5), -6.0, 1e3, 8192, noise=False)
+    assert np.array_equal(free[0], clipped[0])
+
+
+def test_replayed_decisions_replace_the_loop_s_own():
+    decisions = np.array([1, 1, -1, 1])
+    bits, _, x2 = model.simulate(IDEAL, np.zeros(4), noise=False, decisions=decisions)
+    assert list(bits) == list(decisions)
+    # x2[1] = -g2g3 v[0] Vref with x1[0] = 0
+    assert x2[1] == pytest.approx(-0.25 * 0.4, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.simulate(IDEAL, np.zeros(4), noise=False, decisions=[1, 0, 1, 1])
+
+
+# OVERLOAD AND RECOVERY
+
+def test_recovery_of_a_made_up_record():
+    overload = model.Overload(steady=10, length=5, after=60, steady_from=2)
+    steady = [0.1, -0.1] * 5
+    # steady range -0.1 to 0.1, doubled about its centre to -0.2 to 0.2
+    after = [0.5, 0.35, 0.25, 0.15, -0.21, 0.2, -0.2] + [0.05, -0.05] * 26 + [0.0]
+    x2 = np.array(steady + [0.6] * 5 + after)
+    assert model.steady_range(x2, overload) == pytest.approx((-0.2, 0.2))
+    assert model.recovery_cycles(x2, overload) == 5
+    # the same excursion later leaves too few decisions inside
+    late = x2.copy()
+    late[overload.step + 20] = 0.3
+    assert model.recovery_cycles(late, overload) is None
+    with pytest.raises(ValueError):
+        model.recovery_cycles(x2[:70], overload)
+
+
+def test_overload_input_sequence():
+    overload = model.Overload()
+    u = overload.inputs(0.4)
+    assert len(u) == 370
+    assert np.all(u[:120] == pytest.approx(0.1)) and np.all(u[220:] == pytest.approx(0.1))
+    assert np.all(u[120:220] == pytest.approx(0.48))
+    assert len(overload.inputs(0.4, 400)) == 400 and overload.inputs(0.4, 400)[399] == pytest.approx(0.1)
+
+
+def test_a_smaller_swing_recovers_sooner():
+    nominal = model.Parameters()
+    _, _, unclipped = model.overload_run(nominal)
+    _, _, wide = model.overload_run(replace(nominal, swing_v=0.8))
+    _, _, narrow = model.overload_run(replace(nominal, swing_v=0.4))
+    assert unclipped is None
+    assert 0 < narrow < wide < model.Overload().after - model.RECOVERY_HOLD
+
+
+def test_near_full_scale_mean():
+    assert model.near_full_scale_mean(IDEAL) == pytest.approx(0.9, abs=0.02)

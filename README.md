@@ -43,7 +43,7 @@ The four planted faults are caught in that run: the dead start-up by bias_startu
 
 The whole-circuit deck runs at reltol 3e-4 with KLU, device bypass and a 2 ns maximum step (doc/design_review.rst, R3-1). In the CI run of 38e7e6d one run took 486 to 625 s with eight at once on 8 cores, and the model bench runs the same transient again at each corner. The whole CI run took 28 min 19 s, and 26 min 57 s on commit 040290d with the same figures, against 34 to 35 minutes before bypass and the 30 minutes aimed at. The CI run of d1b817e, whose model bench stopped at tt on two time points written alike (mended in 38e7e6d), took 26 min 27 s up to its end and did not reach signoff/ota.toml. The bits still change when the step is cut by four (12 of 200 at tt), which stays open in signoff/pending.
 
-`make waves` runs the same testbench with more nodes saved and reads its waveforms (monsd2/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` with the whole-circuit deck of commit d1b817e (extracted OTA and bias, device bypass):
+`make waves` runs the same testbench with more nodes saved and reads its waveforms (testbench/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` with the whole-circuit deck of commit d1b817e (extracted OTA and bias, device bypass):
 
 | What | tt | slow_cold | fast_hot |
 |---|---|---|---|

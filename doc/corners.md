@@ -54,7 +54,7 @@ The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-
 | Cs2/Ci2 over its design ratio, one side, tt | schematic unit capacitors | 30 | 1.0000 | 0.030% | 0.9993 | 1.0005 |
 | Cd2/Ci2 over its design ratio, one side, tt | schematic unit capacitors | 30 | 1.0000 | 0.039% | 0.9992 | 1.0009 |
 
-The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The capacitor run (benches/cap_ratio.sp) measures the unit groups of one side of both integrators, so the differential ratio, the mean of two independent sides, has sigmas smaller by the square root of two. The model takes its capacitor ratios at 3 sigma of these. The tail run (monsd2/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
+The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The capacitor run (benches/cap_ratio.sp) measures the unit groups of one side of both integrators, so the differential ratio, the mean of two independent sides, has sigmas smaller by the square root of two. The model takes its capacitor ratios at 3 sigma of these. The tail run (testbench/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
 
 `make mismatch-modulator` runs the whole modulator at tt over 20 seeded samples. That run was stopped after its first seven samples to free the machine for the final CI run, so its samples 8 to 20 were not run. Eight more samples were then started with `signoff sim signoff/monsd2.toml modulator --corner tt --samples 8 --seed 2 -j 8` (seeds 20001 to 20008), and seven of them finished before the session closed. Six more came later from `signoff sim signoff/monsd2.toml modulator --corner tt --samples 6 --seed 3 -j 6` (seeds 30001 to 30006), on the deck and cells of the commit that adds the model, which leaves the modulator unchanged. That makes 20 samples, drawn from three seed sets rather than the target's one:
 

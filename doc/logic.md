@@ -55,7 +55,7 @@ Every testbench drives CLK through 50 Ohm with 1 ns edges at 5 MHz. The clock li
 
 We design to 1.5 ns of non-overlap and 1 ns of early lead at every corner, and a 1 mV decision within 20 ns at slow_cold.
 
-The logic bench runs the RTL itself in Icarus Verilog 13 (`iverilog -g2012`). `python3 -m monsd2.logic_bench` compiles and runs the two testbenches of benches/logic and prints their figures. Both clock CLK at 5 MHz and check every output 50 ns after each CLK edge. Inputs change only between edges and sampling times, because zero-delay RTL would otherwise race.
+The logic bench runs the RTL itself in Icarus Verilog 13 (`iverilog -g2012`). `python3 -m testbench.logic_bench` compiles and runs the two testbenches of benches/logic and prints their figures. Both clock CLK at 5 MHz and check every output 50 ns after each CLK edge. Inputs change only between edges and sampling times, because zero-delay RTL would otherwise race.
 
 - ctrl_tb compares bs, intrst, intrst_n and dclear_n with ctrl_model, a behavioural model written from the register table. The model counts rising CLK edges since RST_N rose and derives `released` (2 edges), INTRST and intrst_n (4 edges) and dclear_n (5 edges) from that count, and BS takes D at the falling edge while `released` is high.
 - The directed part of ctrl_tb holds reset while D toggles, releases it mid-cycle, runs fixed D patterns and D changes 1 ns either side of the falling edge, and asserts or releases RST_N 1 ns from rising and falling edges. It also asserts RST_N 1 ns before and 1 ns after each of the first six rising edges after a release.
@@ -105,7 +105,7 @@ The ctrl bench was also run on two netlists built from altered copies of the RTL
 
 ## Layout flow
 
-We place and route ctrl with the stock OpenROAD flow on sky130hd. flow/ctrl/config.mk reads rtl/ctrl.sv as it is, with the constraints in flow/ctrl/constraint.sdc. The die is 60 µm square, and the core is fixed at 49.68 by 48.96 µm on the site and row grid, so that the stock power grid has straps of both supplies on met4 and met5 inside it. The design takes 13% of the core. `make flow` runs `signoff sim signoff/monsd2.toml flow --corner tt`, which calls monsd2/flow_bench.py. It runs the whole flow in the bench's own folder (build/flow when run outside signoff) and then times the routed design.
+We place and route ctrl with the stock OpenROAD flow on sky130hd. flow/ctrl/config.mk reads rtl/ctrl.sv as it is, with the constraints in flow/ctrl/constraint.sdc. The die is 60 µm square, and the core is fixed at 49.68 by 48.96 µm on the site and row grid, so that the stock power grid has straps of both supplies on met4 and met5 inside it. The design takes 13% of the core. `make flow` runs `signoff sim signoff/monsd2.toml flow --corner tt`, which calls testbench/flow_bench.py. It runs the whole flow in the bench's own folder (build/flow when run outside signoff) and then times the routed design.
 
 | Port | Constraint | Reason |
 |---|---|---|

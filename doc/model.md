@@ -20,7 +20,7 @@ Each integrator output step is cut short by what settling leaves at the end of t
 
 ## Parameters
 
-The model bench (monsd2/model_bench.py, the `model` bench of signoff/monsd2.toml) takes every parameter from block benches run at its own corner through signoff's header and netlist, with the OTA and the bias extracted from their layouts:
+The model bench (testbench/model_bench.py, the `model` bench of signoff/monsd2.toml) takes every parameter from block benches run at its own corner through signoff's header and netlist, with the OTA and the bias extracted from their layouts:
 
 | Parameter | Bench | Figure |
 |---|---|---|

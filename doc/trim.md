@@ -66,7 +66,7 @@ A record that is well formed but lacks a reading that the procedure needs fails 
 
 ## Testbench
 
-The trim bench (monsd2/trim_bench.py, bench `trim` in signoff/monsd2.toml) plays the tester on the bias schematic at each corner. For each code that the procedure asks for, it writes one ngspice deck into the run folder and runs it in batch:
+The trim bench (testbench/trim_bench.py, bench `trim` in signoff/monsd2.toml) plays the tester on the bias schematic at each corner. For each code that the procedure asks for, it writes one ngspice deck into the run folder and runs it in batch:
 
 - The supply ramps from zero to the corner's supply in 10 us, so the reference has to start by itself.
 - Each TRIM pin is tied to VDD or ground through 1 kOhm.
