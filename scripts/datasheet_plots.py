@@ -113,7 +113,7 @@ def ota_plot(run, out, source):
     traces = []
     for corner in CORNERS:
         frequency, gain_db, phase_deg = columns(run / f"spec/ota_ac/{corner}/ota_ac.dat", 2)
-        ugf = figures(run / f"spec/ota_ac/{corner}/run.log", "ugf_mhz")["ugf_mhz"]
+        ugf = figures(run / f"spec/ota_ac/{corner}/command.log", "ugf_mhz")["ugf_mhz"]
         traces.append((frequency, gain_db, phase_deg, "-", f"{corner}, UGF {ugf:.0f} MHz"))
     bode(traces, "OTA differential gain, first integrator load (extracted)", "Gain (dB)", out, source)
 

@@ -18,7 +18,6 @@ SIGNALS = ["clk", "bs", "intrst", "idd", "d", "x2p", "x2n", "vinp", "vinn"]
 DATA = "modulator.dat"
 AGREEMENT_DECISIONS = 20
 INPUT_TOLERANCE = 2e-3  # V, the input read at the end of phase 1 against the deck's table
-OVERLOAD = model.Overload()
 
 # INPUTS
 # The differential input of each whole-modulator deck at every decision, as
@@ -31,7 +30,7 @@ DECKS = {
     "modulator_cm085": design.QUARTER_SCALE_V,
     "modulator_cm095": design.QUARTER_SCALE_V,
     "modulator_near_full_scale": model.NEAR_FULL_SCALE * design.FULL_SCALE_V,
-    "modulator_overload": OVERLOAD,
+    "modulator_overload": model.Overload(),
 }
 
 
@@ -108,8 +107,7 @@ def model_mean(p, stimulus, count):
 def recovery(p, overload, x2):
     """Decisions to recover from the overload, of the transistors' x2 and of the noise-free model's."""
     try:
-        _, _, levels = model.simulate(p, overload.inputs(design.FULL_SCALE_V), noise=False)
-        return {"transistor": model.recovery_cycles(x2, overload), "model": model.recovery_cycles(levels, overload)}
+        return {"transistor": model.recovery_cycles(x2, overload), "model": model.overload_run(p, overload)[2]}
     except ValueError as error:
         raise BenchError(str(error)) from None
 
