@@ -86,7 +86,8 @@ xmr2 reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 
 xmp8 vbnc vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * 8/1 at the OTA cascode density, its source at the level the OTA pair drain must have
 xmr3 vbnc vbnc repdrain vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* 10 units (0.24 V at 10 uA) put the OTA pair drain that far above its tail node, tracking vcmi
+* 13 units (0.31 V at 10 uA) put the OTA pair drain that far above its tail node, tracking vcmi.
+* That keeps the pair 50 mV above Vdsat at fast_hot and its trimmed code, with the input CM at 0.85 V.
 xr34 repdrain rep1 vss sky130_fd_pr__res_high_po_0p69 l=3.95
 xr35 rep1 rep2 vss sky130_fd_pr__res_high_po_0p69 l=3.95
 xr36 rep2 rep3 vss sky130_fd_pr__res_high_po_0p69 l=3.95
@@ -96,7 +97,10 @@ xr39 rep5 rep6 vss sky130_fd_pr__res_high_po_0p69 l=3.95
 xr40 rep6 rep7 vss sky130_fd_pr__res_high_po_0p69 l=3.95
 xr41 rep7 rep8 vss sky130_fd_pr__res_high_po_0p69 l=3.95
 xr42 rep8 rep9 vss sky130_fd_pr__res_high_po_0p69 l=3.95
-xr43 rep9 reptail vss sky130_fd_pr__res_high_po_0p69 l=3.95
+xr43 rep9 rep10 vss sky130_fd_pr__res_high_po_0p69 l=3.95
+xr44 rep10 rep11 vss sky130_fd_pr__res_high_po_0p69 l=3.95
+xr45 rep11 rep12 vss sky130_fd_pr__res_high_po_0p69 l=3.95
+xr46 rep12 reptail vss sky130_fd_pr__res_high_po_0p69 l=3.95
 
 * TEST COPY
 xmp9 itest vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6

@@ -204,9 +204,9 @@ torail xmu2 1
 foreach name {xmr3 xmn3 xmn4} {togate $name 1}
 
 # RESISTOR ARRAY
-# 45 equal units: a dummy, the ten replica units, the 33 reference units, a dummy.
+# 48 equal units: a dummy, the 13 replica units, the 33 reference units, a dummy.
 box position 0um 0um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 xr l 3.95 nx 45 viagt 100 viagb 100
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 xr l 3.95 nx 48 viagt 100 viagb 100
 set ry 4.62
 proc unit {k} {expr {0.91 + 1.17 * $k}}
 proc link {k end} {
@@ -214,25 +214,27 @@ proc link {k end} {
     rect metal1 [expr {[unit $k] - 0.295}] [expr {$ry + $end * 1.92}] \
         [expr {[unit [expr {$k + 1}]] + 0.295}] [expr {$ry + $end * 4.025}]
 }
-foreach k {0 44} {
+foreach k {0 47} {
     foreach end {1 -1} {
         rect metal1 [expr {[unit $k] - 0.295}] [expr {$ry + $end * 1.92}] \
             [expr {[unit $k] + 0.295}] [expr {$ry + $end * 4.62}]
     }
 }
-# replica: repdrain at the top of unit 1, reptail at the top of unit 10
-for {set j 1} {$j < 10} {incr j} {link $j [expr {$j % 2 ? -1 : 1}]}
-# reference: vsn at the top of unit 11, xr33 tied to the dummy at the bottom
-for {set k 1} {$k < 33} {incr k} {link [expr {10 + $k}] [expr {$k % 2 ? -1 : 1}]}
-link 43 -1
-foreach {k net} {1 repdrain 10 reptail 11 vsn} {
+# replica: repdrain at the top of unit 1, reptail at the bottom of unit 13
+for {set j 1} {$j < 13} {incr j} {link $j [expr {$j % 2 ? -1 : 1}]}
+# reference: vsn at the top of unit 14, xr33 tied to the dummy at the bottom
+for {set k 1} {$k < 33} {incr k} {link [expr {13 + $k}] [expr {$k % 2 ? -1 : 1}]}
+link 46 -1
+foreach {k net} {1 repdrain 14 vsn} {
     drop [unit $k] [expr {$ry + 3.0}] $C($net) [expr {$ry + 3.0}]
 }
+# An odd replica string ends at the bottom, so reptail climbs over unit 13.
+drop [unit 13] [expr {$ry - 3.0}] $C(reptail) [expr {$ry - 3.0}]
 
 # TRIM SWITCHES
 # In series from tap18 to vss beside the array. The taps come across on
 # metal2 over the unit ends.
-set x 53.9
+set x 57.41
 foreach name {xms0 xms1 xms2 xms3} {
     set x [mos $name nfet_01v8 $x 0 bottom w 10 l 0.15 nf 1]
 }
@@ -241,7 +243,7 @@ foreach {left right} {xms0 xms1 xms1 xms2 xms2 xms3} {
     rect metal1 [expr {[sx $left 1] - 0.115}] 4.8 [expr {[sx $right 0] + 0.115}] 5.2
 }
 torail xms3 1
-foreach {k strip y} {28 {xms0 0} 7.62 29 {xms0 1} 2.32 31 {xms1 1} 1.67 35 {xms2 1} 1.02} {
+foreach {k strip y} {31 {xms0 0} 7.62 32 {xms0 1} 2.32 34 {xms1 1} 1.67 38 {xms2 1} 1.02} {
     set xs [sx {*}$strip]
     via [expr {[unit $k] + 0.585}] $y
     via $xs $y
@@ -306,8 +308,8 @@ drop [sx xmr2 1] [bar xmr2 0 1] $C(reptail)
 bar xmn2 -1.2 0 2
 drop [sx xmn2 0] $T(vsn) $C(vsn) $T(vsn)
 hwire metal1 $C(repdrain) [unit 1] [sx xmr3 0]
-hwire metal1 $C(reptail) [sx xmr1 0] [sx xmr2 1]
-hwire metal1 $C(vsn) [unit 11] [sx xmn2 0]
+hwire metal1 $C(reptail) [sx xmr1 0] [unit 13]
+hwire metal1 $C(vsn) [unit 14] [sx xmn2 0]
 foreach x {20.5 35 45 50} {drop $x [expr {2 * $ry}] $rowN [expr {2 * $ry}]}
 
 # PORTS

@@ -46,7 +46,19 @@ Every line is a mirror of the 10 uA reference:
 
 ### VBNC replica
 
-A stack of a current source, the diode-connected cascode, the replica pair and a replica tail on vbn would be two current sources in series, so we did not use it. Instead, a follower (xmr1, 5/1 at the pair's current density) on vcmi, with a 20 uA sink, reproduces the OTA tail node. The cascode branch is fed by one pmos copy and drops onto that node through 10 resistor units (0.24 V) and the diode xmr3 (8/1, the cascode density). The follower takes up any mismatch between the 10 uA copy and the 20 uA sink. The OTA pair drain thus sits 0.24 V above the tail node and follows vcmi. vbnc comes out at 1.22 to 1.26 V over the three corners, a little above the 1.15 to 1.2 V first estimated, because of that offset.
+A stack of a current source, the diode-connected cascode, the replica pair and a replica tail on vbn would be two current sources in series, so we did not use it. Instead, a follower (xmr1, 5/1 at the pair's current density) on vcmi, with a 20 uA sink, reproduces the OTA tail node. The cascode branch is fed by one pmos copy and drops onto that node through 13 resistor units (about 0.31 V at 10 uA) and the diode xmr3 (8/1, the cascode density). The follower takes up any mismatch between the 10 uA copy and the 20 uA sink. The OTA pair drain thus sits about 0.31 V above the tail node and follows vcmi. With VCMI at 1.0 V, vbnc comes out at 1.26 to 1.38 V over the five corners (extracted bias).
+
+The string had 10 units (0.24 V) at first. Every device must stay 50 mV above its Vdsat, and the pair did so with the OTA inputs at VCMI. The summing nodes sit 50 mV above VCMI, though, when VCMI is 1.0 V and the modulator's input CM is at 0.85 V, the low end of its range. There the extracted pair had 10 mV left at fast_hot and 33 mV at slow_res_low. 12 units gave 45 mV at fast_hot and 13 units 63 mV (schematic), so we took 13. The longer drop takes the same headroom from the cascodes. At fast_res_high, where the resistors are high, the least gain over the ±0.4 V output falls by about 9 dB but stays above the 50 dB limit.
+
+| Corner, trimmed code | Pair Vds - Vdsat, inputs at 1.05 V, 10 / 13 units | Least gain, inputs at 1.0 V, 10 / 13 units | Least gain, inputs at 1.05 V, 10 / 13 units |
+|---|---|---|---|
+| tt, 8 | 66 / 131 mV | 69.1 / 67.3 dB | 65.0 / 63.5 dB |
+| slow_cold, 10 | 127 / 200 mV | 71.5 / 71.4 dB | 70.7 / 69.8 dB |
+| fast_hot, 5 | 10 / 64 mV | 64.0 / 64.6 dB | 55.7 / 58.2 dB |
+| slow_res_low, 3 | 33 / 89 mV | 68.2 / 69.6 dB | 62.3 / 65.9 dB |
+| fast_res_high, 12 | 102 / 177 mV | 68.4 / 59.8 dB | 64.5 / 55.5 dB |
+
+Every figure in the table is from the extracted OTA and the extracted bias, with VCMI at 1.0 V and the bias at the corner's trimmed code. The 13-unit least gain at 1.0 V is the ota_gain bench (`signoff sim signoff/monsd2.toml ota_gain --corner CORNER`). The other columns come from exploration decks modelled on ota_op and ota_gain with the inputs moved, run on the netlists that signoff extracts from the two layouts. No bench in the tree runs the OTA off VCMI, and those decks are not kept. The pair figure is read on one extracted finger of xm1. With the inputs at VCMI, `signoff sim signoff/monsd2.toml ota_op --corner CORNER --schematic` (schematic, VCMI at 0.95, 1.0 and 1.05 V) gives a least margin over every device of 111, 87, 102, 97 and 107 mV at the five corners in the table's order, the last on the cascode at 1.05 V.
 
 ## Results
 

@@ -37,19 +37,19 @@ The cell is about 79 um wide, in three rows with two routing channels between th
 
 - The pfet row holds xmp8, xmp9, xmp1, xmp2, xmp3 and xmp4 side by side in one orientation, each four fingers of 20/2, with one vpg gate line across them. Their guard rings join into the vdd rails. xmp7, xmp6 and xmp5 follow on the right, and the long start-up pull-up xmu1 stands on end. One n-well covers the row.
 - The nfet row sits on one vss rail. Each diode sits under the copy that feeds it (xmr3 under xmp8, xmn3 under xmp3, xmn4 under xmp4, xmn1 under xmp2), so those nets drop straight down. Every master and copy of vbn and vbp (xmn3, xmn5, xmn6, xmr2 and xmp5) has 10 um fingers, as the OTA's tail and loads do, and the vbcm diode has the 5 um fingers of the OTA's CMFB sources. In the kit's models a 5 um finger carries about 10% less current per width than a 10 um one, so mixed finger widths would upset the mirror ratios (doc/notes.md).
-- The resistor array is one row of 45 equal res_high_po_0p69 units of 3.95 um in one guard ring: a dummy, the 10 replica units, the 33 reference units and a dummy. The dummies have both ends on vss, and LVS drops them. The four trim switches stand beside the array as single fingers, because the generator alternates the gate contacts of a short multi-finger nfet.
+- The resistor array is one row of 48 equal res_high_po_0p69 units of 3.95 um at a 1.17 um pitch in one guard ring: a dummy, the 13 replica units, the 33 reference units and a dummy. The dummies have both ends on vss, and LVS drops them. The replica string has an odd number of units, so reptail leaves from the bottom of unit 13 and climbs to channel 2 on metal2 over that unit. The four trim switches stand beside the array as single fingers, because the generator alternates the gate contacts of a short multi-finger nfet.
 
 vpg, core and vsn are labelled too, because the start-up bench forces those nodes by name.
 
 ## Figures
 
-These come from `signoff run signoff/ota.toml` and `signoff run signoff/bias.toml` in the CI run of commit eccb9fa (extracted). The CI run of commit 134ad60 gave the same areas and wiring.
+These come from `signoff run signoff/ota.toml` and `signoff run signoff/bias.toml` in the CI run of commit eccb9fa (extracted). The CI run of commit 134ad60 gave the same areas and wiring. The bias generator's area, wiring and LVS figures are from `signoff run signoff/bias.toml` after the replica grew from 10 to 13 units. The three extra units fit in the width that the pfet row already sets, so the area did not change. With 10 units the wiring was 474.9 fF and LVS matched 68 devices, and bias_trim_drawn gives the same figures with either string.
 
 | Figure | OTA | Bias generator |
 |---|---|---|
 | Area (signoff's CELL.area_um2) | 5641.5 um² | 4224.7 um² |
-| Wiring capacitance (CELL.wiring_fF) | 684.2 fF | 474.9 fF |
-| LVS | 24 devices, 14 ports | 68 devices, 13 ports |
+| Wiring capacitance (CELL.wiring_fF) | 684.2 fF | 477.8 fF |
+| LVS | 24 devices, 14 ports | 71 devices, 13 ports |
 
 Most of the OTA's wiring capacitance is on vdd and vss. Extraction raises the Cp of the first integrator, measured by the loops bench at tt, from 516.9 fF with the schematic OTA to 536.6 fF with the extracted one (534.5 and 543.1 fF at slow_cold and fast_hot).
 
