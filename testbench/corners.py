@@ -8,7 +8,7 @@ from testbench import BenchError
 TRIMMED_CODE = {
     "tt": 8,
     "slow_cold": 10,
-    "fast_hot": 5,
+    "fast_hot": 4,
     "slow_res_low": 3,
     "fast_res_high": 12,
 }
