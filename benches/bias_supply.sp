@@ -1,21 +1,8 @@
 Bias reference current against supply
 
-* SUPPLY AND REFERENCES
-vsup vdd 0 {vdd}
-vcmisrc vcmisrc 0 1.0
-rcmi vcmisrc vcmi 10
-vvcmsrc vcmsrc 0 0.9
-rvcm vcmsrc vcm 10
-
-* TRIM AND TESTER
-.include $ROOT/benches/trim_pins.sp
-vtester testsrc 0 0.9
-rtester itest testsrc 10
-
 * BIAS WITH BOTH OTAS AS LOAD
-xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
+.include $ROOT/benches/ota_bias.sp
 xota1 vcmi vcmi out1p out1n out1p out1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
-xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 
 .control
 set num_threads=1

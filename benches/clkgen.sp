@@ -1,8 +1,6 @@
 clkgen testbench: non-overlap and early-phase lead on loaded switch lines
 
 .param tclk=200n
-.param wn=100
-.param wp=50
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
@@ -12,16 +10,8 @@ rclk clksrc clk 50
 xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 
 * SWITCH LINE LOADS
-* Each line sees the gates of lvt switches (nfet 100/0.15, pfet 50/0.35, about 0.2 pF) with channels at 0.9 V.
-vsw sw 0 0.9
-xl1 sw p1 sw 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=10 ad={wn*0.15} as={wn*0.15} pd={2*wn} ps={2*wn}
-xl1e sw p1e sw 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=10 ad={wn*0.15} as={wn*0.15} pd={2*wn} ps={2*wn}
-xl2 sw p2 sw 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=10 ad={wn*0.15} as={wn*0.15} pd={2*wn} ps={2*wn}
-xl2e sw p2e sw 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=10 ad={wn*0.15} as={wn*0.15} pd={2*wn} ps={2*wn}
-xl1b sw p1b sw vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=5 ad={wp*0.15} as={wp*0.15} pd={2*wp} ps={2*wp}
-xl1eb sw p1eb sw vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=5 ad={wp*0.15} as={wp*0.15} pd={2*wp} ps={2*wp}
-xl2b sw p2b sw vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=5 ad={wp*0.15} as={wp*0.15} pd={2*wp} ps={2*wp}
-xl2eb sw p2eb sw vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=5 ad={wp*0.15} as={wp*0.15} pd={2*wp} ps={2*wp}
+.include $ROOT/benches/line_loads.sp
+xclockloads p1 p1b p1e p1eb p2 p2b p2e p2eb vdd clock_line_loads
 
 .control
 set num_threads=1

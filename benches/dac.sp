@@ -1,10 +1,6 @@
 dac testbench: reference gate function, turn-off lag and skew on loaded lines
 
 .param tclk=200n
-.param wn=100
-.param wp=50
-.param wdn=50
-.param wdp=25
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
@@ -22,20 +18,9 @@ rdb dbsrc db 1k
 xdut d db p2 p2b refp_on refp_onb refn_on refn_onb vdd 0 dac
 
 * SWITCH LINE LOADS
-* As in the clkgen testbench, with about 0.1 pF of reference switch gates on each DAC line.
-vsw sw 0 0.9
-xl1 sw p1 sw 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=10 ad={wn*0.15} as={wn*0.15} pd={2*wn} ps={2*wn}
-xl1e sw p1e sw 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=10 ad={wn*0.15} as={wn*0.15} pd={2*wn} ps={2*wn}
-xl2 sw p2 sw 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=10 ad={wn*0.15} as={wn*0.15} pd={2*wn} ps={2*wn}
-xl2e sw p2e sw 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=10 ad={wn*0.15} as={wn*0.15} pd={2*wn} ps={2*wn}
-xl1b sw p1b sw vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=5 ad={wp*0.15} as={wp*0.15} pd={2*wp} ps={2*wp}
-xl1eb sw p1eb sw vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=5 ad={wp*0.15} as={wp*0.15} pd={2*wp} ps={2*wp}
-xl2b sw p2b sw vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=5 ad={wp*0.15} as={wp*0.15} pd={2*wp} ps={2*wp}
-xl2eb sw p2eb sw vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=5 ad={wp*0.15} as={wp*0.15} pd={2*wp} ps={2*wp}
-xlpon sw refp_on sw 0 sky130_fd_pr__nfet_01v8_lvt w={wdn} l=0.15 nf=5 ad={wdn*0.15} as={wdn*0.15} pd={2*wdn} ps={2*wdn}
-xlnon sw refn_on sw 0 sky130_fd_pr__nfet_01v8_lvt w={wdn} l=0.15 nf=5 ad={wdn*0.15} as={wdn*0.15} pd={2*wdn} ps={2*wdn}
-xlponb sw refp_onb sw vdd sky130_fd_pr__pfet_01v8_lvt w={wdp} l=0.35 nf=5 ad={wdp*0.15} as={wdp*0.15} pd={2*wdp} ps={2*wdp}
-xlnonb sw refn_onb sw vdd sky130_fd_pr__pfet_01v8_lvt w={wdp} l=0.35 nf=5 ad={wdp*0.15} as={wdp*0.15} pd={2*wdp} ps={2*wdp}
+.include $ROOT/benches/line_loads.sp
+xclockloads p1 p1b p1e p1eb p2 p2b p2e p2eb vdd clock_line_loads
+xdacloads refp_on refp_onb refn_on refn_onb vdd dac_line_loads
 
 .control
 set num_threads=1

@@ -54,7 +54,6 @@ rb2n s2n vcmi 10g
 
 .control
 set num_threads=1
-set fcp = 100e3
 
 * DIFFERENTIAL LOOPS
 * Injected in antiphase at the network side (vi, ii)
@@ -123,25 +122,12 @@ foreach k 1 2
   alterparam j{$k}p = 0
   alterparam j{$k}n = 0
 end
+.endc
 
-* Cp at a low frequency where the switches' resistance is negligible
-alterparam i3 = 1
-reset
-ac lin 1 $fcp $fcp
-let ctotal = real(imag(1 / v(s3p)) / (2 * pi * $fcp))
-set ctotal = $&ctotal
-alterparam i3 = 0
-alterparam r3 = 1
-reset
-ac lin 1 $fcp $fcp
-let cs1 = $ctotal * real(v(s3p) / v(vrefp))
-set cs1 = $&cs1
-alterparam r3 = 0
-alterparam o3 = 1
-reset
-ac lin 1 $fcp $fcp
-let ci1 = $ctotal * real(v(s3p) / v(x3g))
-let cpff = ($ctotal - $cs1 - ci1) * 1e15
-echo "cp_ff = $&cpff"
+.include $ROOT/benches/summing_caps.sp
+
+.control
+let cp_ff = 1e15 * $cp
+echo "cp_ff = $&cp_ff"
 .endc
 .end

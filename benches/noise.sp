@@ -9,51 +9,22 @@ Input-referred noise of the first integrator
 
 .control
 set num_threads=1
-set fcp = 100e3
-
 op
 let temp_c = v(tempc)
 set temp_c = $&temp_c
+.endc
 
-* CS1, CI1 AND CP AT THIS CORNER
-alterparam i3 = 1
-reset
-ac lin 1 $fcp $fcp
-let ctotal = real(imag(1 / v(s3p)) / (2 * pi * $fcp))
-let cunit = real(imag(1 / v(cu)) / (2 * pi * $fcp))
-set ctotal = $&ctotal
-set cunit = $&cunit
-alterparam i3 = 0
-alterparam r3 = 1
-reset
-ac lin 1 $fcp $fcp
-let cs1 = $ctotal * real(v(s3p) / v(vrefp))
-set cs1 = $&cs1
-alterparam r3 = 0
-alterparam o3 = 1
-reset
-ac lin 1 $fcp $fcp
-let ci1 = $ctotal * real(v(s3p) / v(x3g))
-set ci1 = $&ci1
-alterparam o3 = 0
-reset
-let cp = $ctotal - $cs1 - $ci1
-set cp = $&cp
-let sum_node_ff = 1e15 * $ctotal
-let unit_ff = 1e15 * $cunit
-let ci1_pf = 1e12 * $ci1
-set sum_node_ff = $&sum_node_ff
-set unit_ff = $&unit_ff
-set ci1_pf = $&ci1_pf
+.include $ROOT/benches/summing_caps.sp
 
+.control
 * AMPLIFIER NOISE
 * ngspice devices are silent in transient, so this share is an estimate
 * from .noise over the signal band.
 noise v(x1p,x1n) vnref dec 50 10 9.8k
 * the totals plot, the last that noise made, is the current one
 let ota = inoise_total
-if (ota le 0) | (ota gt 1e-3) | ($cp le 0) | ($cs1 le 0)
-  echo "ERROR: no usable noise or capacitance figure"
+if (ota le 0) | (ota gt 1e-3)
+  echo "ERROR: no usable noise figure"
   quit 1
 end
 set ota = $&ota
@@ -108,7 +79,10 @@ let white_mhz = 1e-6 * $fwhite
 let noise_bw_mhz = 1e-6 * noise_bw
 let flicker_corner_khz = 1e-3 * corner
 let cs1_pf = 1e12 * $cs1
+let ci1_pf = 1e12 * $ci1
 let cp_ff = 1e15 * $cp
+let sum_node_ff = 1e15 * $ctotal
+let unit_ff = 1e15 * $cunit
 echo "input_uvrms = $&input_uvrms"
 echo "ota_uvrms = $&ota_uvrms"
 echo "ota_referred_uvrms = $&referred_uvrms"
@@ -120,9 +94,9 @@ echo "noise_bw_mhz = $&noise_bw_mhz"
 echo "flicker_corner_khz = $&flicker_corner_khz"
 echo "cs1_pf = $&cs1_pf"
 echo "cp_ff = $&cp_ff"
-echo "ci1_pf = $ci1_pf"
-echo "sum_node_ff = $sum_node_ff"
-echo "unit_ff = $unit_ff"
+echo "ci1_pf = $&ci1_pf"
+echo "sum_node_ff = $&sum_node_ff"
+echo "unit_ff = $&unit_ff"
 echo "temp_c = $temp_c"
 quit 0
 .endc

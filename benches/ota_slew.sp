@@ -1,22 +1,9 @@
 OTA slew current, input pair fully steered, outputs held at VCM
 .include $ROOT/cir/bias.sp
+.include $ROOT/benches/ota_bias.sp
 
-* SUPPLY AND REFERENCES
-vsup vdd 0 {vdd}
-vcmisrc vcmisrc 0 1.0
-rcmi vcmisrc vcmi 10
-vvcmsrc vcmsrc 0 0.9
-rvcm vcmsrc vcm 10
-
-* TRIM AND TESTER
-.include $ROOT/benches/trim_pins.sp
-vtester testsrc 0 0.9
-rtester testsrc itest 10
-
-* BIAS AND BOTH OTAS
-xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
+* OTA
 xota inp inn outp outn outp outn vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
-xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 
 * INPUT
 * 0.4 V differential about VCMI, twice what fully steers the pair

@@ -1,4 +1,4 @@
-* Static integrating-phase set-up shared by the loop and noise testbenches
+* Static integrating-phase set-up shared by the loop, noise and OTA AC testbenches
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

@@ -1,84 +1,104 @@
-Bias start-up from supply ramps and from a forced dead state
+Bias start-up from supply ramps and from a forced dead state, at the trimmed code and at codes 0 and 15
 
-* 10 US SUPPLY RAMP
+* START-UP FIXTURE
+* The bias at one code with both OTAs as its load. VCMI and VCM are held
+* while the supply ramps.
+.subckt start_fixture vdd itest code=8
+.param trim_code={code}
+vcmisrc vcmisrc 0 1.0
+rcmi vcmisrc vcmi 10
+vvcmsrc vcmsrc 0 0.9
+rvcm vcmsrc vcm 10
+.include $ROOT/benches/trim_pins.sp
+xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
+xota1 vcmi vcmi out1p out1n out1p out1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+xota2 vcmi vcmi out2p out2n out2p out2n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+.ends start_fixture
+
+* SUPPLIES
+* a: 10 us ramp, b: 1 ms ramp, c: full supply from a forced dead state
 vsupa vdda 0 pwl(0 0 10u {vdd})
-vcmisrca vcmisrca 0 1.0
-rcmia vcmisrca vcmia 10
-vvcmsrca vcmsrca 0 0.9
-rvcma vcmsrca vcma 10
-rtrim0a trim0a 0 1k
-rtrim1a trim1a 0 1k
-rtrim2a trim2a 0 1k
-rtrim3a vdda trim3a 1k
-vtestera testsrca 0 0.9
-rtestera itesta testsrca 10
-xbiasa trim0a trim1a trim2a trim3a vcmia itesta vbna vbcma vbnca vbpa vbpca vdda 0 bias
-xota1a vcmia vcmia out1pa out1na out1pa out1na vcma vbna vbcma vbnca vbpa vbpca vdda 0 ota
-xota2a vcmia vcmia out2pa out2na out2pa out2na vcma vbna vbcma vbnca vbpa vbpca vdda 0 ota
-
-* 1 MS SUPPLY RAMP
 vsupb vddb 0 pwl(0 0 1m {vdd})
-vcmisrcb vcmisrcb 0 1.0
-rcmib vcmisrcb vcmib 10
-vvcmsrcb vcmsrcb 0 0.9
-rvcmb vcmsrcb vcmb 10
-rtrim0b trim0b 0 1k
-rtrim1b trim1b 0 1k
-rtrim2b trim2b 0 1k
-rtrim3b vddb trim3b 1k
-vtesterb testsrcb 0 0.9
-rtesterb itestb testsrcb 10
-xbiasb trim0b trim1b trim2b trim3b vcmib itestb vbnb vbcmb vbncb vbpb vbpcb vddb 0 bias
-xota1b vcmib vcmib out1pb out1nb out1pb out1nb vcmb vbnb vbcmb vbncb vbpb vbpcb vddb 0 ota
-xota2b vcmib vcmib out2pb out2nb out2pb out2nb vcmb vbnb vbcmb vbncb vbpb vbpcb vddb 0 ota
-
-* FULL SUPPLY FROM A FORCED DEAD STATE
 vsupc vddc 0 {vdd}
-vcmisrcc vcmisrcc 0 1.0
-rcmic vcmisrcc vcmic 10
-vvcmsrcc vcmsrcc 0 0.9
-rvcmc vcmsrcc vcmc 10
-rtrim0c trim0c 0 1k
-rtrim1c trim1c 0 1k
-rtrim2c trim2c 0 1k
-rtrim3c vddc trim3c 1k
-vtesterc testsrcc 0 0.9
-rtesterc itestc testsrcc 10
-xbiasc trim0c trim1c trim2c trim3c vcmic itestc vbnc vbcmc vbncc vbpc vbpcc vddc 0 bias
-xota1c vcmic vcmic out1pc out1nc out1pc out1nc vcmc vbnc vbcmc vbncc vbpc vbpcc vddc 0 ota
-xota2c vcmic vcmic out2pc out2nc out2pc out2nc vcmc vbnc vbcmc vbncc vbpc vbpcc vddc 0 ota
+
+* STARTS
+* t at the trimmed code, 0 and 15 at the ends of the trim range
+xat vdda itestat start_fixture code={trim_code}
+xa0 vdda itesta0 start_fixture code=0
+xa15 vdda itesta15 start_fixture code=15
+xbt vddb itestbt start_fixture code={trim_code}
+xb0 vddb itestb0 start_fixture code=0
+xb15 vddb itestb15 start_fixture code=15
+xct vddc itestct start_fixture code={trim_code}
+xc0 vddc itestc0 start_fixture code=0
+xc15 vddc itestc15 start_fixture code=15
+
+* TESTERS
+* ITEST into 0.9 V
+vtesterat testsrcat 0 0.9
+vtestera0 testsrca0 0 0.9
+vtestera15 testsrca15 0 0.9
+vtesterbt testsrcbt 0 0.9
+vtesterb0 testsrcb0 0 0.9
+vtesterb15 testsrcb15 0 0.9
+vtesterct testsrcct 0 0.9
+vtesterc0 testsrcc0 0 0.9
+vtesterc15 testsrcc15 0 0.9
+rtesterat itestat testsrcat 10
+rtestera0 itesta0 testsrca0 10
+rtestera15 itesta15 testsrca15 10
+rtesterbt itestbt testsrcbt 10
+rtesterb0 itestb0 testsrcb0 10
+rtesterb15 itestb15 testsrcb15 10
+rtesterct itestct testsrcct 10
+rtesterc0 itestc0 testsrcc0 10
+rtesterc15 itestc15 testsrcc15 10
+
+* FORCED DEAD STATE
 * .ic without uic holds these nodes through the operating point and releases them at t = 0.
 * The core node is held low too, because left free it floats up on pfet leakage and starts the loop without help.
-.ic v(xbiasc.vpg)={vdd} v(xbiasc.vsn)=0 v(xbiasc.core)=0
+.ic v(xct.xbias.vpg)={vdd} v(xct.xbias.vsn)=0 v(xct.xbias.core)=0
+.ic v(xc0.xbias.vpg)={vdd} v(xc0.xbias.vsn)=0 v(xc0.xbias.core)=0
+.ic v(xc15.xbias.vpg)={vdd} v(xc15.xbias.vsn)=0 v(xc15.xbias.core)=0
 
 .control
 set num_threads=1
-save i(vtestera) i(vtesterb) i(vtesterc) vdda
+save vdda i(vtesterat) i(vtestera0) i(vtestera15) i(vtesterbt) i(vtesterb0) i(vtesterb15)
++ i(vtesterct) i(vtesterc0) i(vtesterc15)
 tran 0.1u 1.2m 0 0.5u
-wrdata startup.dat v(vdda) i(vtestera)
+wrdata startup.dat v(vdda) i(vtesterat)
 
 * REFERENCE CURRENT
-* taken through the ITEST copy into the tester at 0.9 V, against its 10 uA design value
-let ia = 0
-let ib = 0
-let ic = 0
-meas tran ia avg i(vtestera) from=150u to=200u
-meas tran ib avg i(vtesterb) from=1.15m to=1.2m
-meas tran ic avg i(vtesterc) from=150u to=200u
-let ratio_ramp10us = ia/10u
-let ratio_ramp1ms = ib/10u
-let ratio_forced = ic/10u
-let worst = ratio_ramp10us
-if abs(ratio_ramp1ms - 1) gt abs(worst - 1)
-  let worst = ratio_ramp1ms
+* Read 150 to 200 us after the fast ramp and the release, and over the last 50 us of the slow ramp's run
+foreach code t 0 15
+  meas tran ia{$code} avg i(vtestera{$code}) from=150u to=200u
+  meas tran ib{$code} avg i(vtesterb{$code}) from=1.15m to=1.2m
+  meas tran ic{$code} avg i(vtesterc{$code}) from=150u to=200u
 end
-if abs(ratio_forced - 1) gt abs(worst - 1)
-  let worst = ratio_forced
+
+* SHARE OF THE DESIGN VALUE
+* 10 uA at the trimmed code. At codes 0 and 15 it is 10 uA times 25/(33 - code),
+* because the trim resistor keeps 33 - code of its 33 units against 25 at code 8.
+let ratio_ramp10us = iat / 10u
+let ratio_ramp1ms = ibt / 10u
+let ratio_forced = ict / 10u
+foreach code 0 15
+  let design = 10u * 25 / (33 - $code)
+  let ratio_ramp10us_code{$code} = ia{$code} / design
+  let ratio_ramp1ms_code{$code} = ib{$code} / design
+  let ratio_forced_code{$code} = ic{$code} / design
 end
-echo "ratio_ramp10us = $&ratio_ramp10us"
-echo "ratio_ramp1ms = $&ratio_ramp1ms"
-echo "ratio_forced = $&ratio_forced"
-echo "iref_ratio = $&worst"
+
+* FARTHEST FROM 1
+let iref_ratio = 1
+foreach start ramp10us ramp1ms forced ramp10us_code0 ramp1ms_code0 forced_code0 ramp10us_code15 ramp1ms_code15 forced_code15
+  let ratio = ratio_{$start}
+  echo "ratio_{$start} = $&ratio"
+  if abs(ratio - 1) gt abs(iref_ratio - 1)
+    let iref_ratio = ratio
+  end
+end
+echo "iref_ratio = $&iref_ratio"
 quit 0
 .endc
 .end
