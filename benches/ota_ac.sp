@@ -5,9 +5,8 @@ OTA unity-gain frequency with the first integrator's network as load
 .include $ROOT/cir/switches.sp
 .include $ROOT/cir/integrator1.sp
 * The DAC and the reset drive need the kit's standard cells, which signoff
-* does not supply when only the OTA is listed. .inc is left to ngspice,
-* because the deck runner does not expand $PDK_ROOT.
-.inc $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* does not supply when only the OTA is listed.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/phase2_env.sp
 .include $ROOT/benches/ota_open_loop.sp
 

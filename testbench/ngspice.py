@@ -1,5 +1,6 @@
 """Batch ngspice runs for the command benches."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -14,6 +15,7 @@ set ngbehavior=hsa
 TROUBLE = re.compile(r"^.*((^|\s)(Error|ERROR)\b|timestep too small|simulation\(s\) aborted|no such vector).*$",
                      re.MULTILINE)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+DEFAULT_PDK_ROOT = "/opt/pdk"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -90,7 +92,8 @@ def inline(path, dropped, seen=()):
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line.strip())
         if match:
-            target = Path(match.group(1).replace("$ROOT", str(ROOT)))
+            kit = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
+            target = Path(match.group(1).replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", kit))
             if not target.is_absolute():
                 target = path.parent / target
             target = target.resolve()
@@ -98,6 +101,10 @@ def inline(path, dropped, seen=()):
                 continue
             if not target.is_file():
                 raise BenchError(f"{path}: included file {target} is missing")
+            if ROOT not in target.parents:
+                # the kit's own files stay includes
+                lines.append(f".include {target}")
+                continue
             lines.extend(inline(target, dropped, seen + (path,)))
         else:
             lines.append(line)

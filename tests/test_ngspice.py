@@ -33,3 +33,16 @@ def test_compose_drops_the_netlist_cells_and_inlines_the_rest(tmp_path):
     (tmp_path / "ota.spice").write_text(".subckt ota a b\n.ends\n")
     noise = ngspice.compose("benches/noise.sp", "h", tmp_path / "ota.spice")
     assert ".subckt integrator1" in noise
+
+
+def test_kit_include_stays_an_include_with_pdk_root_expanded(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "cells.spice").write_text(".subckt inv a y\n.ends inv\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $PDK_ROOT/cells.spice\nr1 a 0 1k\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    assert ngspice.inline(deck, set()) == ["title", f".include {kit / 'cells.spice'}", "r1 a 0 1k"]
+    (kit / "cells.spice").unlink()
+    with pytest.raises(BenchError):
+        ngspice.inline(deck, set())
