@@ -12,8 +12,8 @@ endef
 
 # DESIGN REVIEW
 # The benches of the design review that have no row
-.PHONY: design-review ota-op bias-supply switch-resistance noise-sampled
-design-review: ota-op bias-supply switch-resistance
+.PHONY: design-review ota-op ota-gain-summing bias-supply switch-resistance noise-sampled
+design-review: ota-op ota-gain-summing bias-supply switch-resistance
 
 # OTA OPERATING POINT
 # ota_op reads device Vdsat, which signoff only names in the schematic, so it
@@ -22,12 +22,18 @@ design-review: ota-op bias-supply switch-resistance
 ota-op:
 	mkdir -p build/runs
 	@for corner in $(TRIM_CORNERS); do \
-		$(SIGNOFF) sim signoff/monsd2.toml ota_op --corner $$corner --schematic \
+		$(SIGNOFF) sim signoff/monsd2.toml ota_op --corner $$corner --schematic --out build/runs/ota_op.$$corner \
 			> build/runs/ota_op.$$corner.log 2>&1 \
 			|| { tail -n 40 build/runs/ota_op.$$corner.log; exit 1; }; \
-		grep "^ota_op $$corner:" build/runs/ota_op.$$corner.log \
-			| grep -o "margin_min_mv=[-0-9.e+]*" | sed "s/^/$$corner: /" || exit 1; \
+		grep -hE "^(trim_code|margin_min_mv|least_[a-z_]+) = " build/runs/ota_op.$$corner/spec/ota_op/$$corner/command.log \
+			| tr '\n' ' ' | sed "s/^/$$corner: /"; echo; \
+		grep -q "^margin_min_mv = " build/runs/ota_op.$$corner/spec/ota_op/$$corner/command.log || exit 1; \
 	done
+
+# OTA GAIN OVER THE INPUT CM
+# Gain and output CM with the summing nodes at 0.95 and 1.05 V and VCMI at 1.0 V
+ota-gain-summing: build
+	$(call corner_runs,ota_gain_summing,$(CORNERS))
 
 # BIAS AGAINST SUPPLY
 # The supply at which the reference reaches 95% of its current, at slow_cold
