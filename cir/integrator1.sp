@@ -75,8 +75,12 @@ xssn tn sn p2eb vcmi pswitch w=32
 * RESET
 * Summing nodes to VCMI and the outputs shorted together, so both integrators
 * restart from zero with the summing nodes at VCMI and the CMFB holding VCM.
-xsrsp sp vcmi intrst_n vcmi pswitch w=4
-xsrsn sn vcmi intrst_n vcmi pswitch w=4
+* The DAC still dumps Cs1's charge on the summing nodes every phase 2 of the
+* reset, and the open-loop OTA turns what is left at its end into x1. At 4 um
+* 4.8 mV remained at slow_cold and x1 left reset at 15.7 mV, so the switches
+* are 12 um, about 4 fF more Cp a side.
+xsrsp sp vcmi intrst_n vcmi pswitch w=12
+xsrsn sn vcmi intrst_n vcmi pswitch w=12
 xsro outp outn intrst intrst_n vdd vss tgate wn=4 wp=8
 
 * WIRING ESTIMATES

@@ -18,3 +18,9 @@ datasheet-itest: build
 			|| { tail -n 20 $(DATASHEET_ITEST).$$corner.log; exit 1; }; \
 		tail -n 2 $(DATASHEET_ITEST).$$corner.log | head -n 1; \
 	done
+
+# RESULTS TABLE
+# The datasheet's table of every row, from the last `signoff run` of each configuration
+.PHONY: results-table
+results-table:
+	$(PYTHON) scripts/results_table.py $(foreach config,$(filter %monsd2.toml,$(CONFIGS)) $(filter-out %monsd2.toml,$(CONFIGS)),--run $(config) build/signoff/$(basename $(notdir $(config))))

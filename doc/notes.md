@@ -110,3 +110,13 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **A first fault the bench could not take.** Summing-node wiring of 30 pF (a unit slip) dropped the closed-loop bandwidth so far that the white density was read within ten times the flicker corner, and the noise bench refused rather than reporting. The planted fault removes Cs1 units instead, which the benches measure.
 - **A 2 ns budget on INTRST.** The flow first gave intrst and intrst_n 2 ns after the rising edge, like dclear_n, and missed it at the slow corner by 0.13 ns (set flop into 0.1 pF). The reset release only needs to land early in phase 1, so its budget is 10 ns.
 - **Sampled noise read on the summing node.** Integrating the summing node's noise spectrum to 2 GHz gave about 1.4 times the first-order sampled term, which would have put the noise row near 32 uV at fast_hot. The summing node's noise above a few hundred MHz never reaches Cs1, because the top-plate switch and Cs1 filter it, and the charge that the integrating phase leaves behind is Cs1 times the voltage across Cs1. benches/noise_sampled.sp integrates that voltage: 130.3 uV at fast_hot against the 145.7 uV of the first-order estimate, which the noise bench keeps as a bound.
+
+## Trimmed codes, input range and the model's dynamics
+
+- **Rows judged where no trimmed part runs.** Every OTA, loop, noise and whole-circuit bench ran its bias at code 8, while the production trim picks 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high. The VBNC replica's drop follows the reference current, so at fast_hot the input pair's drain sat 21 to 26 mV lower in a trimmed part than in the benches. Every bench with the bias now runs through testbench/deck.py, which sets the code from the table in testbench/corners.py, and the trim bench fails where its own choice differs from that table.
+- **A wrong entry in the trim table.** The table first held code 5 for fast_hot, taken from the crossing at fast_hot and 1.7 V. At 1.9 V the trim bench reads 9.83 uA at code 4 and 10.19 uA at code 5 and keeps 4, and its table check stopped the run until the entry was corrected.
+- **Input pair at the edge of saturation at the low end of the input CM.** With the input CM at 0.85 V the summing nodes settle at 1.05 V while VCMI, and with it VBNC, stays at 1.0 V. The pair then had 8.3 mV of Vds - Vdsat at fast_hot and code 5, less at the code 4 that the trim picks there, and 27 mV at slow_res_low (schematic, ota_op). The replica string grew from 10 to 13 units (about 0.31 V at 10 uA), which raises the pair's drain by about 55 mV at fast_hot. The least margin over the five corners and five CM cases is now 56 mV. The cascodes pay for it at the low end of the output swing, and ota_gain's least gain at fast_res_high fell from 68.4 to 59.8 dB (extracted), against the 50 dB row.
+- **A gate copy that swung.** ota_ac now loads the OTA with the first integrator's own network and a second OTA whose inputs sit on the summing nodes, so that its gate capacitance is part of Cp. With that copy's outputs left open they swung with its full gain, and the load read 1428 fF instead of 1152 fF at tt. The copy's outputs are tied to VCM.
+- **ota_gain stopped short of the row.** Its fine sweep of ±0.5 mV reached ±0.4 V only for gains above 58 dB, and between 50 and 52 dB it stopped with an error instead of judging the row. The sweep now starts from the gain at the output zero and widens each side until the output is past 0.4 V and past the swing, so it judges gains down to about 30 dB. It also prints swing_v, where the gain has fallen to a tenth of its value at zero, at which the model clips x1 and x2.
+- **Start-up at codes 0 and 15 against the wrong current.** The design current at code 15 is 10 uA times 25/18, so a ratio against 10 uA read about 1.6 at fast_hot and failed a healthy start. The startup bench takes each code's ratio against its own design current.
+- **A recovery that never came.** The first definition of overload recovery counted the decisions until x2 stayed within the range it had spanned over 100 decisions at quarter scale before the overload. At a DC input x2 drifts slowly through a limit cycle, and 100 decisions see only part of its span, so the noise-free model never qualified. The range is now widened by half its span at each end.
