@@ -16,7 +16,17 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results table: scripts/results_table.py writes the lines below -->"
 END = "<!-- end of results table -->"
 CORNERS = ["tt", "slow_cold", "fast_hot", "slow_res_low", "fast_res_high"]
-NETLISTS = {"extracted": "extracted", "schematic": "schematic", "command": "command bench"}
+# How each value was simulated: by the bench that prints it, else by signoff's netlist column
+SOURCES = {
+    "model": "model, block parameters from the corner's benches",
+    "logic": "RTL in Icarus",
+    "flow": "routed netlist in OpenROAD",
+}
+NETLISTS = {
+    "configured": "OTA and bias extracted",
+    "extracted": "extracted",
+    "schematic": "OTA and bias extracted, other blocks schematic",
+}
 
 
 class TableError(Exception):
@@ -86,7 +96,7 @@ def cell(entries):
 
 def table(runs):
     """Markdown lines of one table over every row of every run."""
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Configuration |",
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source | Configuration |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for config, folder in runs:
         values = read_values(folder)
@@ -94,10 +104,15 @@ def table(runs):
             found = values.get(row["name"])
             if not found:
                 raise TableError(f"{folder}: no value for row {row['name']}")
-            netlists = sorted({NETLISTS.get(netlist, netlist) for entries in found.values()
-                               for _, netlist in entries})
+            bench = row["figure"].split(".")[0]
+            if bench in SOURCES:
+                netlists = [SOURCES[bench]]
+            else:
+                netlists = sorted({NETLISTS.get(netlist, netlist) for entries in found.values()
+                                   for _, netlist in entries})
             cells = [cell(found.get(corner, [])) for corner in CORNERS]
-            lines.append(f"| {row.get('about', row['name'])} ({row['name']}) | {limit_text(row)} | "
+            about = row.get("about", row["name"]).replace("|", "\\|")
+            lines.append(f"| {about} ({row['name']}) | {limit_text(row)} | "
                          + " | ".join(cells) + f" | {', '.join(netlists)} | {Path(config).name} |")
     return lines
 

@@ -3,8 +3,8 @@ from pathlib import Path
 
 from monsd2 import trim
 from testbench import BenchError, environment, netlist
-from testbench.trim_bench import (LEAST_CURRENT, RAMP, SETTLE_TOLERANCE, SETTLE_WINDOWS, STOP, Tester, run_deck,
-                                  trim_pins, window_average)
+from testbench.trim_bench import (LEAST_CURRENT, RAMP, SETTLE_TOLERANCE, SETTLE_WINDOWS, STOP, TESTER, Tester,
+                                  run_deck, trim_pins, window_average)
 
 TAIL_NET = "tail"
 GROUND_NET = "vss"
@@ -15,20 +15,7 @@ tail current bench, bias at code {code} and the first OTA
 .include {header}
 .include {netlist}
 
-* SUPPLY AND REFERENCES
-vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})
-vcmi_source vcmi_drive 0 pwl(0 0 {ramp} 1.0)
-rcmi vcmi_drive vcmi 10
-vcm_source vcm_drive 0 pwl(0 0 {ramp} 0.9)
-rcm vcm_drive vcm 10
-
-* TRIM PINS
-{trim_pins}
-
-* TESTER
-vtester itest_force 0 pwl(0 0 {ramp} 0.9)
-rtester itest itest_force 10
-
+""" + TESTER + """
 * BIAS AND OTA
 xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
 xota inp inn outp outn outp outn vcm vbn vbcm vbnc vbp vbpc vdd 0 ota

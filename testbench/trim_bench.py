@@ -17,11 +17,9 @@ TROUBLE = re.compile(r"^.*(error|timestep too small|simulation\(s\) aborted|no s
                      re.IGNORECASE | re.MULTILINE)
 
 
-DECK = """\
-trim bench, bias at code {code}
-.include {header}
-.include {netlist}
-{ota}
+# SUPPLIES, TRIM PINS AND TESTER
+# Shared with the tail-current bench
+TESTER = """\
 * SUPPLY AND REFERENCES
 vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})
 vcmi_source vcmi_drive 0 pwl(0 0 {ramp} 1.0)
@@ -37,7 +35,14 @@ rcm vcm_drive vcm 10
 * biasing the ITEST drain junction while the well is still unpowered.
 vtester itest_force 0 pwl(0 0 {ramp} 0.9)
 rtester itest itest_force 10
+"""
 
+DECK = """\
+trim bench, bias at code {code}
+.include {header}
+.include {netlist}
+{ota}
+""" + TESTER + """
 * DEVICE UNDER TEST
 xbias trim0 trim1 trim2 trim3 vcmi itest vbn vbcm vbnc vbp vbpc vdd 0 bias
 

@@ -14,55 +14,24 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
 
 ## Results
 
-The OTA and the bias generator are drawn, and every row below simulates them as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The figures are from `signoff run` on each configuration as CI runs it, in the CI run of commit 38e7e6d (2026-12-26), at trim code 8 unless the row trims. The CI runs of commits eaf7f75, 134ad60 and a216491, before the whole-circuit deck got device bypass, gave the same figure for every row but two: one wrong decision at fast_hot, and 1.1491 mW against 1.1489 mW. doc/datasheet.md gives every row with its plots.
+Every row of the specification is judged by `signoff run` at the code that the production trim picks at each corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high), with the OTA and the bias generator extracted from their layouts and the other blocks as schematics with wiring estimates. The headline figures below are from ⟨RUN⟩. doc/datasheet.md holds the table of every row, which scripts/results_table.py writes from the last runs' values (`make results-table`).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band | 72 dB min at slow_cold | 74.1 dB | 75.1 dB | 73.2 dB | model with the corner's block parameters |
-| Model mean against transistor mean | 0.02 max | 0 | 0 | 0 | model and whole circuit |
-| DC mean error, quarter scale, 200 bits, whole circuit | 0.02 max | 0 | 0 | 0 | extracted OTA and bias, other blocks schematic |
-| DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | extracted OTA and bias, other blocks schematic |
-| Supply power, whole circuit | 3 mW max | 1.15 mW | | | extracted OTA and bias, other blocks schematic |
-| Decisions against the sign of x2 over 1 mV, whole circuit | 0 max | 0 | 0 | 0 | extracted OTA and bias, other blocks schematic |
-| OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.1 dB | 71.6 dB | 64.2 dB | extracted OTA and bias |
-| OTA unity-gain frequency, first-integrator load | 40 MHz min | 166 MHz | 172 MHz | 168 MHz | extracted OTA and bias |
-| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 26.7 uV | 23.9 uV | 29.7 uV | extracted OTA and bias, schematic integrator, .noise estimate plus sampled thermal and kT/C |
-| Phase margin, integrator 1 differential / common mode | 45 deg min | 93 / 95 | 91 / 98 | 88 / 92 | extracted OTA and bias, schematic integrator |
-| Phase margin, integrator 2 differential / common mode | 45 deg min | 90 / 86 | 79 / 92 | 86 / 81 | extracted OTA and bias, schematic integrator |
-| Reference current after start-up, share of 10 uA, 1.7 and 1.9 V, -40 and 85 C | 0.5 to 1.5 | 0.90 to 1.12 | 0.82 to 1.01 | 1.03 to 1.27 | extracted bias, OTA loads |
-| Bias current error after trim, 27 C | ±6% | 0.43% | -1.77% | -1.70% | extracted bias |
-| Control logic against its reference model, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-| Routing violations, worst setup and hold slack with a 5% derate | 0, 0 ns, 0 ns | 0, 0.184 ns, 0.159 ns | | | ctrl through the stock OpenROAD flow, slow and fast Liberty |
-| SNDR stretch goal | 78 dB | 74.1 dB | 75.1 dB | 73.2 dB | model, not met |
+| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band | 72 dB min at slow_cold | ⟨sndr_tt⟩ | ⟨sndr_sc⟩ | ⟨sndr_fh⟩ | model with the corner's block parameters |
+| DC mean error, quarter scale, 200 bits | 0.02 max | ⟨dc_tt⟩ | ⟨dc_sc⟩ | ⟨dc_fh⟩ | whole circuit |
+| Model x2 against transistor x2, first 20 decisions | 20 mV max | ⟨x2_tt⟩ | ⟨x2_sc⟩ | ⟨x2_fh⟩ | model and whole circuit |
+| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | ⟨noise_tt⟩ | ⟨noise_sc⟩ | ⟨noise_fh⟩ | .noise estimate with sampled thermal and kT/C terms |
+| Supply power | 3 mW max | ⟨power⟩ | | | whole circuit |
 
-The drawn cells are also judged alone: signoff/ota.toml gives ota_ugf_drawn 165.6, 171.7 and 167.2 MHz at tt, slow_cold and fast_hot, and signoff/bias.toml gives bias_trim_drawn within 1.8% at all five corners. Both end SIGNOFF PASS, with zero DRC errors and an LVS match (doc/layout.md). The OTA's output CM stays within 14 mV of VCM over ±0.4 V differential at the three corners (0.8 / -1.3 mV at tt, -0.7 / 13.9 mV at slow_cold and 2.6 / 3.3 mV at fast_hot, at zero and at the ends of the ota_gain sweep).
-
-The trim row also runs at the resistor crossings: after trim the error is 1.11% at slow_res_low and 1.42% at fast_res_high, from an untrimmed +23.0% and -15.6% (code 8). The untrimmed error is 0.43% at tt, -10.0% at slow_cold and +15.1% at fast_hot. In the mismatch samples of dc_mean_mismatch, decisions against the sign of x2 are expected up to the comparator's offset (sigma 4.7 mV), and doc/corners.md lists them.
-
-The four planted faults are caught in that run: the dead start-up by bias_startup, the shorted input-pair drains of the OTA layout by LVS, three missing Cs1 units by sndr (68.3 dB at slow_cold) and an early comparator clear by logic_selfcheck (438 failures).
-
-The whole-circuit deck runs at reltol 3e-4 with KLU, device bypass and a 2 ns maximum step (doc/design_review.rst, R3-1). In the CI run of 38e7e6d one run took 486 to 625 s with eight at once on 8 cores, and the model bench runs the same transient again at each corner. The whole CI run took 28 min 19 s, and 26 min 57 s on commit 040290d with the same figures, against 34 to 35 minutes before bypass and the 30 minutes aimed at. The CI run of d1b817e, whose model bench stopped at tt on two time points written alike (mended in 38e7e6d), took 26 min 27 s up to its end and did not reach signoff/ota.toml. The bits still change when the step is cut by four (12 of 200 at tt), which stays open in signoff/pending.
-
-`make waves` runs the same testbench with more nodes saved and reads its waveforms (testbench/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` with the whole-circuit deck of commit d1b817e (extracted OTA and bias, device bypass):
-
-| What | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Least non-overlap of p1 and p2 | 3.12 ns | 3.96 ns | 2.64 ns |
-| Least lead of the early phases' fall | 2.55 ns | 2.97 ns | 2.19 ns |
-| Largest settled |x1| and |x2| | 0.193 V, 0.123 V | 0.188 V, 0.127 V | 0.192 V, 0.126 V |
-| Peak |x1| and |x2|, and when | 0.290 V at 19.2 us, 0.138 V at 10.2 us | 0.266 V at 3.8 us, 0.150 V at 10.2 us | 0.307 V at 45.8 us, 0.143 V at 17.8 us |
-| OTA output CM, largest error from VCM | 2.3 mV | 0.6 mV | 5.0 mV |
-| Summing-node CM, largest error from VCMI | 9.2 mV | 4.4 mV | 16.0 mV |
-| Bits of BS that differ from the decision the DAC used | 0 of 200 | 0 of 200 | 0 of 200 |
-
-The x1 peak at slow_cold falls in the 20 settling cycles before the counted window, which starts at 5.7 us.
+signoff/monsd2.toml, ota.toml and bias.toml end ⟨VERDICTS⟩. ⟨CITIME⟩
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | ota | cir/ota.sp, layout/ota.tcl | telescopic cascode, nfet_01v8 pair and cascodes, pfet cascode loads, split tail, two degenerated nfet_01v8_lvt CMFB pairs against VCM; drawn, common-centroid pair |
-| bias | cir/bias.sp, layout/bias.tcl | threshold-voltage reference on res_high_po with four trim bits, inverter start-up, Sooch mirrors, VBNC replica on VCMI, ITEST copy; drawn |
+| bias | cir/bias.sp, layout/bias.tcl | threshold-voltage reference on res_high_po with four trim bits, inverter start-up, Sooch mirrors, VBNC replica on VCMI (13 resistor units), ITEST copy; drawn |
 | comparator | cir/comparator.sp | StrongARM latch and NAND SR latch, gated by the early phase, cleared through the first decision after reset |
 | clkgen | cir/clkgen.sp | cross-coupled NOR non-overlapping clocks with early phases and line drivers |
 | dac | cir/dac.sp | p2.D and p2.D' gating of the reference switches |
@@ -70,7 +39,7 @@ The x1 peak at slow_cold falls in the 20 settling cycles before the counted wind
 | integrator1, integrator2 | cir/integrator1.sp, cir/integrator2.sp | bottom-plate sampled networks on unit cap_mim_m3_1, lvt switches, pfet_01v8_lvt top-plate switches in a VCMI well |
 | monsd2 | cir/monsd2.sp | top level |
 
-The datasheet is doc/datasheet.md. The design notes are doc/analog.md (OTA and bias), doc/model.md (the behavioural model and its bench), doc/layout.md (the drawn cells), doc/logic.md (comparator, clocks and control), doc/trim.md (production trim and the tester record), doc/corners.md (crossings and mismatch), doc/design_review.rst and doc/notes.md (failures met and their fixes).
+The datasheet is doc/datasheet.md. The design notes are doc/analog.md (OTA and bias), doc/model.md (the behavioural model and its bench), doc/layout.md (the drawn cells), doc/logic.md (comparator, clocks and control), doc/trim.md (production trim and the tester record), doc/corners.md (trimmed codes, input range, overload, crossings, simulation accuracy and mismatch), doc/design_review.rst and doc/notes.md (failures met and their fixes).
 
 ## Pins
 
@@ -91,25 +60,28 @@ The datasheet is doc/datasheet.md. The design notes are doc/analog.md (OTA and b
 
 Two commands do everything on a fresh machine:
 
-- `make sim` runs the whole modulator at tt, without mismatch samples, and prints the mean, the bit count and the power.
+- `make sim` runs the whole modulator at tt, without mismatch samples, and prints the mean, the bit count, the power and the model's agreement.
 - `make check` is what CI runs: it builds the control logic netlist and the two layouts, runs the Python tests, then `signoff run` on every configuration in signoff/ (monsd2, ota and bias) and prints signoff/pending.
+
+The code is in two packages. monsd2/ is what a user runs or reads: the behavioural model (model.py), the SNDR measurement (sndr.py), the trim procedure (trim.py, `python3 -m monsd2.trim RECORD`) and the design constants (design.py). testbench/ holds the commands that signoff runs and their post-processing. Every bench with the bias runs through testbench/deck.py, which sets the corner's trimmed code from testbench/corners.py, and the trim bench fails where its own choice differs from that table.
 
 Other targets run outside CI:
 
 | Target | Runs |
 |---|---|
-| `make layout` | the Magic scripts, writing build/layout/ota.gds and bias.gds |
-| `make layout-png` | the layout pictures in doc/ from the GDS |
-| `make design-review` | the benches of the design review that have no row |
+| `make layout`, `make layout-png` | the Magic scripts, writing build/layout/ota.gds and bias.gds, and the layout pictures in doc/ |
+| `make design-review` | ota-op (margins at five corners and five CM cases), ota-gain-summing, bias-supply and switch-resistance |
 | `make noise-sampled` | the first OTA's noise integrated across Cs1 and on the summing nodes, at three corners |
+| `make modulator-runs CORNER=...` | the whole modulator at 0.85 and 0.95 V input CM, at 0.9 of full scale, through an overload, and at chgtol 1e-16, each beside the model |
+| `make compare-runs REFERENCE=... OTHER=...` | where the decisions of two whole-modulator runs part, and how far x2 stands apart before that |
+| `make sim-accuracy` | the tt run at its step and at a quarter of it, compared |
 | `make comparator clkgen dac ctrl-bench CORNER=...` | the block benches of the logic |
 | `make crossings`, `make crossings-modulator` | the corner crossings of doc/corners.md |
-| `make sim-accuracy` | the tt run at its step and at a quarter of it, with the count of bits that differ |
 | `make mismatch-comparator mismatch-ota mismatch-tail mismatch-caps mismatch-modulator` | the seeded mismatch runs of doc/corners.md |
 | `make flow` | the OpenROAD flow of ctrl and its timing at the slow and fast corners |
-| `make datasheet` | ITEST at every code at five corners, then the datasheet's plots from the last `signoff run` |
+| `make datasheet`, `make results-table` | the datasheet's plots and its results table from the last `signoff run` |
 
-The project needs these tools, which the machine provides: ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. Python 3.11 with numpy, scipy and pytest (requirements.txt) runs the model, the SNDR measurement, the trim procedure, the bench post-processing and the tests, and `make sim` and `make check` install them when one is missing. Icarus Verilog runs the logic testbenches, and OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME runs the flow of ctrl. `make datasheet` also needs matplotlib (scripts/requirements-plots.txt), which it installs when missing.
+The project needs these tools, which the machine provides: ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. Python 3.11 with numpy and pytest (requirements.txt) runs the model, the SNDR measurement, the trim procedure, the benches and the tests, and `make sim` and `make check` install them when one is missing. Icarus Verilog runs the logic testbenches, and OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME runs the flow of ctrl. `make datasheet` also needs matplotlib (scripts/requirements-plots.txt), which it installs when missing.
 
 ## Open items
 

@@ -47,33 +47,14 @@ The figures are judged at three corners: tt (typical, 1.8 V, 27 C), slow_cold (s
 
 ## Characteristics
 
-The figures are from the CI run of commit 38e7e6d (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/monsd2.toml, ota.toml and bias.toml), in which all three end SIGNOFF PASS. The CI runs of commits eaf7f75 and 134ad60, before the whole-circuit deck got device bypass, gave the same figure for every row but two: one wrong decision at fast_hot, and 1.1491 mW. "Extracted" means the OTA and the bias generator as extracted from their layouts, with the integrators, comparator, clock generator, DAC and logic as schematics with wiring estimates. The model rows use the model with the block parameters that the model bench measured at that corner (doc/model.md).
+Every row is judged by `signoff run` with the bias at the code that the production trim picks at the corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high). The OTA and the bias generator are extracted from their layouts in every bench, and the integrators, comparator, clock generator, DAC and logic are schematics with wiring estimates. The model rows use the model with the block parameters that the same corner's benches measured (doc/model.md). A range in a cell covers the supply and temperature ends of a row that runs at both, or the mismatch samples.
 
-| Row | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| SNDR, -6 dBFS 1 kHz, 9.8 kHz band | 72 dB min at slow_cold | 74.1 dB | 75.1 dB | 73.2 dB | model |
-| SNDR stretch goal | 78 dB | 74.1 dB | 75.1 dB | 73.2 dB | model, not met |
-| Model mean against transistor mean, quarter-scale input | 0.02 max | 0 | 0 | 0 | model and whole circuit, extracted |
-| DC mean error, quarter scale, 200 bits after reset and 20 cycles | 0.02 max | 0 | 0 | 0 | whole circuit, extracted |
-| DC mean error with mismatch, five seeded samples | 0.02 max | 0 to 0.01 | | | whole circuit, extracted |
-| Supply power | 3 mW max | 1.149 mW | | | whole circuit, extracted |
-| Decisions against the sign of x2 above 1 mV | 0 max | 0 | 0 | 0 | whole circuit, extracted |
-| OTA DC gain, least over ±0.4 V differential output | 50 dB min | 69.1 dB | 71.6 dB | 64.2 dB | extracted |
-| OTA unity-gain frequency, first-integrator load | 40 MHz min | 166.3 MHz | 172.5 MHz | 167.6 MHz | extracted |
-| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 26.7 uV | 23.9 uV | 29.7 uV | extracted OTA and bias, schematic integrator, .noise estimate with sampled thermal and kT/C terms |
-| Phase margin, integrator 1, differential / common mode | 45 deg min | 92.6 / 94.6 | 90.8 / 98.1 | 87.7 / 91.7 | extracted OTA and bias, schematic integrator |
-| Phase margin, integrator 2, differential / common mode | 45 deg min | 90.4 / 85.5 | 79.2 / 91.7 | 86.3 / 81.5 | extracted OTA and bias, schematic integrator |
-| Reference current after start-up, share of 10 uA, at 1.7 and 1.9 V and at -40 and 85 C | 0.5 to 1.5 | 0.90 to 1.12 | 0.82 to 1.01 | 1.03 to 1.27 | extracted |
-| Bias current error after trim, 27 C | ±6% | 0.43% | -1.77% | -1.70% | extracted |
-| Bias current error at code 8, 27 C | reported | 0.43% | -10.0% | +15.1% | extracted |
-| Control logic against its reference model | 0 failures | 0 | | | RTL in Icarus |
-| Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
-| Violations after detailed routing | 0 | 0 | | | stock OpenROAD flow, sky130hd |
-| Worst setup / hold slack, slow and fast Liberty, 5% derate | 0 ns min | 0.184 / 0.159 ns | | | routed ctrl, OpenROAD timing |
+The table is written by scripts/results_table.py (`make results-table`) from ⟨RUN⟩.
 
-The trim rows also run at the resistor crossings: after trim the error is 1.11% at slow_res_low and 1.42% at fast_res_high, from +23.0% and -15.6% at code 8. The drawn cells alone (signoff/ota.toml and signoff/bias.toml) give an OTA unity-gain frequency of 165.6, 171.7 and 167.2 MHz and a trimmed bias error within 1.8% at all five corners, with zero DRC errors and an LVS match. The OTA takes 5641.5 um2 and the bias generator 4224.7 um2.
+<!-- results table: scripts/results_table.py writes the lines below -->
+<!-- end of results table -->
 
-At slow_cold the SNDR is set by noise. Of the 24.0 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.0 uV after referral by 1 + Cp/Cs1 = 1.47. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs, and neither moves the SNDR by more than the scatter of the estimate (75.06, 75.25 and 75.51 dB with them over three seeds, 75.10, 75.21 and 75.46 dB without). The sampled thermal term of the noise row is a bound. Integrated across Cs1, the first OTA's device noise is 105.8, 80.9 and 130.3 uV rms at tt, slow_cold and fast_hot, against 128, 113 and 146 uV in the first-order estimate that the row uses (`make noise-sampled` on commit 38e7e6d, extracted OTA and bias, design review R3-4). Settling is complete, because the first integrator's loop crosses over at 124 MHz and its largest step in that run (0.150 V differential) stays under the 0.203 V where slewing would start.
+⟨CHARPROSE⟩
 
 ## Typical curves
 

@@ -15,17 +15,18 @@ monsd2/model.py runs the modulator's difference equations on differential voltag
 | kT/C noise | `ktc_noise_rms` | 4kT/Cs1 a sample, both phases and both sides |
 | OTA noise | `ota_noise_rms` | the .noise figure over the band and the white density over the noise bandwidth, both times 1 + Cp/Cs1 |
 | Comparator offset | `simulate` | Vos added to x2 before the sign |
+| Output swing | `simulate`, `clip` | x1 and x2 held within ±swing_v, where the OTA's gain has fallen to a tenth of its value at zero |
 
-Each integrator output step is cut short by what settling leaves at the end of the integrating phase. The first decision after reset is held at -1, as the comparator's latch is cleared through that edge. Noise enters as white sequences from a seeded generator, the OTA's at the in-band power of its estimate, which is pessimistic for its flicker part.
+Each integrator output step is cut short by what settling leaves at the end of the integrating phase, and then clipped at the swing. The first decision after reset is held at -1, as the comparator's latch is cleared through that edge. Given a record of decisions, `simulate` replays them instead of taking its own. Noise enters as white sequences from a seeded generator, the OTA's at the in-band power of its estimate, which is pessimistic for its flicker part.
 
 ## Parameters
 
-The model bench (testbench/model_bench.py, the `model` bench of signoff/monsd2.toml) takes every parameter from block benches run at its own corner through signoff's header and netlist, with the OTA and the bias extracted from their layouts:
+The model bench (testbench/model_bench.py, the `model` bench of signoff/monsd2.toml) takes every parameter from block benches run at its own corner and trimmed code through signoff's header and netlist, with the OTA and the bias extracted from their layouts. The modulator bench runs the same block benches beside its whole-circuit transient.
 
 | Parameter | Bench | Figure |
 |---|---|---|
-| OTA gain | ota_gain | gain_min_db, the least over ±0.4 V differential output |
-| Unity-gain frequency and phase margin | ota_ac | ugf_mhz and pm_deg, first-integrator load |
+| OTA gain and swing | ota_gain | gain_min_db, the least over ±0.4 V differential output, and swing_v |
+| Unity-gain frequency, phase margin and their load | ota_ac | ugf_mhz and pm_deg with the first integrator's own network as load, and load_ff, that load a side at 100 kHz |
 | Slew current | ota_slew | slew_ua, output current a side with the pair fully steered |
 | Cs1, Ci1, Cp, OTA noise, temperature | noise | measured in the first integrator network in its integrating phase |
 | Cs2, Cd2, Ci2 | noise | unit capacitance times the drawn area in cir/integrator2.sp |
@@ -35,11 +36,13 @@ Two inputs come from the mismatch runs of doc/corners.md rather than from the co
 
 ## Figures
 
-The bench prints every parameter, then:
+The model bench prints every parameter and then `sndr_db`, for a -6 dBFS 1 kHz tone over 262144 cycles after 1024 cycles of settling, measured by monsd2/sndr.py (Kaiser window, 9.8 kHz band). 262144 cycles keep the scatter of the noise estimate near 0.4 dB rms. It runs no transient, so a fault that moves a model figure reruns in minutes.
 
-- `sndr_db`, for a -6 dBFS 1 kHz tone over 262144 cycles after 1024 cycles of settling, measured by monsd2/sndr.py (Kaiser window, 9.8 kHz band). 262144 cycles keep the scatter of the noise estimate near 0.4 dB rms.
-- `model_mean`, the mean of the same 20 + 200 window as the modulator bench, for the quarter-scale input, without noise or mismatch.
-- `transistor_mean`, from the same whole-circuit transient as the modulator bench, run inside this bench.
-- `mean_agreement`, their difference.
+The modulator bench (testbench/modulator_bench.py) ties the model to the whole-circuit transient at the same corner, with the noise-free model and no mismatch:
 
-`tests/test_model.py` checks each function against a case with a known answer: the leakage against charge conservation solved directly, first-order settling, slewing, the noise referral, the SNDR of a loop whose noise is known, the ideal loop's swings and SNDR, and the mean of a long DC run.
+- `mean_agreement` is the difference between the model's mean and the transistors' mean over the same 20 + 200 window.
+- `x2_agreement_mv` is the largest difference between the model's x2 and the transistors' x2 at the first 20 decisions after reset. The model replays the transistors' own decisions, so that a decision on an x2 near zero cannot split the two, and the transistors' x2 is read 2 ns before each rising CLK edge, where the comparator decides. Step 0 of the model is the edge that releases INTRST, at which the comparator is cleared to -1, and the bench fails if the record's first decision is not -1. A g1 or g2 twice its value moves x2 by about 60 mV at the second decision.
+
+The same bench runs the whole-circuit decks outside CI (`make modulator-runs`): input CM at 0.85 and 0.95 V, 0.9 of full scale, the overload and a run at chgtol 1e-16. For the overload (120 decisions at quarter scale, 100 at 1.2 of full scale, then 150 at quarter scale) it prints the decisions to recover, for the transistors and for the model. Recovery is counted from the first decision back at quarter scale to the first one from which x2 stays within the range that it spans over decisions 20 to 119, widened by half that span at each end, to the end of the record.
+
+`tests/test_model.py` checks each function against a case with a known answer: the leakage against charge conservation solved directly, first-order settling, slewing, the noise referral, the SNDR of a loop whose noise is known, the ideal loop's swings and SNDR, the mean of a long DC run, clipping, replay and the recovery count. tests/test_modulator_bench.py checks the x2 agreement on records made by the model itself, one of them a decision late.

@@ -66,12 +66,12 @@ A record that is well formed but lacks a reading that the procedure needs fails 
 
 ## Testbench
 
-The trim bench (testbench/trim_bench.py, bench `trim` in signoff/monsd2.toml) plays the tester on the bias schematic at each corner. For each code that the procedure asks for, it writes one ngspice deck into the run folder and runs it in batch:
+The trim bench (testbench/trim_bench.py, bench `trim` in signoff/monsd2.toml) plays the tester on the bias cell at each corner, extracted from its layout where signoff has it. For each code that the procedure asks for, it writes one ngspice deck into the run folder and runs it in batch:
 
 - The supply ramps from zero to the corner's supply in 10 us, so the reference has to start by itself.
 - Each TRIM pin is tied to VDD or ground through 1 kOhm.
 - VCMI is 1.0 V through 10 Ohm, and ITEST is held at 0.9 V through 10 Ohm by the tester source, which ramps with the supply.
-- Each bias output carries MOS gate capacitance estimated for the two OTAs.
+- Both OTAs hang on the bias lines, as at the top level, with their inputs on VCMI.
 
 ITEST is averaged over 30 to 35 us and over 35 to 40 us. A reading is accepted only when the later average is above 1 uA and the two agree within 0.1%, so a reference that did not start or is still moving fails the run. The bench also reads code 8, writes all readings as a tester record (trim.rec in the run folder), runs the procedure again on that record and checks that it gives the same code. It then prints:
 
@@ -79,7 +79,7 @@ ITEST is averaged over 30 to 35 us and over 35 to 40 us. A reading is accepted o
 |---|---|---|
 | error_pct | error of the trimmed current from 10 uA, % | bias_trim, ±6% |
 | untrimmed_pct | error at code 8 from 10 uA, % | bias_untrimmed, reported |
-| code | chosen trim code | none |
+| code | chosen trim code, which must equal the corner's entry in testbench/corners.py, or the bench fails | none |
 
 Any ngspice error, a transient that stops early, a missing data file, an unsettled or absent current, or a failed procedure makes the bench exit with 1 and print no figures.
 
