@@ -7,7 +7,7 @@ from monsd2 import design, model, sndr
 from testbench import BenchError, netlist, ngspice
 from testbench.deck import Corner
 
-BENCH_TIMEOUT = 600  # s, each block bench
+BENCH_TIMEOUT = 3600  # s, each block bench, guard only; signoff's own limit is the bench's minutes
 TONE_DBFS = -6.0
 TONE_HZ = 1e3
 TONE_SAMPLES = 262144  # 0.4 dB rms scatter of the noise estimate, against 0.8 dB at 65536
