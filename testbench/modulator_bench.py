@@ -8,7 +8,7 @@ from dataclasses import asdict
 import numpy as np
 
 from monsd2 import design, model
-from testbench import BenchError, bitstream, netlist, ngspice
+from testbench import BenchError, bitstream, environment, netlist, ngspice
 from testbench.deck import Corner
 from testbench.model_bench import parameters
 
@@ -120,13 +120,13 @@ def require_cells(corner):
         raise BenchError(f"signoff's netlist lacks {', '.join(sorted(missing))}")
 
 
-def run(corner, deck):
+def run(corner, deck, with_model=True):
     """The transient and, while it runs, the block benches; returns the waveforms and the model's parameters."""
     require_cells(corner)
     (corner.folder / DATA).unlink(missing_ok=True)
     process = ngspice.start(corner.folder, deck, corner.deck(deck))
     try:
-        nominal = parameters(corner)
+        nominal = parameters(corner) if with_model else None
         ngspice.finish(process, corner.folder, deck, TRANSIENT_TIMEOUT)
     finally:
         # never leave the transient running behind a failed block bench
@@ -145,7 +145,10 @@ def main(argv=None):
     overload = isinstance(stimulus, model.Overload)
     try:
         corner = Corner.from_environment()
-        waves, nominal = run(corner, args.deck)
+        # A mismatch sample feeds the mean rows alone, and the model has no
+        # mismatch to compare with, so its block benches are not run there.
+        sample = bool(environment("SIGNOFF_SEED", default=""))
+        waves, nominal = run(corner, args.deck, with_model=not sample)
         figures = transient(waves, corner.vdd)
         decisions, x2 = figures["decisions"], figures["x2"]
         bitstream.write_record(corner.folder / bitstream.RECORD, decisions, x2)
@@ -154,10 +157,13 @@ def main(argv=None):
         applied = applied_input(waves, figures["edges"][:count], corner.vdd)
         check_input(applied, inputs(stimulus, count))
 
-        (corner.folder / "model_parameters.json").write_text(json.dumps({"mean": asdict(nominal)}, indent=1) + "\n")
-        agreement = x2_agreement(nominal, applied, decisions, x2)
-        reference = model_mean(nominal, stimulus, count)
-        recovered = recovery(nominal, stimulus, x2) if overload else {}
+        recovered = {}
+        if nominal is not None:
+            (corner.folder / "model_parameters.json").write_text(json.dumps({"mean": asdict(nominal)}, indent=1)
+                                                                 + "\n")
+            agreement = x2_agreement(nominal, applied, decisions, x2)
+            reference = model_mean(nominal, stimulus, count)
+            recovered = recovery(nominal, stimulus, x2) if overload else {}
     except BenchError as error:
         print(f"{args.deck}: {error}", file=sys.stderr)
         return 1
@@ -172,9 +178,12 @@ def main(argv=None):
     print(f"dac_disagreements = {figures['disagreements']}")
     print(f"wrong_decisions = {figures['wrong']}")
     print(f"wrong_x2_largest_mv = {figures['wrong_largest'] * 1e3:.3f}")
-    print(f"model_mean = {reference:.4f}")
-    print(f"mean_agreement = {abs(reference - mean):.4f}")
-    print(f"x2_agreement_mv = {agreement * 1e3:.2f}")
+    if nominal is None:
+        print("* mismatch sample: the model is compared at the nominal corners only")
+    else:
+        print(f"model_mean = {reference:.4f}")
+        print(f"mean_agreement = {abs(reference - mean):.4f}")
+        print(f"x2_agreement_mv = {agreement * 1e3:.2f}")
 
     # OVERLOAD
     for source, cycles in recovered.items():

@@ -187,7 +187,7 @@ def test_overload_run_end_to_end(tmp_path, monkeypatch, capsys):
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
                         ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(modulator_bench, "run", lambda corner, deck: (waves, clipped))
+    monkeypatch.setattr(modulator_bench, "run", lambda corner, deck, with_model=True: (waves, clipped))
     assert modulator_bench.main(["modulator_overload"]) == 0
     out = capsys.readouterr().out
     expected = model.recovery_cycles(x2, overload)
@@ -197,6 +197,25 @@ def test_overload_run_end_to_end(tmp_path, monkeypatch, capsys):
 
     # the unclipped model does not recover, and the bench says so
     unclipped = replace(NOMINAL, swing_v=float("inf"))
-    monkeypatch.setattr(modulator_bench, "run", lambda corner, deck: (waves, unclipped))
+    monkeypatch.setattr(modulator_bench, "run", lambda corner, deck, with_model=True: (waves, unclipped))
     assert modulator_bench.main(["modulator_overload"]) == 1
     assert "the model x2 does not stay in its steady range" in capsys.readouterr().err
+
+
+def test_mismatch_sample_runs_the_transient_alone(tmp_path, monkeypatch, capsys):
+    u = DECKS["modulator"] * np.ones(design.SETTLE_CYCLES + design.COUNTED_BITS + 2)
+    waves, _, _ = waveforms(NOMINAL, u, cycles=RELEASE_EDGE + len(u))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_SEED", "3")):
+        monkeypatch.setenv(name, value)
+    calls = []
+
+    def run(corner, deck, with_model=True):
+        calls.append(with_model)
+        return waves, None
+
+    monkeypatch.setattr(modulator_bench, "run", run)
+    assert modulator_bench.main(["modulator"]) == 0
+    out = capsys.readouterr().out
+    assert calls == [False]
+    assert "mean_error = " in out and "x2_agreement_mv" not in out and "mean_agreement" not in out
