@@ -2,7 +2,7 @@
 
 ## OTA
 
-The OTA is a fully differential telescopic cascode with a 200 uA tail. Each side runs at 100 uA, and the first integrator's load sets the unity-gain frequency near 165 MHz at all three corners, well above the 60 MHz aim. We kept the current because the noise and the gain both benefit from it, and the power still fits.
+The OTA is a fully differential telescopic cascode with a 200 uA tail. Each side runs at 100 uA, and with the first integrator's own network as load the unity-gain frequency is 166 to 291 MHz over the three corners, well above the 60 MHz aim (results table in doc/datasheet.md). We kept the current because the noise and the gain both benefit from it, and the power still fits.
 
 | Devices | Type | W/L (um) | Role |
 |---|---|---|---|
@@ -48,21 +48,31 @@ Every line is a mirror of the 10 uA reference:
 
 A stack of a current source, the diode-connected cascode, the replica pair and a replica tail on vbn would be two current sources in series, so we did not use it. Instead, a follower (xmr1, 5/1 at the pair's current density) on vcmi, with a 20 uA sink, reproduces the OTA tail node. The cascode branch is fed by one pmos copy and drops onto that node through 13 resistor units (about 0.31 V at 10 uA) and the diode xmr3 (8/1, the cascode density). The follower takes up any mismatch between the 10 uA copy and the 20 uA sink. The OTA pair drain thus sits about 0.31 V above the tail node and follows vcmi. With VCMI at 1.0 V, vbnc comes out at 1.26 to 1.38 V over the five corners (extracted bias).
 
-The string had 10 units (0.24 V) at first. Every device must stay 50 mV above its Vdsat, and the pair did so with the OTA inputs at VCMI. The summing nodes sit 50 mV above VCMI, though, when VCMI is 1.0 V and the modulator's input CM is at 0.85 V, the low end of its range. There the extracted pair had 10 mV left at fast_hot and 33 mV at slow_res_low. 12 units gave 45 mV at fast_hot and 13 units 63 mV (schematic), so we took 13. The longer drop takes the same headroom from the cascodes. At fast_res_high, where the resistors are high, the least gain over the ±0.4 V output falls by about 9 dB but stays above the 50 dB limit.
+The string had 10 units (0.24 V) at first. Every device must stay 50 mV above its Vdsat, and the pair did so with the OTA inputs at VCMI. With VCMI at 1.0 V and the modulator's input CM at 0.85 V, the low end of its range, the summing nodes sit at 1.05 V, though, and there the pair had 8 mV left at fast_hot and 27 mV at slow_res_low (schematic, ota_op, before the trim table's fast_hot entry was corrected from code 5 to 4). 12 units gave 45 mV at fast_hot and 13 units 63 mV in a trial on a copy of the schematic, so we took 13. The longer drop takes the same headroom from the cascodes. At fast_res_high, where the resistors are high, the least gain over the ±0.4 V output falls from 68.4 to 59.8 dB (extracted), still above the 50 dB row.
 
-| Corner, trimmed code | Pair Vds - Vdsat, inputs at 1.05 V, 10 / 13 units | Least gain, inputs at 1.0 V, 10 / 13 units | Least gain, inputs at 1.05 V, 10 / 13 units |
+With 13 units, `make ota-op` (schematic, both OTAs on the bias lines, the trimmed code of each corner) gives these least margins over xm1 to xm22 and five cases: VCMI at 0.95, 1.00 and 1.05 V with the inputs on VCMI, and the summing nodes at 0.95 and 1.05 V with VCMI at 1.0 V.
+
+| Corner, code | Least margin, device and case | Pair, least | Cascode, least |
 |---|---|---|---|
-| tt, 8 | 66 / 131 mV | 69.1 / 67.3 dB | 65.0 / 63.5 dB |
-| slow_cold, 10 | 127 / 200 mV | 71.5 / 71.4 dB | 70.7 / 69.8 dB |
-| fast_hot, 5 | 10 / 64 mV | 64.0 / 64.6 dB | 55.7 / 58.2 dB |
-| slow_res_low, 3 | 33 / 89 mV | 68.2 / 69.6 dB | 62.3 / 65.9 dB |
-| fast_res_high, 12 | 102 / 177 mV | 68.4 / 59.8 dB | 64.5 / 55.5 dB |
+| tt, 8 | 111 mV, xm9 at VCMI 0.95 V | 127 mV, summing nodes at 1.05 V | 167 mV, VCMI 1.05 V |
+| slow_cold, 10 | 87 mV, xm9 at VCMI 0.95 V | 193 mV, summing nodes at 1.05 V | 174 mV, VCMI 1.05 V |
+| fast_hot, 4 | 56 mV, xm2, summing nodes at 1.05 V | 56 mV | 179 mV, VCMI 1.05 V |
+| slow_res_low, 3 | 83 mV, xm1, summing nodes at 1.05 V | 83 mV | 223 mV, VCMI 1.05 V |
+| fast_res_high, 12 | 107 mV, xm4 at VCMI 1.05 V | 175 mV, summing nodes at 1.05 V | 107 mV |
 
-Every figure in the table is from the extracted OTA and the extracted bias, with VCMI at 1.0 V and the bias at the corner's trimmed code. The 13-unit least gain at 1.0 V is the ota_gain bench (`signoff sim signoff/monsd2.toml ota_gain --corner CORNER`). The other columns come from exploration decks modelled on ota_op and ota_gain with the inputs moved, run on the netlists that signoff extracts from the two layouts. No bench in the tree runs the OTA off VCMI, and those decks are not kept. The pair figure is read on one extracted finger of xm1. With the inputs at VCMI, `signoff sim signoff/monsd2.toml ota_op --corner CORNER --schematic` (schematic, VCMI at 0.95, 1.0 and 1.05 V) gives a least margin over every device of 111, 87, 102, 97 and 107 mV at the five corners in the table's order, the last on the cascode at 1.05 V.
+`make ota-gain-summing` runs the gain sweep of ota_gain with the summing nodes at 0.95 and 1.05 V and VCMI at 1.0 V, on the extracted cells:
+
+| Corner, code | Least gain at 0.95 / 1.05 V | Swing at 0.95 / 1.05 V | CM error at ±0.4 V, 0.95 / 1.05 V |
+|---|---|---|---|
+| tt, 8 | 70.2 / 63.3 dB | 0.75 / 0.48 V | 15.7 / -14.6 mV |
+| slow_cold, 10 | 71.2 / 69.7 dB | 0.61 / 0.71 V | 52.8 / -4.9 mV |
+| fast_hot, 4 | 69.1 / 58.6 dB | 0.81 / 0.49 V | 16.3 / -9.6 mV |
+
+The gain stays above 50 dB over the input CM range at every corner. At slow_cold with the summing nodes at 0.95 V (input CM 0.95 V) the output CM moves 53 mV at the ends of a ±0.4 V swing, against 19 mV at the nominal CM. The second integrator reaches that swing only near full scale, and the whole modulator at 0.95 V input CM and slow_cold shows no wrong decision (doc/corners.md).
 
 ## Results
 
-The rows of these blocks (ota_gain, ota_ac, noise, startup, trim and the loop rows) are judged in `signoff run` and listed in the README with that run. The design-review runs without a row (ota_op for the operating-point margins, bias_supply for the supply sweep) are in doc/design_review.rst.
+The rows of these blocks (ota_gain, ota_ac, noise, startup, trim and the loop rows) are judged in `signoff run`, and the datasheet's results table holds their figures. The design-review runs without a row (ota_op for the operating-point margins, bias_supply for the supply sweep) are in doc/design_review.rst.
 
 One OTA draws about 252 uA and the bias about 90 uA at tt, including the 10 uA sent to the tester (operating point of the schematic at tt).
 
