@@ -89,7 +89,7 @@ if gain_zero le 0
 end
 let gain_mid_db = 20 * log10(gain_zero)
 
-* SWING
+* LINEAR SWING
 * The least output on either side where the gain is a tenth of its value at zero
 let tenth = gain_zero / 10
 let above = vod + 10 * ((vod le 0) | (gain ge tenth))
@@ -100,7 +100,7 @@ if (swing_pos gt 5) | (swing_neg lt -5)
   echo "ERROR: sweep does not pass the swing"
   quit 1
 end
-let swing_v = min(swing_pos, -swing_neg)
+let linear_swing_v = min(swing_pos, -swing_neg)
 
 * OUTPUT CM
 let vcm_out = (v(outp) + v(outn)) / 2
@@ -120,8 +120,27 @@ let cm_error_neg_mv = 1000 * (cm_at_neg - 0.9)
 
 set gain_min_db = $&gain_min_db
 set gain_mid_db = $&gain_mid_db
-set swing_v = $&swing_v
+set linear_swing_v = $&linear_swing_v
 set cm_error_mv = $&cm_error_mv
 set cm_error_pos_mv = $&cm_error_pos_mv
 set cm_error_neg_mv = $&cm_error_neg_mv
+* OUTPUT LIMIT
+* The output 200 mV of half input past the null on either side, far beyond the
+* linear swing. An overloaded integrator runs up to here, so the model clips
+* x1 and x2 at the lesser side.
+let far = $offset + 200m
+alter vhalf dc = $&far
+op
+let limit_pos = v(outp) - v(outn)
+set limit_pos = $&limit_pos
+let far = $offset - 200m
+alter vhalf dc = $&far
+op
+let limit_neg = v(outn) - v(outp)
+if ($limit_pos lt 0.4) | (limit_neg lt 0.4)
+  echo "ERROR: output limit under 0.4 V differential"
+  quit 1
+end
+let swing_v = min($limit_pos, limit_neg)
+set swing_v = $&swing_v
 .endc

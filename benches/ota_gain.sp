@@ -13,6 +13,7 @@ save outp outn inp inn
 .control
 echo "gain_min_db = $gain_min_db"
 echo "gain_mid_db = $gain_mid_db"
+echo "linear_swing_v = $linear_swing_v"
 echo "swing_v = $swing_v"
 echo "cm_error_mv = $cm_error_mv"
 echo "cm_error_pos_mv = $cm_error_pos_mv"

@@ -14,6 +14,7 @@ alter vsumcm dc = 0.95
 .control
 echo "gain_min_db_sum095 = $gain_min_db"
 echo "gain_mid_db_sum095 = $gain_mid_db"
+echo "linear_swing_v_sum095 = $linear_swing_v"
 echo "swing_v_sum095 = $swing_v"
 echo "cm_error_mv_sum095 = $cm_error_mv"
 echo "cm_error_pos_mv_sum095 = $cm_error_pos_mv"
@@ -27,6 +28,7 @@ alter vsumcm dc = 1.05
 .control
 echo "gain_min_db_sum105 = $gain_min_db"
 echo "gain_mid_db_sum105 = $gain_mid_db"
+echo "linear_swing_v_sum105 = $linear_swing_v"
 echo "swing_v_sum105 = $swing_v"
 echo "cm_error_mv_sum105 = $cm_error_mv"
 echo "cm_error_pos_mv_sum105 = $cm_error_pos_mv"

@@ -60,9 +60,9 @@ With 13 units, `make ota-op` (schematic, both OTAs on the bias lines, the trimme
 | slow_res_low, 3 | 83 mV, xm1, summing nodes at 1.05 V | 83 mV | 223 mV, VCMI 1.05 V |
 | fast_res_high, 12 | 107 mV, xm4 at VCMI 1.05 V | 175 mV, summing nodes at 1.05 V | 107 mV |
 
-`make ota-gain-summing` runs the gain sweep of ota_gain with the summing nodes at 0.95 and 1.05 V and VCMI at 1.0 V, on the extracted cells:
+`make ota-gain-summing` runs the gain sweep of ota_gain with the summing nodes at 0.95 and 1.05 V and VCMI at 1.0 V, on the extracted cells. The linear swing is the differential output where the gain has fallen to a tenth of its value at zero.
 
-| Corner, code | Least gain at 0.95 / 1.05 V | Swing at 0.95 / 1.05 V | CM error at ±0.4 V, 0.95 / 1.05 V |
+| Corner, code | Least gain at 0.95 / 1.05 V | Linear swing at 0.95 / 1.05 V | CM error at ±0.4 V, 0.95 / 1.05 V |
 |---|---|---|---|
 | tt, 8 | 70.2 / 63.3 dB | 0.75 / 0.48 V | 15.7 / -14.6 mV |
 | slow_cold, 10 | 71.2 / 69.7 dB | 0.61 / 0.71 V | 52.8 / -4.9 mV |

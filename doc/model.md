@@ -15,7 +15,7 @@ monsd2/model.py runs the modulator's difference equations on differential voltag
 | kT/C noise | `ktc_noise_rms` | 4kT/Cs1 a sample, both phases and both sides |
 | OTA noise | `ota_noise_rms` | the .noise figure over the band and the white density over the noise bandwidth, both times 1 + Cp/Cs1 |
 | Comparator offset | `simulate` | Vos added to x2 before the sign |
-| Output swing | `simulate`, `clip` | x1 and x2 held within ±swing_v, where the OTA's gain has fallen to a tenth of its value at zero |
+| Output limit | `simulate`, `clip` | x1 and x2 held within ±swing_v, the OTA's differential output with its input driven 200 mV (half input) past the null |
 
 Each integrator output step is cut short by what settling leaves at the end of the integrating phase, and then clipped at the swing. The first decision after reset is held at -1, as the comparator's latch is cleared through that edge. Given a record of decisions, `simulate` replays them instead of taking its own. Noise enters as white sequences from a seeded generator, the OTA's at the in-band power of its estimate, which is pessimistic for its flicker part.
 
@@ -25,7 +25,7 @@ The model bench (testbench/model_bench.py, the `model` bench of signoff/monsd2.t
 
 | Parameter | Bench | Figure |
 |---|---|---|
-| OTA gain and swing | ota_gain | gain_min_db, the least over ±0.4 V differential output, and swing_v |
+| OTA gain and output limit | ota_gain | gain_min_db, the least over ±0.4 V differential output, and swing_v |
 | Unity-gain frequency, phase margin and their load | ota_ac | ugf_mhz and pm_deg with the first integrator's own network as load, and load_ff, that load a side at 100 kHz |
 | Slew current | ota_slew | slew_ua, output current a side with the pair fully steered |
 | Cs1, Ci1, Cp, OTA noise, temperature | noise | measured in the first integrator network in its integrating phase |

@@ -117,6 +117,9 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **A wrong entry in the trim table.** The table first held code 5 for fast_hot, taken from the crossing at fast_hot and 1.7 V. At 1.9 V the trim bench reads 9.83 uA at code 4 and 10.19 uA at code 5 and keeps 4, and its table check stopped the run until the entry was corrected.
 - **Input pair at the edge of saturation at the low end of the input CM.** With the input CM at 0.85 V the summing nodes settle at 1.05 V while VCMI, and with it VBNC, stays at 1.0 V. The pair then had 8.3 mV of Vds - Vdsat at fast_hot and code 5, less at the code 4 that the trim picks there, and 27 mV at slow_res_low (schematic, ota_op). The replica string grew from 10 to 13 units (about 0.31 V at 10 uA), which raises the pair's drain by about 55 mV at fast_hot. The least margin over the five corners and five CM cases is now 56 mV. The cascodes pay for it at the low end of the output swing, and ota_gain's least gain at fast_res_high fell from 68.4 to 59.8 dB (extracted), against the 50 dB row.
 - **A gate copy that swung.** ota_ac now loads the OTA with the first integrator's own network and a second OTA whose inputs sit on the summing nodes, so that its gate capacitance is part of Cp. With that copy's outputs left open they swung with its full gain, and the load read 1428 fF instead of 1152 fF at tt. The copy's outputs are tied to VCM.
-- **ota_gain stopped short of the row.** Its fine sweep of ±0.5 mV reached ±0.4 V only for gains above 58 dB, and between 50 and 52 dB it stopped with an error instead of judging the row. The sweep now starts from the gain at the output zero and widens each side until the output is past 0.4 V and past the swing, so it judges gains down to about 30 dB. It also prints swing_v, where the gain has fallen to a tenth of its value at zero, at which the model clips x1 and x2.
+- **ota_gain stopped short of the row.** Its fine sweep of ±0.5 mV reached ±0.4 V only for gains above 58 dB, and between 50 and 52 dB it stopped with an error instead of judging the row. The sweep now starts from the gain at the output zero and widens each side until the output is past 0.4 V and past the swing, so it judges gains down to about 30 dB. It also prints linear_swing_v, where the gain has fallen to a tenth of its value at zero.
 - **Start-up at codes 0 and 15 against the wrong current.** The design current at code 15 is 10 uA times 25/18, so a ratio against 10 uA read about 1.6 at fast_hot and failed a healthy start. The startup bench takes each code's ratio against its own design current.
 - **A recovery that never came.** The first definition of overload recovery counted the decisions until x2 stayed within the range it had spanned over 100 decisions at quarter scale before the overload. At a DC input x2 drifts slowly through a limit cycle, and 100 decisions see only part of its span, so the noise-free model never qualified. The range is now widened by half its span at each end.
+- **A model that recovered too soon.** The model first clipped x1 and x2 at the linear swing (0.67 V at slow_cold), and after the overload it recovered in 12 decisions against the transistors' 31. During the overload the transistors' x2 reached 1.64 V, because an integrator keeps running up at a gain far below a tenth of its value at zero. ota_gain now also prints swing_v, the output with the input driven 200 mV past the null (1.55 V at slow_cold), and the model clips there. A hard clip at that level gives 44 decisions on the same parameters, so the two clip levels bracket the transistors.
+- **Block benches timed out beside the transient.** The modulator bench runs the model's block benches while its transient runs, and gave each a limit of 600 s. With eleven whole-circuit runs at once on 8 cores, ota_gain ran past it and the bench failed. The block benches now have the same guard as the transient (3600 s), and signoff's own limit for the bench stays the real one.
+- **An integrator that left reset at 16 mV.** At slow_cold the model's x2 ran 7.5 mV a decision above the transistors' from the first decision on, and the x2 agreement read 144 mV. The DAC still dumps Cs1's charge on the summing nodes in every phase 2 of the reset, and the 4 um reset switches left 4.8 mV of it at the end of the phase, which the open-loop OTA turned into 15.7 mV of x1 at release. Cs2 then took that offset into x2 every cycle. With 12 um reset switches x1 leaves reset at 0.9 mV, and the agreement is 4.2 mV at slow_cold. Cp grows by about 4 fF a side.
