@@ -54,11 +54,13 @@ The table is written by scripts/results_table.py (`make results-table`) from ⟨
 <!-- results table: scripts/results_table.py writes the lines below -->
 <!-- end of results table -->
 
-⟨CHARPROSE⟩
+At slow_cold the SNDR is set by noise. Of the 24.5 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.5 uV after referral by 1 + Cp/Cs1 = 1.47 (model bench at slow_cold in that run). At fast_hot the OTA gives 28.2 uV with a referral of 1.62, and the noise row keeps 0.24 uV of margin there. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs. The sampled thermal term of the noise row is a bound, because the first OTA's noise integrated across Cs1 is lower (`make noise-sampled`, design review R3-4).
+
+The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot. The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in about 30 cycles (doc/corners.md).
 
 ## Typical curves
 
-Every plot names its run in its corner. The plots that come from CI were drawn from the CI run of eaf7f75, whose block benches and model the later commits leave unchanged (the CI run of 38e7e6d gives the same figures). `make datasheet` draws them again from the last `signoff run signoff/monsd2.toml` and from ITEST at every code (scripts/datasheet_plots.py).
+Every plot names its run in its corner. They were drawn by `make datasheet` (scripts/datasheet_plots.py) from the `signoff run signoff/monsd2.toml` of commit 44cf86c, at the trimmed codes, and from ITEST at every code.
 
 ![Output spectrum from the model at slow_cold](datasheet_spectrum.png)
 
@@ -66,7 +68,7 @@ The model's output spectrum for a -6 dBFS 1 kHz tone over 262144 cycles, Kaiser 
 
 ![SNDR against input level](datasheet_sndr_level.png)
 
-SNDR against input level from the same model. It grows 1 dB a dB up to -5 dBFS (76.1 dB), and the loop overloads at full scale (52.1 dB at 0 dBFS).
+SNDR against input level from the same model. It grows 1 dB a dB up to -5 dBFS (75.9 dB), and the loop overloads at full scale (57.3 dB at 0 dBFS, with x1 and x2 clipped at the linear swing of that run's ota_gain).
 
 ![OTA gain and phase](datasheet_ota_ac.png)
 
@@ -78,7 +80,7 @@ Differential loop gain of both integrators in their integrating phase by Middleb
 
 ![ITEST against trim code](datasheet_itest.png)
 
-ITEST against code at the five corners and 27 C, extracted bias, from `make datasheet-itest`, run before eaf7f75 was committed, on the bias and OTA layouts that it leaves unchanged. The grey band is ±6% around 10 uA.
+ITEST against code at the five corners and 27 C, extracted bias, from `make datasheet-itest`. The grey band is ±6% around 10 uA.
 
 ![Start-up](datasheet_startup.png)
 
@@ -107,6 +109,6 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 signoff/pending lists what is open, and CI prints it.
 
-- The whole-circuit deck's bits still change when its maximum step is cut by four (12 of 200 at tt). Four attempts are recorded in doc/design_review.rst (R3-1). A run at chgtol 1e-16 shows that the quarter step is no closer to it than the chosen step.
-- The SNDR stretch goal of 78 dB is not met at any corner. It would need 2.9 dB (slow_cold) to 5.4 dB (fast_hot) less OTA noise at the input, 17.8 uV in all, which an unchopped nfet input pair of this size does not give.
-- The summing-node parasitic is 536.5 fF at tt with the extracted OTA (noise bench of the CI run), against a 0.5 pF budget.
+- The whole-circuit deck's bits still change when its maximum step is cut by four. Against a run at chgtol 1e-16 its bits part after 104 decisions at tt and 16 at fast_hot, with x2 within 3.1 mV before that and the same mean (doc/corners.md).
+- The SNDR stretch goal of 78 dB is not met at any corner (73.2 to 74.8 dB). It would need about 17.8 uV at the input, which an unchopped nfet input pair of this size does not give.
+- The summing-node parasitic is 531 fF at tt with the extracted OTA, against a 0.5 pF budget.

@@ -53,12 +53,7 @@ These come from `signoff run signoff/ota.toml` and `signoff run signoff/bias.tom
 
 Most of the OTA's wiring capacitance is on vdd and vss. Extraction raises the Cp of the first integrator, measured by the loops bench at tt, from 516.9 fF with the schematic OTA to 536.6 fF with the extracted one (534.5 and 543.1 fF at slow_cold and fast_hot).
 
-| Row, extracted | tt | slow_cold | fast_hot | slow_res_low | fast_res_high |
-|---|---|---|---|---|---|
-| ota_ugf_drawn (40 MHz min) | 165.6 MHz | 171.7 MHz | 167.2 MHz | | |
-| bias_trim_drawn (±6%) | 0.43% | -1.77% | -1.70% | 1.11% | 1.42% |
-
-The bias generator's untrimmed error at code 8 is 0.43%, -10.0%, 15.1%, 23.0% and -15.6% at the same five corners.
+The rows of the drawn cells alone (ota_ugf_drawn and bias_trim_drawn) are in the results table of doc/datasheet.md.
 
 ## Planted layout fault
 
