@@ -75,7 +75,7 @@ The trim bench at fast_hot_1v7 fails by design: a tester at 1.7 V picks code 5 f
 
 The noise is the row closest to its limit. At fast and hot it reaches 29.7 uV against 30 uV, both at 1.9 V (the row) and at 1.7 V, because the OTA runs near weak inversion there and its thermal noise, sampled at the end of the integrating phase, grows. The sampled term in that figure is the first-order estimate, which bounds the noise that the integrating phase actually leaves on Cs1 (the noise_sampled line above, design review R3-4).
 
-`make crossings-modulator` runs the modulator bench once at fast_hot with VDD at 1.7 V: ⟨XMOD⟩
+`make crossings-modulator` runs the modulator bench once at fast_hot with VDD at 1.7 V: at the trimmed code 4 it gave 200 bits with a mean of 0.25, 0.948 mW, no disagreement between BS and the DAC, no wrong decision, and x2 within 4.0 mV of the model at the first 20 decisions (run on commit 44cf86c).
 
 
 ## Mismatch

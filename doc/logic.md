@@ -103,6 +103,20 @@ The ctrl bench was also run on two netlists built from altered copies of the RTL
 | hold without its reset | 2884 | 19 |
 | BS without its asynchronous clear | 134 | 2 |
 
+## Waveform review
+
+`make waves` runs the whole-circuit testbench with more nodes saved and reads its waveforms (testbench/waves.py). x1 and x2 are differential. The settled figures are read 2 ns before the end of each phase over the 200 counted cycles, the peaks over the whole run, and the CM errors 2 ns before each rising clock edge. These runs are from `signoff sim signoff/monsd2.toml waves --corner CORNER` on commit 44cf86c, at the trimmed codes, with the OTA and bias extracted:
+
+| What | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Least non-overlap of p1 and p2 | 3.12 ns | 3.96 ns | 2.64 ns |
+| Least lead of the early phases' fall | 2.55 ns | 2.97 ns | 2.19 ns |
+| Largest settled \|x1\| and \|x2\| | 0.197 V, 0.123 V | 0.198 V, 0.136 V | 0.201 V, 0.132 V |
+| Peak \|x1\| and \|x2\|, and when | 0.293 V at 9.6 us, 0.144 V at 9.8 us | 0.271 V at 12.8 us, 0.161 V at 13.0 us | 0.314 V at 41.0 us, 0.148 V at 19.4 us |
+| OTA output CM, largest error from VCM | 2.2 mV | 1.2 mV | 3.1 mV |
+| Summing-node CM, largest error from VCMI | 9.2 mV | 4.4 mV | 16.1 mV |
+| Bits of BS that differ from the decision the DAC used | 0 of 200 | 0 of 200 | 0 of 200 |
+
 ## Layout flow
 
 We place and route ctrl with the stock OpenROAD flow on sky130hd. flow/ctrl/config.mk reads rtl/ctrl.sv as it is, with the constraints in flow/ctrl/constraint.sdc. The die is 60 µm square, and the core is fixed at 49.68 by 48.96 µm on the site and row grid, so that the stock power grid has straps of both supplies on met4 and met5 inside it. The design takes 13% of the core. `make flow` runs `signoff sim signoff/monsd2.toml flow --corner tt`, which calls testbench/flow_bench.py. It runs the whole flow in the bench's own folder (build/flow when run outside signoff) and then times the routed design.
