@@ -32,7 +32,7 @@ The input CM of 0.9 V ± 50 mV moves the summing nodes to 1.05 and 0.95 V while 
 Both runs are at slow_cold, beside the noise-free model on the block parameters that the same bench measured (`make modulator-runs`, commit 44cf86c for the circuit, and the output-limit clip of the next commit for the overload's model).
 
 - At 0.9 of full scale (modulator_near_full_scale) the mean of the 200 counted bits is 0.90, as the model's, with no wrong decision and x2 within 4.7 mV of the model at the first 20 decisions.
-- The overload run (modulator_overload) holds quarter scale for 120 decisions, 1.2 of full scale for 100 and quarter scale again for 150. x2 runs up to 1.64 V differential during the overload, and the transistors recover in ⟨REC_T⟩ decisions against the model's ⟨REC_M⟩, with no wrong decision. Recovery is counted as doc/model.md defines it. The model clips x1 and x2 at the OTA's output limit, 1.55 V at slow_cold. Clipped at the linear swing of 0.67 V instead, the same model recovers in 12 decisions, so the two clip levels bracket the transistors.
+- The overload run (modulator_overload) holds quarter scale for 120 decisions, 1.2 of full scale for 100 and quarter scale again for 150. x2 runs up to 1.64 V differential during the overload, and the transistors recover in 31 decisions against the model's 44, with no wrong decision. Recovery is counted as doc/model.md defines it. The model clips x1 and x2 at the OTA's output limit, 1.55 V at slow_cold. Clipped at the linear swing of 0.67 V instead, the same model recovers in 12 decisions, so the two clip levels bracket the transistors.
 
 ## Simulation accuracy
 
