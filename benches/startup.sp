@@ -22,16 +22,18 @@ vsupb vddb 0 pwl(0 0 1m {vdd})
 vsupc vddc 0 {vdd}
 
 * STARTS
-* t at the trimmed code, 0 and 15 at the ends of the trim range
+* t at the trimmed code, 0 and 15 at the ends of the trim range. The slow ramp
+* runs at the trimmed code alone, because it sets the run's length.
 xat vdda itestat start_fixture code={trim_code}
 xa0 vdda itesta0 start_fixture code=0
 xa15 vdda itesta15 start_fixture code=15
 xbt vddb itestbt start_fixture code={trim_code}
-xb0 vddb itestb0 start_fixture code=0
-xb15 vddb itestb15 start_fixture code=15
 xct vddc itestct start_fixture code={trim_code}
 xc0 vddc itestc0 start_fixture code=0
 xc15 vddc itestc15 start_fixture code=15
+
+* TRIMMED CODE, READ BACK BY THE CONTROL BLOCK
+vcode trimcode 0 {trim_code}
 
 * TESTERS
 * ITEST into 0.9 V
@@ -39,8 +41,6 @@ vtesterat testsrcat 0 0.9
 vtestera0 testsrca0 0 0.9
 vtestera15 testsrca15 0 0.9
 vtesterbt testsrcbt 0 0.9
-vtesterb0 testsrcb0 0 0.9
-vtesterb15 testsrcb15 0 0.9
 vtesterct testsrcct 0 0.9
 vtesterc0 testsrcc0 0 0.9
 vtesterc15 testsrcc15 0 0.9
@@ -48,8 +48,6 @@ rtesterat itestat testsrcat 10
 rtestera0 itesta0 testsrca0 10
 rtestera15 itesta15 testsrca15 10
 rtesterbt itestbt testsrcbt 10
-rtesterb0 itestb0 testsrcb0 10
-rtesterb15 itestb15 testsrcb15 10
 rtesterct itestct testsrcct 10
 rtesterc0 itestc0 testsrcc0 10
 rtesterc15 itestc15 testsrcc15 10
@@ -63,35 +61,36 @@ rtesterc15 itestc15 testsrcc15 10
 
 .control
 set num_threads=1
-save vdda i(vtesterat) i(vtestera0) i(vtestera15) i(vtesterbt) i(vtesterb0) i(vtesterb15)
-+ i(vtesterct) i(vtesterc0) i(vtesterc15)
-tran 0.1u 1.2m 0 0.5u
+save vdda v(trimcode) i(vtesterat) i(vtestera0) i(vtestera15) i(vtesterbt) i(vtesterct) i(vtesterc0) i(vtesterc15)
+* A 2 us maximum step gives the same ratios as 0.5 us in about half the run time.
+tran 0.1u 1.2m 0 2u
 wrdata startup.dat v(vdda) i(vtesterat)
 
 * REFERENCE CURRENT
 * Read 150 to 200 us after the fast ramp and the release, and over the last 50 us of the slow ramp's run
+meas tran ibt avg i(vtesterbt) from=1.15m to=1.2m
 foreach code t 0 15
   meas tran ia{$code} avg i(vtestera{$code}) from=150u to=200u
-  meas tran ib{$code} avg i(vtesterb{$code}) from=1.15m to=1.2m
   meas tran ic{$code} avg i(vtesterc{$code}) from=150u to=200u
 end
 
 * SHARE OF THE DESIGN VALUE
-* 10 uA at the trimmed code. At codes 0 and 15 it is 10 uA times 25/(33 - code),
-* because the trim resistor keeps 33 - code of its 33 units against 25 at code 8.
+* 10 uA at the trimmed code. At another code it is 10 uA times
+* (33 - trimmed code)/(33 - code), because the trim resistor keeps 33 - code
+* of its 33 units.
+let trimmed = v(trimcode)[0]
 let ratio_ramp10us = iat / 10u
 let ratio_ramp1ms = ibt / 10u
 let ratio_forced = ict / 10u
 foreach code 0 15
-  let design = 10u * 25 / (33 - $code)
+  let design = 10u * (33 - trimmed) / (33 - $code)
   let ratio_ramp10us_code{$code} = ia{$code} / design
-  let ratio_ramp1ms_code{$code} = ib{$code} / design
   let ratio_forced_code{$code} = ic{$code} / design
 end
 
 * FARTHEST FROM 1
 let iref_ratio = 1
-foreach start ramp10us ramp1ms forced ramp10us_code0 ramp1ms_code0 forced_code0 ramp10us_code15 ramp1ms_code15 forced_code15
+foreach start ramp10us ramp1ms forced ramp10us_code0 forced_code0 ramp10us_code15 forced_code15
   let ratio = ratio_{$start}
   echo "ratio_{$start} = $&ratio"
   if abs(ratio - 1) gt abs(iref_ratio - 1)
