@@ -118,7 +118,8 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Input pair at the edge of saturation at the low end of the input CM.** With the input CM at 0.85 V the summing nodes settle at 1.05 V while VCMI, and with it VBNC, stays at 1.0 V. The pair then had 8.3 mV of Vds - Vdsat at fast_hot and code 5, less at the code 4 that the trim picks there, and 27 mV at slow_res_low (schematic, ota_op). The replica string grew from 10 to 13 units (about 0.31 V at 10 uA), which raises the pair's drain by about 55 mV at fast_hot. The least margin over the five corners and five CM cases is now 56 mV. The cascodes pay for it at the low end of the output swing, and ota_gain's least gain at fast_res_high fell from 68.4 to 59.8 dB (extracted), against the 50 dB row.
 - **A gate copy that swung.** ota_ac now loads the OTA with the first integrator's own network and a second OTA whose inputs sit on the summing nodes, so that its gate capacitance is part of Cp. With that copy's outputs left open they swung with its full gain, and the load read 1428 fF instead of 1152 fF at tt. The copy's outputs are tied to VCM.
 - **ota_gain stopped short of the row.** Its fine sweep of ±0.5 mV reached ±0.4 V only for gains above 58 dB, and between 50 and 52 dB it stopped with an error instead of judging the row. The sweep now starts from the gain at the output zero and widens each side until the output is past 0.4 V and past the swing, so it judges gains down to about 30 dB. It also prints linear_swing_v, where the gain has fallen to a tenth of its value at zero.
-- **Start-up at codes 0 and 15 against the wrong current.** The design current at code 15 is 10 uA times 25/18, so a ratio against 10 uA read about 1.6 at fast_hot and failed a healthy start. The startup bench takes each code's ratio against its own design current.
+- **Start-up at codes 0 and 15 against the wrong current.** A part trimmed to 10 uA at code c carries 10 uA times (33 - c)/(33 - code) at another code, so a ratio against 10 uA read about 1.6 at code 15 and fast_hot and failed a healthy start. The startup bench takes each code's ratio against that current, with c the corner's trimmed code.
+- **A slow start-up bench.** With the starts at codes 0 and 15 the startup bench held nine copies of the bias and both OTAs over 1.2 ms, and the planted dead start-up made its twelve runs take 15 minutes of CI on 8 cores. The slow supply ramp now runs at the trimmed code alone, and the maximum step is 2 us, which gives the same ratios as 0.5 us (a run with the dead start-up took 36 CPU seconds against 93).
 - **A recovery that never came.** The first definition of overload recovery counted the decisions until x2 stayed within the range it had spanned over 100 decisions at quarter scale before the overload. At a DC input x2 drifts slowly through a limit cycle, and 100 decisions see only part of its span, so the noise-free model never qualified. The range is now widened by half its span at each end.
 - **A model that recovered too soon.** The model first clipped x1 and x2 at the linear swing (0.67 V at slow_cold), and after the overload it recovered in 12 decisions against the transistors' 31. During the overload the transistors' x2 reached 1.64 V, because an integrator keeps running up at a gain far below a tenth of its value at zero. ota_gain now also prints swing_v, the output with the input driven 200 mV past the null (1.55 V at slow_cold), and the model clips there. A hard clip at that level gives 44 decisions on the same parameters, so the two clip levels bracket the transistors.
 - **Block benches timed out beside the transient.** The modulator bench runs the model's block benches while its transient runs, and gave each a limit of 600 s. With eleven whole-circuit runs at once on 8 cores, ota_gain ran past it and the bench failed. The block benches now have the same guard as the transient (3600 s), and signoff's own limit for the bench stays the real one.
