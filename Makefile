@@ -40,16 +40,23 @@ waves: deps build
 # OPEN passes CI while the pending list names every open item.
 check: deps build test signoff
 
+# The configurations run side by side, and each log is printed whole after.
 signoff: build pending
 	mkdir -p build/runs
+	rm -f build/runs/signoff.*.status
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/runs/signoff.$$name.log 2>&1; \
+			echo $$? > build/runs/signoff.$$name.status ) & \
+	done; wait
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config > build/runs/signoff.$$name.log 2>&1; status=$$?; \
 		cat build/runs/signoff.$$name.log; \
+		status=$$(cat build/runs/signoff.$$name.status); \
 		verdict=$$(tail -n 1 build/runs/signoff.$$name.log); \
 		case "$$verdict" in \
-			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || exit 1 ;; \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ "$$status" = 0 ] || exit 1 ;; \
 			*) echo "$$config: $$verdict"; exit 1 ;; \
 		esac; \
 	done
