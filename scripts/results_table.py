@@ -25,6 +25,7 @@ SOURCES = {
 NETLISTS = {
     "configured": "OTA and bias extracted",
     "extracted": "extracted",
+    "layout": "extracted",
     "schematic": "OTA and bias extracted, other blocks schematic",
 }
 

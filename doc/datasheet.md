@@ -49,12 +49,42 @@ The figures are judged at three corners: tt (typical, 1.8 V, 27 C), slow_cold (s
 
 Every row is judged by `signoff run` with the bias at the code that the production trim picks at the corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high). The OTA and the bias generator are extracted from their layouts in every bench, and the integrators, comparator, clock generator, DAC and logic are schematics with wiring estimates. The model rows use the model with the block parameters that the same corner's benches measured (doc/model.md). A range in a cell covers the supply and temperature ends of a row that runs at both, or the mismatch samples.
 
-The table is written by scripts/results_table.py (`make results-table`) from ⟨RUN⟩.
+The table is written by scripts/results_table.py (`make results-table`) from the CI run of commit fca298d (`.ci/run` in a fresh clone), in which signoff/monsd2.toml, ota.toml and bias.toml end SIGNOFF PASS.
 
 <!-- results table: scripts/results_table.py writes the lines below -->
+| Row | Limit | tt | slow_cold | fast_hot | slow_res_low | fast_res_high | Source | Configuration |
+|---|---|---|---|---|---|---|---|---|
+| OTA differential DC gain, least over 0.8 V p-p differential output (extracted) (ota_gain) | 50 dB min | 67.31 | 71.3 | 65.59 |  |  | OTA and bias extracted | monsd2.toml |
+| OTA unity-gain frequency, loaded as in the first integrator (extracted) (ota_ugf) | 40 MHz min | 213.5 | 290.7 | 165.6 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Bias current error from its design value after trim, 27 C (schematic) (bias_trim) | -6 to 6 % | 0.427 | -1.768 | -1.702 | 1.111 | 1.416 | OTA and bias extracted | monsd2.toml |
+| Bias current error from its design value at the mid code, 27 C (reported) (bias_untrimmed) | reported, stretch | 0.4267 | -9.995 | 15.06 | 23.04 | -15.64 | OTA and bias extracted | monsd2.toml |
+| Reference current after a supply ramp from zero, as a share of its design value (bias_startup) | 0.5 to 1.5 | 0.8833 to 1.134 | 0.8701 to 1.116 | 0.866 to 1.111 |  |  | OTA and bias extracted | monsd2.toml |
+| Input-referred noise, 10 Hz to 9.8 kHz, estimated from .noise plus sampled kT/C noise (schematic) (noise) | 30 uV max | 26.98 | 24.47 | 29.76 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| First integrator differential loop phase margin, Middlebrook, integrating phase (int1_dm_stability) | 45 deg min | 92.82 | 89.73 | 86.89 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| First integrator common-mode loop phase margin, Middlebrook, integrating phase (int1_cm_stability) | 45 deg min | 94.67 | 99.52 | 89.94 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Second integrator differential loop phase margin, Middlebrook, integrating phase (int2_dm_stability) | 45 deg min | 90.63 | 78.65 | 85.64 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Second integrator common-mode loop phase margin, Middlebrook, integrating phase (int2_cm_stability) | 45 deg min | 85.68 | 93.23 | 79.8 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Quarter-scale DC input, \|mean of 200 bits after reset and 20 cycles - 0.25\|, transistors, typical alone (dc_mean_typical) | 0.02 max | 0 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Quarter-scale DC input, \|mean of 200 bits after reset and 20 cycles - 0.25\|, transistors, offset untrimmed (dc_mean) | 0.02 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| The quarter-scale DC mean with device mismatch, fixed seeds, offset untrimmed (dc_mean_mismatch) | 0.02 max | 0 to 0.01 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Supply power of the whole circuit on transistors (power) | 3 mW max | 1.149 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band (model with this corner's block parameters) (sndr) | 72 dB min |  | 74.84 |  |  |  | model, block parameters from the corner's benches | monsd2.toml |
+| SNDR stretch goal (model) (sndr_stretch) | 78 dB min, stretch | 74.06 | 74.84 | 73.23 |  |  | model, block parameters from the corner's benches | monsd2.toml |
+| \|model mean - transistor mean\| for the quarter-scale DC input (model_agreement) | 0.02 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Mismatches of the control logic against its reference model in the self-checking testbench (logic_selfcheck) | 0 max | 0 |  |  |  |  | RTL in Icarus | monsd2.toml |
+| Outputs unknown after reset in Icarus (logic_reset) | 0 max | 0 |  |  |  |  | RTL in Icarus | monsd2.toml |
+| Violations after detailed routing in the stock OpenROAD flow (logic_route) | 0 max | 0 |  |  |  |  | routed netlist in OpenROAD | monsd2.toml |
+| Worst setup slack at the slow and fast corners with a 5% derate (logic_setup) | 0 ns min | 0.1842 |  |  |  |  | routed netlist in OpenROAD | monsd2.toml |
+| Worst hold slack at the slow and fast corners with a 5% derate (logic_hold) | 0 ns min | 0.1585 |  |  |  |  | routed netlist in OpenROAD | monsd2.toml |
+| Comparator decisions against the sign of x2 read 2 ns before the clock edge, \|x2\| over 1 mV, whole circuit (wrong_decisions) | 0 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Largest \|model x2 - transistor x2\| at the first 20 decisions after reset, the model replaying the transistors' decisions (x2_agreement) | 20 mV max | 2.58 | 4.21 | 2.81 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Unity-gain frequency of the drawn OTA, loaded as in the first integrator (extracted) (ota_ugf_drawn) | 40 MHz min | 211.9 | 289.7 | 165.4 |  |  | extracted | ota.toml |
+| Bias current error from its design value after trim, 27 C, drawn bias generator (extracted) (bias_trim_drawn) | -6 to 6 % | 0.427 | -1.768 | -1.702 | 1.111 | 1.416 | extracted | bias.toml |
 <!-- end of results table -->
 
-At slow_cold the SNDR is set by noise. Of the 24.5 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.5 uV after referral by 1 + Cp/Cs1 = 1.47 (model bench at slow_cold in that run). At fast_hot the OTA gives 28.2 uV with a referral of 1.62, and the noise row keeps 0.24 uV of margin there. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs. The sampled thermal term of the noise row is a bound, because the first OTA's noise integrated across Cs1 is lower (`make noise-sampled`, design review R3-4).
+signoff/ota.toml and bias.toml also require zero DRC errors and an LVS match of the drawn cells, which both have in that run. The OTA takes 5641.5 um2 and the bias generator 4224.7 um2 (doc/layout.md).
+
+At slow_cold the SNDR is set by noise. Of the 24.5 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.5 uV after referral by 1 + Cp/Cs1 = 1.47 (model bench at slow_cold in the `signoff run` of commit 44cf86c). At fast_hot the OTA gives 28.2 uV with a referral of 1.62, and the noise row keeps 0.24 uV of margin there. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs. The sampled thermal term of the noise row is a bound, because the first OTA's noise integrated across Cs1 is lower (`make noise-sampled`, design review R3-4).
 
 The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot. The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in about 30 cycles (doc/corners.md).
 
@@ -98,11 +128,11 @@ ITEST is a 1:1 copy of the reference current, read by the tester into a pin held
 
 Each fault is a patch that signoff applies to a copy of the project, and each must make its row fail.
 
-| Fault | Slip | Row that catches it | Result in the CI run |
+| Fault | Slip | Row that catches it | Result in the CI run of fca298d |
 |---|---|---|---|
 | tests/faults/bias_startup_dead.patch | start-up device's drain on the wrong mirror node, schematic and layout | bias_startup | caught, ITEST near zero at every corner |
 | tests/faults/ota_layout_drain_short.patch | the input pair's two drains shorted in the layout script | LVS in signoff/ota.toml | caught |
-| tests/faults/integrator_cs1_units.patch | three of the four Cs1 units a side left commented out | sndr | caught, 68.3 dB at slow_cold |
+| tests/faults/integrator_cs1_units.patch | three of the four Cs1 units a side left commented out | sndr | caught, 68.2 dB at slow_cold |
 | tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | caught, 438 failures |
 
 ## Not met
