@@ -23,11 +23,13 @@ class Corner:
     netlist: str
     name: str
     vdd: float
+    sample: bool = False  # a mismatch sample, which signoff gives a seed
 
     @classmethod
     def from_environment(cls):
         return cls(Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                   environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_VDD")))
+                   environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_VDD")),
+                   bool(environment("SIGNOFF_SEED", default="")))
 
     @property
     def trim_code(self):

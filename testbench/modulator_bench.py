@@ -8,7 +8,7 @@ from dataclasses import asdict
 import numpy as np
 
 from monsd2 import design, model
-from testbench import BenchError, bitstream, environment, netlist, ngspice
+from testbench import BenchError, bitstream, netlist, ngspice
 from testbench.deck import Corner
 from testbench.model_bench import parameters
 
@@ -147,8 +147,7 @@ def main(argv=None):
         corner = Corner.from_environment()
         # A mismatch sample feeds the mean rows alone, and the model has no
         # mismatch to compare with, so its block benches are not run there.
-        sample = bool(environment("SIGNOFF_SEED", default=""))
-        waves, nominal = run(corner, args.deck, with_model=not sample)
+        waves, nominal = run(corner, args.deck, with_model=not corner.sample)
         figures = transient(waves, corner.vdd)
         decisions, x2 = figures["decisions"], figures["x2"]
         bitstream.write_record(corner.folder / bitstream.RECORD, decisions, x2)
@@ -163,7 +162,8 @@ def main(argv=None):
                                                                  + "\n")
             agreement = x2_agreement(nominal, applied, decisions, x2)
             reference = model_mean(nominal, stimulus, count)
-            recovered = recovery(nominal, stimulus, x2) if overload else {}
+            if overload:
+                recovered = recovery(nominal, stimulus, x2)
     except BenchError as error:
         print(f"{args.deck}: {error}", file=sys.stderr)
         return 1

@@ -88,11 +88,11 @@ def inline(path, dropped, seen=()):
     path = Path(path).resolve()
     if path in seen:
         raise BenchError(f"{path} includes itself")
+    kit = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
     lines = []
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line.strip())
         if match:
-            kit = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
             target = Path(match.group(1).replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", kit))
             if not target.is_absolute():
                 target = path.parent / target
