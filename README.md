@@ -19,10 +19,10 @@ Every row of the specification is judged by `signoff run` at the code that the p
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band | 72 dB min at slow_cold, 78 dB stretch | 74.1 dB | 74.8 dB | 73.2 dB | model with the corner's block parameters |
-| DC mean error, quarter scale, 200 bits | 0.02 max | 0 | 0 | 0 | whole circuit |
-| Model x2 against transistor x2, first 20 decisions | 20 mV max | 2.6 mV | 4.2 mV | 2.8 mV | model and whole circuit |
-| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 27.0 uV | 24.5 uV | 29.8 uV | .noise estimate with sampled thermal and kT/C terms |
-| Supply power | 3 mW max | 1.149 mW | | | whole circuit |
+| DC mean error, quarter scale, 200 bits | 0.02 max | 0 | 0 | 0 | whole circuit, OTA and bias extracted |
+| Model x2 against transistor x2, first 20 decisions | 20 mV max | 2.6 mV | 4.2 mV | 2.8 mV | model and whole circuit, OTA and bias extracted |
+| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 27.0 uV | 24.5 uV | 29.8 uV | .noise estimate with sampled thermal and kT/C terms, OTA and bias extracted, integrator schematic |
+| Supply power | 3 mW max | 1.149 mW | | | whole circuit, OTA and bias extracted |
 
 signoff/monsd2.toml, ota.toml and bias.toml end SIGNOFF PASS, with the four planted faults caught (doc/datasheet.md). That run took 22 min 24 s on 8 cores and 133 CPU minutes, so a 2-core machine needs about 66 minutes and more for the tails of the runs.
 
@@ -85,4 +85,4 @@ The project needs these tools, which the machine provides: ngspice, Yosys with r
 
 ## Open items
 
-signoff/pending lists every row and part not met. In short: the whole-circuit deck whose bits still move with the time step, the SNDR stretch goal of 78 dB (73.2 to 74.8 dB), and the first integrator's summing-node parasitic, 6% over the plan's budget. Every configuration ends SIGNOFF PASS.
+signoff/pending lists every row and part not met. In short: the whole-circuit deck whose bits still move with the time step, the SNDR stretch goal of 78 dB (73.2 to 74.8 dB, model, CI run of fca298d), the first integrator's summing-node parasitic, 6% over the plan's budget, and the chopper and decimator that are later work. Every configuration ends SIGNOFF PASS.

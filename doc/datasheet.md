@@ -86,7 +86,7 @@ signoff/ota.toml and bias.toml also require zero DRC errors and an LVS match of 
 
 At slow_cold the SNDR is set by noise. Of the 24.5 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.5 uV after referral by 1 + Cp/Cs1 = 1.47 (model bench at slow_cold in the `signoff run` of commit 44cf86c). At fast_hot the OTA gives 28.2 uV with a referral of 1.62, and the noise row keeps 0.24 uV of margin there. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs. The sampled thermal term of the noise row is a bound, because the first OTA's noise integrated across Cs1 is lower (`make noise-sampled`, design review R3-4).
 
-The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot. The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in about 30 cycles (doc/corners.md).
+The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot (`make modulator-runs` on commit 44cf86c, OTA and bias extracted). The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in 31 cycles at slow_cold (doc/corners.md).
 
 ## Typical curves
 
@@ -139,6 +139,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 signoff/pending lists what is open, and CI prints it.
 
-- The whole-circuit deck's bits still change when its maximum step is cut by four. Against a run at chgtol 1e-16 its bits part after 104 decisions at tt and 16 at fast_hot, with x2 within 3.1 mV before that and the same mean (doc/corners.md).
-- The SNDR stretch goal of 78 dB is not met at any corner (73.2 to 74.8 dB). It would need about 17.8 uV at the input, which an unchopped nfet input pair of this size does not give.
-- The summing-node parasitic is 531 fF at tt with the extracted OTA, against a 0.5 pF budget.
+- The whole-circuit deck's bits still change when its maximum step is cut by four. Against a run at chgtol 1e-16 its bits part after 104 decisions at tt and 16 at fast_hot, with x2 within 3.1 mV before that and the same mean (`make compare-runs` on commit 44cf86c, OTA and bias extracted, doc/corners.md).
+- The SNDR stretch goal of 78 dB is not met at any corner (73.2 to 74.8 dB, model, CI run of fca298d). It would need about 17.8 uV at the input, which an unchopped nfet input pair of this size does not give.
+- The summing-node parasitic is 531 fF at tt with the extracted OTA (noise bench, `signoff run` of commit 44cf86c), against a 0.5 pF budget.
+- The chopped first integrator and the sinc3 decimator, later work of the specification, are not built.

@@ -124,3 +124,4 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **A model that recovered too soon.** The model first clipped x1 and x2 at the linear swing (0.67 V at slow_cold), and after the overload it recovered in 12 decisions against the transistors' 31. During the overload the transistors' x2 reached 1.64 V, because an integrator keeps running up at a gain far below a tenth of its value at zero. ota_gain now also prints swing_v, the output with the input driven 200 mV past the null (1.55 V at slow_cold), and the model clips there. A hard clip at that level gives 44 decisions on the same parameters, so the two clip levels bracket the transistors.
 - **Block benches timed out beside the transient.** The modulator bench runs the model's block benches while its transient runs, and gave each a limit of 600 s. With eleven whole-circuit runs at once on 8 cores, ota_gain ran past it and the bench failed. The block benches now have the same guard as the transient (3600 s), and signoff's own limit for the bench stays the real one.
 - **An integrator that left reset at 16 mV.** At slow_cold the model's x2 ran 7.5 mV a decision above the transistors' from the first decision on, and the x2 agreement read 144 mV. The DAC still dumps Cs1's charge on the summing nodes in every phase 2 of the reset, and the 4 um reset switches left 4.8 mV of it at the end of the phase, which the open-loop OTA turned into 15.7 mV of x1 at release. Cs2 then took that offset into x2 every cycle. With 12 um reset switches x1 leaves reset at 0.9 mV, and the agreement is 4.2 mV at slow_cold. Cp grows by about 4 fF a side.
+- **Kit cells missing in the OTA's own configuration.** ota_ac now loads the OTA with the first integrator's network, whose DAC and reset drive are kit standard cells. signoff/ota.toml lists the OTA alone, so its netlist holds no standard cells and the deck did not elaborate. The deck includes the kit's cell library by $PDK_ROOT, and the deck runner keeps such kit files as includes instead of inlining them.
