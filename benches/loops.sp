@@ -7,16 +7,18 @@ Integrator loop gain in the integrating phase, Middlebrook double injection
 
 * FIRST INTEGRATOR
 * The differential loop is broken between the OTA outputs (a1) and the
-* network (x1), the common-mode loop between the outputs and the CMFB
-* sense inputs (c1). vi and vc inject voltage, ii and ic current, each
-* into the side away from the OTA output.
+* output quad (o1), which leaves both quads inside the loop. The
+* common-mode loop is broken between the outputs and the CMFB sense
+* inputs (c1). vi and vc inject voltage, ii and ic current, each into the
+* side away from the OTA output.
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xota1 s1n s1p a1p a1n c1p c1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
-vi1p x1p a1p dc 0 ac {v1p}
-vi1n x1n a1n dc 0 ac {v1n}
-ii1p 0 x1p dc 0 ac {i1p}
-ii1n 0 x1n dc 0 ac {i1n}
+xchop s1p s1n g1p g1n o1p o1n x1p x1n p1 chop intrst_n vcmi vdd 0 chopper
+xota1 g1n g1p a1p a1n c1p c1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+vi1p o1p a1p dc 0 ac {v1p}
+vi1n o1n a1n dc 0 ac {v1n}
+ii1p 0 o1p dc 0 ac {i1p}
+ii1n 0 o1n dc 0 ac {i1n}
 vc1p c1p a1p dc 0 ac {w1p}
 vc1n c1n a1n dc 0 ac {w1n}
 ic1p 0 c1p dc 0 ac {j1p}
@@ -62,7 +64,11 @@ foreach k 1 2
   alterparam v{$k}n = -1
   reset
   ac dec 40 1k 10g
-  let tv = -(v(a{$k}p) - v(a{$k}n)) / (v(x{$k}p) - v(x{$k}n))
+  if $k eq 1
+    let tv = -(v(a1p) - v(a1n)) / (v(o1p) - v(o1n))
+  else
+    let tv = -(v(a2p) - v(a2n)) / (v(x2p) - v(x2n))
+  end
   set vplot = $curplot
   alterparam v{$k}p = 0
   alterparam v{$k}n = 0
@@ -77,7 +83,12 @@ foreach k 1 2
   let loopdb = db(loop)
   let loopph = 180 / pi * cph(loop)
   wrdata loop_dm{$k}.dat loopdb loopph
+  let fc_dm{$k} = 0
   meas ac fc_dm{$k} when loopdb=0 fall=1
+  if fc_dm{$k} le 0
+    echo "ERROR: differential loop {$k} does not cross 0 dB"
+    quit 1
+  end
   meas ac ph_dm{$k} find loopph at=fc_dm{$k}
   meas ac t0_dm{$k} find loopdb at=1e3
   let pm = 180 + ph_dm{$k}
@@ -110,7 +121,12 @@ foreach k 1 2
   let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
   let loopdb = db(loop)
   let loopph = 180 / pi * cph(loop)
+  let fc_cm{$k} = 0
   meas ac fc_cm{$k} when loopdb=0 fall=1
+  if fc_cm{$k} le 0
+    echo "ERROR: common-mode loop {$k} does not cross 0 dB"
+    quit 1
+  end
   meas ac ph_cm{$k} find loopph at=fc_cm{$k}
   meas ac t0_cm{$k} find loopdb at=1e3
   let pm = 180 + ph_cm{$k}

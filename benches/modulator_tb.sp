@@ -41,7 +41,10 @@ vsrst srst 0 pwl(0 0 850n 0 851n {vdd})
 rsrst srst rst_n 1k
 .include $ROOT/benches/trim_pins.sp
 
+* CHOPPING ON
+rchop vdd chop 1k
+
 * TESTER ON ITEST
 vitest itest 0 0.9
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi clk rst_n trim3 trim2 trim1 trim0 itest bs monsd2
+xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi clk rst_n chop trim3 trim2 trim1 trim0 itest bs monsd2

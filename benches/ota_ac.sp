@@ -4,25 +4,29 @@ OTA unity-gain frequency with the first integrator's network as load
 .include $ROOT/cir/dac.sp
 .include $ROOT/cir/switches.sp
 .include $ROOT/cir/integrator1.sp
-* The DAC and the reset drive need the kit's standard cells, which signoff
-* does not supply when only the OTA is listed.
+.include $ROOT/cir/chopper.sp
+* The DAC, the chopper and the reset drive need the kit's standard cells,
+* which signoff does not supply when only the OTA is listed.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/phase2_env.sp
 .include $ROOT/benches/ota_open_loop.sp
 
 * FIRST INTEGRATOR, INTEGRATING PHASE
-* vlp and vln carry the current that the network draws from each output.
+* The OTA drives the network through the output quad, held straight. vlp
+* and vln carry the current that the quad and the network draw from each
+* output.
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-vlp outp x1p dc 0
-vln outn x1n dc 0
+xchop s1p s1n g1p g1n o1p o1n x1p x1n p1 chop intrst_n vcmi vdd 0 chopper
+vlp outp o1p dc 0
+vln outn o1n dc 0
 
 * INPUT PAIR ON THE SUMMING NODES
-* A copy of the OTA puts its input capacitance on the summing nodes, as the
+* A copy of the OTA puts its input capacitance behind the input quad, as the
 * OTA's own inputs do in the closed loop. Its outputs sit on VCM, because
 * left open they would swing with its full gain and multiply its feedback
 * capacitance.
-xotag s1n s1p vcm vcm vcm vcm vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+xotag g1n g1p vcm vcm vcm vcm vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 
 * DC PATHS
 * The summing nodes float in the integrating phase. 10 GOhm to VCMI sets their level.
@@ -31,15 +35,18 @@ rb1n s1n vcmi 10g
 
 .control
 set num_threads=1
-save outp outn inp inn vlp#branch
+save outp outn x1p x1n inp inn vlp#branch
 .endc
 
 .include $ROOT/benches/offset_null.sp
 
 .control
 * AC
+* The gain is read at x1, behind the output quad. Above about 100 MHz the
+* quad's resistance parts the OTA output from the network, and the output
+* node alone would cross 0 dB on its own small capacitance.
 ac dec 50 1k 2g
-let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let gain = (v(x1p) - v(x1n)) / (v(inp) - v(inn))
 let gain_db = db(gain)
 let phase_deg = 180 / pi * cph(gain)
 let ugf = 0

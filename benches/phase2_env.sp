@@ -31,16 +31,22 @@ xdac dset dbset p2 p2b refp_on refp_onb refn_on refn_onb vdd 0 dac
 rsrst vdd rstoff 1k
 xrst rstoff 0 0 vdd vdd intrst sky130_fd_sc_hd__inv_2
 xrstb intrst 0 0 vdd vdd intrst_n sky130_fd_sc_hd__inv_2
+* CHOP low holds both quads straight, as in the integrating phase
+rschop 0 chop 1k
 
 * SUMMING-NODE CAPACITANCE
-* A third copy of the first integrator with its OTA outputs held at AC
-* ground. A differential current into the summing nodes sees Cs1, Ci1
-* and Cp. Driving VREFP (r3), which the DAC puts on Cs1, or the held
-* positive output (o3) divides onto the floating summing node in the
-* ratio of Cs1 or Ci1 to the whole.
+* A third copy of the first integrator with its choppers and its outputs
+* held at AC ground. A differential current into the summing nodes sees
+* Cs1, Ci1 and Cp, which holds the input quad too. Driving VREFP (r3),
+* which the DAC puts on Cs1, or the held positive output (o3) divides onto
+* the floating summing node in the ratio of Cs1 or Ci1 to the whole.
+* vcg3p and vcg3n carry the OTA's own gate current, which gives Cg.
 xint3 vinp vinn vrefp vrefn vcm vcmi s3p s3n x3p x3n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xota3 s3n s3p x3p x3n x3p x3n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+xchop3 s3p s3n g3p g3n y3p y3n x3p x3n p1 chop intrst_n vcmi vdd 0 chopper
+xota3 a3n a3p y3p y3n y3p y3n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
+vcg3p g3p a3p dc 0
+vcg3n g3n a3n dc 0
 cg3p x3p x3g 1u
 vg3p x3g 0 dc 0 ac {o3}
 cg3n x3n x3h 1u

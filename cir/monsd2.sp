@@ -1,6 +1,6 @@
 * monsd2 top level
 
-.subckt monsd2 vdd vss vinp vinn vrefp vrefn vcm vcmi clk rst_n
+.subckt monsd2 vdd vss vinp vinn vrefp vrefn vcm vcmi clk rst_n chop
 + trim3 trim2 trim1 trim0 itest bs
 
 * BIAS AND CLOCKS
@@ -13,7 +13,8 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n
 + vdd vss integrator1
-xota1 s1n s1p x1p x1n x1p x1n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
+xchop s1p s1n g1p g1n o1p o1n x1p x1n p1 chop intrst_n vcmi vdd vss chopper
+xota1 g1n g1p o1p o1n o1p o1n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
 xint2 x1p x1n vrefp vrefn vcm vcmi s2p s2n x2p x2n
 + p1 p1b p1eb p2 p2b p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n
 + vdd vss integrator2

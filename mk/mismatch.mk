@@ -10,7 +10,7 @@ MISMATCH_TROUBLE := (^|[[:space:]])(Error|ERROR)|timestep too small|aborted
 # Every sample gets a line in build/mismatch/BENCH.CORNER.csv. A sample whose
 # log lacks a figure or shows an ngspice error is written and counted as
 # failed, and the target then fails after printing its statistics.
-.PHONY: mismatch mismatch-comparator mismatch-ota mismatch-tail mismatch-caps
+.PHONY: mismatch mismatch-comparator mismatch-ota mismatch-tail mismatch-caps mismatch-chopper
 
 # $(1) bench, $(2) corner, $(3) figures
 define mismatch_run
@@ -73,7 +73,7 @@ define mismatch_verdict
 endef
 
 mismatch:
-	$(MAKE) --no-print-directory -j1 -k mismatch-comparator mismatch-ota mismatch-tail mismatch-caps
+	$(MAKE) --no-print-directory -j1 -k mismatch-comparator mismatch-ota mismatch-tail mismatch-caps mismatch-chopper
 
 mismatch-comparator:
 	$(call mismatch_run,comparator_offset,tt,offset_mv)
@@ -92,3 +92,7 @@ mismatch-tail:
 mismatch-caps:
 	$(call mismatch_run,cap_ratio,tt,g1_ratio g2_ratio g2g3_ratio)
 	$(call mismatch_verdict,cap_ratio.tt)
+
+mismatch-chopper:
+	$(call mismatch_run,chopper_offset,tt,residual_offset_uv unchopped_offset_uv)
+	$(call mismatch_verdict,chopper_offset.tt)

@@ -20,4 +20,4 @@ COUNTED_BITS = 200
 
 # CELLS
 # The leaf blocks that signoff supplies to every whole-circuit bench
-CELLS = ("ota", "bias", "comparator", "clkgen", "dac", "ctrl")
+CELLS = ("ota", "bias", "chopper", "comparator", "clkgen", "dac", "ctrl")

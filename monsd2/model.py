@@ -4,12 +4,21 @@ Signals are differential voltages. The loop is
 
     x1[n+1] = p1 x1[n] + a1 g1 (u[n] + e1[n] - v[n] Vref)
     x2[n+1] = p2 x2[n] + a2 (g2 (x1[n] + e2[n]) - g2g3 v[n] Vref)
-    v[n]    = sign(x2[n] + offset)
+    v[n]    = sign(x2[n] + Vc)
 
 where p and a are the leakage and gain error of an integrator with a finite
-OTA gain, e are the sampled noise voltages, and each step of an integrator
-output is then cut short by its settling in the integrating phase and
-clipped at the OTA's output swing.
+OTA gain, e are the sampled errors, and each step of an integrator output is
+then cut short by its settling in the integrating phase and clipped at the
+OTA's output swing. The first integrator's OTA is chopped, so its input error
+reaches e1 through the chopper sign c[n] = +1 or -1:
+
+    e1[n] = k1[n] + (1 + Cp/Cs1) c[n] (eo[n] + Vos) + (2 Cg/Cs1) f[n] ef[n]
+
+with k1 the kT/C of Cs1, eo the OTA's white and 1/f input noise sampled at
+the end of phase 2, Vos its offset, f[n] = 1 on the cycles where c flips and
+ef a fresh sample of the OTA's white noise and of the switches' kT/Cg, which
+the gate charge Cg carries between the summing nodes at each flip. e2 is the
+kT/C of Cs2.
 """
 
 import cmath
@@ -49,6 +58,10 @@ class Parameters:
     ota_band_noise_v: float = 0.0  # V rms, 10 Hz to the band edge at the OTA's own input, from .noise
     ota_white_v_rthz: float = 0.0  # V/sqrt(Hz), white input noise density of the OTA
     noise_bandwidth_hz: float = 0.0  # Hz, of the first integrator in its integrating phase
+    flicker_corner_hz: float = 0.0  # Hz, where the OTA's 1/f density meets its white density
+    ota_offset_v: float = 0.0  # V, input offset of the first integrator's OTA
+    cg_f: float = 0.0  # F, input gate capacitance a side of the first integrator's OTA
+    chop_period: int = 4  # cycles, 0 or 1 holds the chopper straight
     comparator_offset_v: float = 0.0  # V
     g1_error: float = 0.0  # relative error of Cs1/Ci1
     g2_error: float = 0.0  # relative error of Cs2/Ci2
@@ -111,6 +124,12 @@ class Loop:
         return (-self.second_pole + root) / 2, (-self.second_pole - root) / 2
 
 
+# The chopper's output switch in series with the load adds a zero, and the
+# bench's phase margin can then exceed 90 deg, where tan() would turn the
+# second pole negative. Such a loop settles as a first-order one.
+FIRST_ORDER_MARGIN_DEG = 85.0
+
+
 def closed_loop(p, cs, ci, cp):
     """Crossover, second pole and differential slew rate of one integrator.
 
@@ -122,7 +141,7 @@ def closed_loop(p, cs, ci, cp):
     bench_load = p.bench_load_f or own_load
     ugf = 2 * math.pi * p.ota_ugf_hz * bench_load / own_load
     crossover = feedback_factor(cs, ci, cp) * ugf
-    second_pole = crossover * math.tan(math.radians(p.ota_phase_margin_deg))
+    second_pole = crossover * math.tan(math.radians(min(p.ota_phase_margin_deg, FIRST_ORDER_MARGIN_DEG)))
     slew_rate = 2 * p.ota_slew_current_a / own_load
     return Loop(crossover, second_pole, slew_rate)
 
@@ -173,8 +192,81 @@ def noise_gain(p):
     return 1 + p.cp1_f / p.cs1_f
 
 
+def sampled_white_rms(p):
+    """Sample rms of the OTA's white noise held at the end of phase 2, over the noise bandwidth."""
+    return p.ota_white_v_rthz * math.sqrt(p.noise_bandwidth_hz)
+
+
+def flicker_density(p, frequency):
+    """One-sided 1/f density of the OTA's input noise (V^2/Hz)."""
+    return p.ota_white_v_rthz ** 2 * p.flicker_corner_hz / frequency
+
+
+def ota_noise(p, count, rng):
+    """OTA input noise at the end of each phase 2 (V), white plus 1/f.
+
+    The 1/f part is shaped in frequency from the first bin up to fs/2 and has
+    no DC. Its lowest frequency is therefore set by the record length.
+    """
+    white = rng.normal(0.0, sampled_white_rms(p), count)
+    frequency = np.fft.rfftfreq(count, 1 / p.clock_hz)
+    density = np.zeros(len(frequency))
+    density[1:] = flicker_density(p, frequency[1:])
+    # unit Gaussian samples have a one-sided density of 2/fs
+    spectrum = np.fft.rfft(rng.standard_normal(count)) * np.sqrt(density * p.clock_hz / 2)
+    return white + np.fft.irfft(spectrum, count)
+
+
+def second_noise_rms(p):
+    """Sample rms of the kT/C noise of Cs2, at the second integrator's input."""
+    _, (cs2, _, _) = capacitors(p)
+    return ktc_noise_rms(cs2, p.temperature_c)
+
+
+# CHOPPER
+
+def chopped(p):
+    return p.chop_period > 1
+
+
+def chopper_sign(count, period):
+    """c[n] for count cycles from reset, +1 over the first half of each period and -1 over the second."""
+    if period in (0, 1):
+        return np.ones(count)
+    if period < 0 or period % 2:
+        raise ValueError(f"chop period {period} is not an even number of cycles")
+    return np.where(np.arange(count) % period < period // 2, 1.0, -1.0)
+
+
+def flips(sign):
+    """1 on each cycle whose chopper state differs from the cycle before, else 0.
+
+    The chopper is held straight through reset, so the first cycle never flips.
+    """
+    return (np.diff(sign, prepend=1.0) != 0).astype(float)
+
+
+def flips_per_cycle(p):
+    return 2 / p.chop_period if chopped(p) else 0.0
+
+
+def flip_sample_rms(p):
+    """Differential noise on the gates that a flip moves: the OTA's sampled white noise and kT/Cg of the switches."""
+    switches = math.sqrt(2 * BOLTZMANN * (p.temperature_c + 273.15) / p.cg_f) if p.cg_f > 0 else 0.0
+    return math.hypot(sampled_white_rms(p), switches)
+
+
+def flip_weight(p):
+    """Gate charge that a flip moves onto Ci1, against the charge of Cs1: 2 Cg/Cs1."""
+    return 2 * p.cg_f / p.cs1_f
+
+
+# IN-BAND ESTIMATES
+# Analytic rms of each term at the modulator input over the signal band. The
+# loop runs on the sampled series, and these are printed beside its SNDR.
+
 def ota_noise_rms(p):
-    """In-band OTA noise at the modulator input.
+    """Unchopped OTA noise as the noise bench books it.
 
     The .noise figure over the band, and the white noise that the first
     integrator samples at the end of phase 2 over its noise bandwidth and folds
@@ -185,17 +277,52 @@ def ota_noise_rms(p):
 
 
 def input_noise_rms(p):
-    """Sample rms of the noise referred to the modulator input: kT/C of Cs1 and the OTA."""
+    """Sample rms of the unchopped noise at the modulator input: kT/C of Cs1 and ota_noise_rms."""
     return math.hypot(ktc_noise_rms(p.cs1_f, p.temperature_c), band_to_sample_rms(ota_noise_rms(p), p))
 
 
-def second_noise_rms(p):
-    """Sample rms of the kT/C noise of Cs2, at the second integrator's input."""
-    _, (cs2, _, _) = capacitors(p)
-    return ktc_noise_rms(cs2, p.temperature_c)
+def white_in_band(p):
+    return noise_gain(p) * sampled_white_rms(p) / math.sqrt(p.oversampling_ratio)
+
+
+def flicker_in_band(p, low_hz=10.0):
+    """The 1/f term, from low_hz to the band edge unchopped, or at the chopping frequency over the band."""
+    if chopped(p):
+        power = flicker_density(p, p.clock_hz / p.chop_period) * p.band_hz
+    else:
+        power = p.ota_white_v_rthz ** 2 * p.flicker_corner_hz * math.log(p.band_hz / low_hz)
+    return noise_gain(p) * math.sqrt(power)
+
+
+def flip_in_band(p):
+    return flip_weight(p) * flip_sample_rms(p) * math.sqrt(flips_per_cycle(p) / p.oversampling_ratio)
+
+
+def total_in_band(p, low_hz=10.0):
+    """kT/C of Cs1 and the three OTA terms of the series."""
+    ktc = ktc_noise_rms(p.cs1_f, p.temperature_c) / math.sqrt(p.oversampling_ratio)
+    return math.sqrt(ktc ** 2 + white_in_band(p) ** 2 + flicker_in_band(p, low_hz) ** 2 + flip_in_band(p) ** 2)
 
 
 # LOOP
+
+def input_errors(p, count, seed=1, noise=True):
+    """e1 and e2 (V) for count cycles from reset, drawn from a generator seeded with seed.
+
+    Without noise, e1 holds the chopped offset alone.
+    """
+    sign = chopper_sign(count, p.chop_period)
+    if noise:
+        rng = np.random.default_rng(seed)
+        ktc1 = rng.normal(0.0, ktc_noise_rms(p.cs1_f, p.temperature_c), count)
+        e2 = rng.normal(0.0, second_noise_rms(p), count)
+        ota = ota_noise(p, count, rng)
+        fresh = rng.normal(0.0, flip_sample_rms(p), count)
+    else:
+        ktc1 = e2 = ota = fresh = np.zeros(count)
+    e1 = ktc1 + noise_gain(p) * sign * (ota + p.ota_offset_v) + flip_weight(p) * flips(sign) * fresh
+    return e1, e2
+
 
 def simulate(p, u, seed=1, noise=True, first_decision=-1, decisions=None):
     """Run the loop on input samples u (V); return the bits and both states (V).
@@ -220,13 +347,7 @@ def simulate(p, u, seed=1, noise=True, first_decision=-1, decisions=None):
     reference = p.reference_v
     swing = p.swing_v
 
-    rng = np.random.default_rng(seed)
-    if noise:
-        e1 = rng.normal(0.0, input_noise_rms(p), count)
-        e2 = rng.normal(0.0, second_noise_rms(p), count)
-    else:
-        e1 = np.zeros(count)
-        e2 = np.zeros(count)
+    e1, e2 = input_errors(p, count, seed, noise)
 
     bits = np.empty(count, dtype=int)
     x1 = np.empty(count + 1)

@@ -29,9 +29,11 @@ OUTPUT_WIRING = 50e-15  # F, wiring estimate at each OTA output
 # From the 30-sample runs of make mismatch-comparator and make mismatch-caps
 # (doc/corners.md). The comparator was run at tt and slow_cold, so fast_hot
 # takes the larger tt sigma. The capacitor sigmas are of one side, and the
-# differential ratio is the mean of two independent sides.
+# differential ratio is the mean of two independent sides. The OTA offset
+# (extracted OTA and bias) had the same sigma at tt and slow_cold.
 COMPARATOR_OFFSET_SIGMA = {"tt": 4.67e-3, "slow_cold": 4.64e-3}  # V
 COMPARATOR_OFFSET_FALLBACK = 4.67e-3  # V
+OTA_OFFSET_SIGMA = 0.97e-3  # V
 RATIO_SIGMA_ONE_SIDE = {"g1": 2.444e-4, "g2": 2.981e-4, "g2g3": 3.883e-4}
 MISMATCH_SIGMAS = 3
 
@@ -57,7 +59,8 @@ def parameters(corner):
     ac = block(corner, "ota_ac", ["ugf_mhz", "pm_deg", "load_ff"])
     slew = block(corner, "ota_slew", ["slew_ua"])
     noise = block(corner, "noise",
-                  ["ota_uvrms", "white_nv_rthz", "noise_bw_mhz", "cs1_pf", "ci1_pf", "cp_ff", "unit_ff", "temp_c"])
+                  ["ota_uvrms", "white_nv_rthz", "noise_bw_mhz", "flicker_corner_khz", "cg_ff",
+                   "cs1_pf", "ci1_pf", "cp_ff", "unit_ff", "temp_c"])
     clock = block(corner, "clkgen", ["nonoverlap_ns"])
 
     # the second integrator's Cp is taken equal to the first's, as both have the same OTA and switches
@@ -80,15 +83,17 @@ def parameters(corner):
         ota_band_noise_v=noise["ota_uvrms"] * 1e-6,
         ota_white_v_rthz=noise["white_nv_rthz"] * 1e-9,
         noise_bandwidth_hz=noise["noise_bw_mhz"] * 1e6,
+        flicker_corner_hz=noise["flicker_corner_khz"] * 1e3,
+        cg_f=noise["cg_ff"] * 1e-15,
     )
 
 
 def with_mismatch(p, corner):
-    """The parameters with the comparator offset and capacitor ratios at 3 sigma of the mismatch runs."""
+    """The parameters with both offsets and the capacitor ratios at 3 sigma of the mismatch runs."""
     offset = COMPARATOR_OFFSET_SIGMA.get(corner, COMPARATOR_OFFSET_FALLBACK)
     ratio = {name: MISMATCH_SIGMAS * sigma / math.sqrt(2) for name, sigma in RATIO_SIGMA_ONE_SIDE.items()}
-    return replace(p, comparator_offset_v=MISMATCH_SIGMAS * offset, g1_error=ratio["g1"],
-                   g2_error=ratio["g2"], g2g3_error=ratio["g2g3"])
+    return replace(p, comparator_offset_v=MISMATCH_SIGMAS * offset, ota_offset_v=MISMATCH_SIGMAS * OTA_OFFSET_SIGMA,
+                   g1_error=ratio["g1"], g2_error=ratio["g2"], g2g3_error=ratio["g2g3"])
 
 
 def print_parameters(p):
@@ -96,6 +101,7 @@ def print_parameters(p):
     (cs1, ci1, cp1), (cs2, ci2, cp2) = model.capacitors(p)
     loop1 = model.closed_loop(p, cs1, ci1, cp1)
     loop2 = model.closed_loop(p, cs2, ci2, cp2)
+    unchopped = replace(p, chop_period=0)
     shown = {
         "cs1_ff": p.cs1_f * 1e15,
         "ci1_ff": p.ci1_f * 1e15,
@@ -126,6 +132,16 @@ def print_parameters(p):
         "noise_gain": model.noise_gain(p),
         "ota_referred_uvrms": model.ota_noise_rms(p) * 1e6,
         "input_noise_uvrms": model.input_noise_rms(p) / math.sqrt(p.oversampling_ratio) * 1e6,
+        "flicker_corner_khz": p.flicker_corner_hz * 1e-3,
+        "cg_ff": p.cg_f * 1e15,
+        "ota_offset_mv": p.ota_offset_v * 1e3,
+        "chop_period": p.chop_period,
+        "flip_weight": model.flip_weight(p),
+        "white_referred_uvrms": model.white_in_band(p) * 1e6,
+        "flicker_unchopped_uvrms": model.flicker_in_band(unchopped) * 1e6,
+        "flicker_chopped_uvrms": model.flicker_in_band(p) * 1e6,
+        "flip_uvrms": model.flip_in_band(p) * 1e6,
+        "chopped_noise_uvrms": model.total_in_band(p) * 1e6,
         "comparator_offset_mv": p.comparator_offset_v * 1e3,
     }
     for name, value in shown.items():
@@ -145,12 +161,17 @@ def main():
         bits, _, _ = model.tone(matched, TONE_DBFS, TONE_HZ, TONE_SAMPLES, seed=SEED)
         (corner.folder / "model_tone.txt").write_text("".join(f"{bit:+d}\n" for bit in bits))
         spectrum = sndr.measure(bits, matched.clock_hz, matched.band_hz)
+
+        # CHOP low, the same noise record without the flip term
+        straight, _, _ = model.tone(replace(matched, chop_period=0), TONE_DBFS, TONE_HZ, TONE_SAMPLES, seed=SEED)
+        unchopped = sndr.measure(straight, matched.clock_hz, matched.band_hz)
     except (BenchError, sndr.SndrError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"trim_code = {corner.trim_code}")
     print(f"sndr_db = {spectrum.sndr_db:.2f}")
+    print(f"sndr_unchopped_db = {unchopped.sndr_db:.2f}")
     print(f"tone_hz = {spectrum.tone_hz:.1f}")
     # without noise or mismatch, as the modulator bench compares it
     print(f"model_mean = {model.dc_mean(nominal, design.QUARTER_SCALE_V):.4f}")

@@ -106,13 +106,103 @@ def test_input_noise_puts_its_band_figure_in_band():
     assert model.input_noise_rms(warm) == pytest.approx(model.ktc_noise_rms(1e-12, 27.0))
 
 
-@pytest.mark.parametrize("noise_uv", [30.0, 60.0])
-def test_sndr_follows_the_input_noise(noise_uv):
-    # no kT/C at absolute zero, so the OTA figure alone sets the noise
-    p = replace(IDEAL, temperature_c=-273.15, cp1_f=0.0, ota_band_noise_v=noise_uv * 1e-6)
+@pytest.mark.parametrize("noise_uv, chop_period", [(30.0, 0), (60.0, 4)])
+def test_sndr_follows_the_input_noise(noise_uv, chop_period):
+    # no kT/C at absolute zero, so the OTA's white noise alone sets the noise, chopped or not
+    bandwidth = (noise_uv * 1e-6 / 10e-9) ** 2 * IDEAL.oversampling_ratio
+    p = replace(IDEAL, temperature_c=-273.15, cp1_f=0.0, ota_white_v_rthz=10e-9, noise_bandwidth_hz=bandwidth,
+                chop_period=chop_period)
+    assert model.white_in_band(p) == pytest.approx(noise_uv * 1e-6)
     bits, _, _ = model.tone(p, -6.0, 1e3, 262144, seed=3)
     expected = 20 * math.log10(0.4 * 10 ** (-6 / 20) / math.sqrt(2) / (noise_uv * 1e-6))
     assert sndr.measure(bits, FS, BAND).sndr_db == pytest.approx(expected, abs=1.2)
+
+
+# OTA NOISE SERIES
+
+def one_sided_density(samples):
+    transform = np.fft.rfft(samples)
+    return np.fft.rfftfreq(len(samples), 1 / FS), 2 * np.abs(transform) ** 2 / (len(samples) * FS)
+
+
+def in_band_power(samples):
+    frequency, density = one_sided_density(samples)
+    return float(np.sum(density[frequency <= BAND])) * FS / len(samples)
+
+
+def test_white_sample_rms():
+    p = replace(IDEAL, ota_white_v_rthz=10e-9, noise_bandwidth_hz=100e6)
+    series = model.ota_noise(p, 65536, np.random.default_rng(7))
+    assert np.std(series) == pytest.approx(100e-6, rel=0.02)
+
+
+def test_flicker_follows_its_corner():
+    white, corner = 10e-9, 300e3
+    p = replace(IDEAL, ota_white_v_rthz=white, noise_bandwidth_hz=0.0, flicker_corner_hz=corner)
+    frequency, density = one_sided_density(model.ota_noise(p, 262144, np.random.default_rng(7)))
+    fitted = (frequency > 100) & (frequency < 1e6)
+    # density times f is white^2 fc at every frequency
+    assert np.mean(density[fitted] * frequency[fitted]) == pytest.approx(white ** 2 * corner, rel=0.05)
+    slope = np.polyfit(np.log(frequency[fitted]), np.log(density[fitted]), 1)[0]
+    assert slope == pytest.approx(-1, abs=0.05)
+
+
+# CHOPPER
+
+def test_chopper_sequence():
+    assert list(model.chopper_sign(8, 4)) == [1, 1, -1, -1, 1, 1, -1, -1]
+    assert list(model.chopper_sign(4, 2)) == [1, -1, 1, -1]
+    assert list(model.chopper_sign(5, 0)) == [1] * 5
+    assert list(model.chopper_sign(5, 1)) == [1] * 5
+    assert list(model.flips(model.chopper_sign(8, 4))) == [0, 0, 1, 0, 1, 0, 1, 0]
+    assert not model.flips(model.chopper_sign(8, 0)).any()
+    with pytest.raises(ValueError):
+        model.chopper_sign(8, 3)
+
+
+def test_chopping_moves_flicker_out_of_the_band():
+    # white kept tiny and the corner huge, so flicker dominates and the loop's own noise is negligible
+    count = 262144
+    p = replace(IDEAL, temperature_c=-273.15, cp1_f=0.0, ota_white_v_rthz=2e-9, noise_bandwidth_hz=1e6,
+                flicker_corner_hz=1e10)
+    straight = replace(p, chop_period=0)
+    noise = {}
+    for name, q in (("chopped", p), ("straight", straight)):
+        bits, _, _ = model.tone(q, -6.0, 1e3, count, seed=1)
+        noise[name] = math.sqrt(sndr.measure(bits, FS, BAND).noise_power) * 0.4
+    lowest = (sndr.DC_BINS + 1) * FS / count  # lowest frequency that the SNDR counts
+    assert noise["straight"] == pytest.approx(model.flicker_in_band(straight, lowest), rel=0.2)
+    assert noise["chopped"] == pytest.approx(model.flicker_in_band(p), rel=0.15)
+    assert noise["chopped"] < noise["straight"] / 20
+
+
+@pytest.mark.parametrize("chop_period, flips_per_cycle", [(4, 0.5), (2, 1.0)])
+def test_flip_term_in_band(chop_period, flips_per_cycle):
+    # weight 2 Cg/Cs1 = 0.5, and the flip term is what chopping adds beyond the sign
+    p = replace(IDEAL, temperature_c=-273.15, cp1_f=0.0, ota_white_v_rthz=10e-9, noise_bandwidth_hz=100e6,
+                cg_f=0.25e-12, chop_period=chop_period)
+    count = 262144
+    chopped, _ = model.input_errors(p, count, seed=2)
+    straight, _ = model.input_errors(replace(p, chop_period=0), count, seed=2)
+    flip = chopped - model.chopper_sign(count, chop_period) * straight
+    expected = (0.5 * 10e-9 * math.sqrt(100e6)) ** 2 * flips_per_cycle / p.oversampling_ratio
+    assert in_band_power(flip) == pytest.approx(expected, rel=0.12)
+    assert model.flip_in_band(p) ** 2 == pytest.approx(expected)
+
+
+def test_ota_offset_shifts_the_mean_only_unchopped():
+    # referred by 1 + Cp/Cs1 = 1.5, so 4 mV moves the input by 6 mV
+    p = replace(IDEAL, ota_offset_v=4e-3)
+    straight = model.dc_mean(replace(p, chop_period=0), 0.1, settle=100, count=20000)
+    assert straight == pytest.approx((0.1 + 6e-3) / 0.4, abs=2e-3)
+    assert model.dc_mean(p, 0.1, settle=100, count=20000) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_the_seed_sets_the_record():
+    p = replace(IDEAL, ota_white_v_rthz=10e-9, noise_bandwidth_hz=100e6, flicker_corner_hz=300e3, cg_f=0.28e-12)
+    first = model.tone(p, -6.0, 1e3, 8192, seed=4)[0]
+    assert np.array_equal(first, model.tone(p, -6.0, 1e3, 8192, seed=4)[0])
+    assert not np.array_equal(first, model.tone(p, -6.0, 1e3, 8192, seed=5)[0])
 
 
 # LOOP
@@ -220,3 +310,20 @@ def test_a_smaller_swing_recovers_sooner():
 
 def test_near_full_scale_mean():
     assert model.near_full_scale_mean(IDEAL) == pytest.approx(0.9, abs=0.02)
+
+
+def test_flip_sample_holds_the_switches_ktc():
+    quiet = replace(IDEAL, ota_white_v_rthz=0.0, noise_bandwidth_hz=1e8, cg_f=0.3e-12, temperature_c=85.0)
+    assert model.flip_sample_rms(quiet) == pytest.approx(math.sqrt(2 * model.BOLTZMANN * 358.15 / 0.3e-12), rel=1e-9)
+    loud = replace(quiet, ota_white_v_rthz=10e-9)
+    assert model.flip_sample_rms(loud) ** 2 == pytest.approx(
+        model.flip_sample_rms(quiet) ** 2 + (10e-9 * math.sqrt(1e8)) ** 2, rel=1e-9)
+
+
+def test_margin_over_90_degrees_settles_first_order():
+    p = replace(IDEAL, ota_ugf_hz=150e6, ota_slew_current_a=1.0)
+    lead = model.closed_loop(replace(p, ota_phase_margin_deg=109.0), 2e-12, 8e-12, 0.6e-12)
+    capped = model.closed_loop(replace(p, ota_phase_margin_deg=model.FIRST_ORDER_MARGIN_DEG), 2e-12, 8e-12, 0.6e-12)
+    assert lead.second_pole > 0
+    assert lead == capped
+    assert abs(model.settling_residual(0.1, 50e-9, lead)) < 1e-6
