@@ -33,7 +33,7 @@ rsvcmi svcmi vcmi 10
 
 * CLOCK, RESET, TRIM AND CHOP
 * INTRST falls at the rising edge at 0.9 us. The chopper flips to crossed
-* at 1.1 us and back at 1.5 us.
+* at 1.3 us and back at 1.7 us.
 vsclk sclk 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 rsclk sclk clk 50
 vsrst srst 0 pwl(0 0 150n 0 151n {vdd})
@@ -57,7 +57,7 @@ xdac d db p2 p2b refp_on refp_onb refn_on refn_onb vdd 0 dac
 * FIRST INTEGRATOR, CHOPPED
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xchop s1p s1n g1p g1n o1p o1n x1p x1n p1 chop intrst_n vcmi vdd 0 chopper
+xchop s1p s1n g1p g1n o1p o1n x1p x1n clk p1 chop intrst_n vcmi vdd 0 chopper
 xota1 g1n g1p o1p o1n o1p o1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 
 * SECOND INTEGRATOR AS X1'S LOAD
@@ -87,7 +87,7 @@ set num_threads=1
 * Gate edges are read to 10 ps, so time is written in full
 set numdgt=16
 save v(p1e) v(p2e) v(intrst_n) v(xchop.straight) v(xchop.straightb) v(xchop.cross) v(xchop.crossb) v(x1p) v(x1n)
-tran 2n 1.61u 0 2n
+tran 2n 1.81u 0 2n
 wrdata chopper.dat v(p1e) v(p2e) v(intrst_n) v(xchop.straight) v(xchop.straightb) v(xchop.cross) v(xchop.crossb) v(x1p) v(x1n)
 quit 0
 .endc

@@ -1,17 +1,22 @@
 * Input and output choppers of the first integrator's OTA
 
-.subckt chopper sp sn gp gn op on xp xn p1 chop intrst_n vcmi vdd vss
+.subckt chopper sp sn gp gn op on xp xn clk p1 chop intrst_n vcmi vdd vss
 
 * CHOPPER STATE
-* A flip every second rising edge of p1, so chopping runs at fs/4. The flops
-* clear asynchronously while reset is asserted or CHOP is low, so a deck with
-* no clock also sees the quads straight. A change of CHOP while running can
-* therefore flip outside phase 1 and costs one sample.
+* The divider counts rising edges of CLK, and a latch open while p1 is high
+* passes its state on, so the quads flip as p1 rises, at every second cycle
+* (fs/4). The divider's state has settled for some ns when p1 rises. Flops
+* clocked by p1 itself flipped at irregular edges in runs at a 2 ns step,
+* because no source edge there makes ngspice shorten its step. The flops and
+* the latch clear asynchronously while reset is asserted or CHOP is low, so a
+* deck with no clock also sees the quads straight. A change of CHOP while
+* running can therefore flip outside phase 1 and costs one sample.
 xrun chop intrst_n vss vss vdd vdd run sky130_fd_sc_hd__and2_1
-xq0 p1 q0n run vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
+xq0 clk q0n run vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
 xq0i q0 vss vss vdd vdd q0n sky130_fd_sc_hd__inv_1
-xnext ch q0 vss vss vdd vdd chd sky130_fd_sc_hd__xor2_1
-xch p1 chd run vss vss vdd vdd ch sky130_fd_sc_hd__dfrtp_1
+xnext state q0 vss vss vdd vdd next sky130_fd_sc_hd__xor2_1
+xstate clk next run vss vss vdd vdd state sky130_fd_sc_hd__dfrtp_1
+xch state p1 run vss vss vdd vdd ch sky130_fd_sc_hd__dlrtp_1
 xchi ch vss vss vdd vdd chn sky130_fd_sc_hd__inv_1
 
 * BREAK BEFORE MAKE

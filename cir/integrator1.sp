@@ -120,10 +120,12 @@ xssn tn sn p2eb vcmi pswitch w=32
 * The DAC still dumps Cs1's charge on the summing nodes every phase 2 of the
 * reset, and the open-loop OTA turns what is left at its end into x1. At 4 um
 * 4.8 mV remained at slow_cold and x1 left reset at 15.7 mV, so the switches
-* are 12 um, about 4 fF more Cp a side.
-xsrsp sp vcmi intrst_n vcmi pswitch w=12
-xsrsn sn vcmi intrst_n vcmi pswitch w=12
-xsro outp outn intrst intrst_n vdd vss tgate wn=4 wp=8
+* went to 12 um. Twice Cs1 dumps twice the charge, and at 12 um the model's
+* x2 then parted from the transistors' by 54 mV at slow_cold, so the switches
+* and the output short are twice as wide again.
+xsrsp sp vcmi intrst_n vcmi pswitch w=24
+xsrsn sn vcmi intrst_n vcmi pswitch w=24
+xsro outp outn intrst intrst_n vdd vss tgate wn=8 wp=16
 
 * WIRING ESTIMATES
 * Wire and bottom-plate capacitance, estimated until layout and scaled with

@@ -7,7 +7,10 @@ R2-1 comes from a second reading of the plan. R3-1 to R3-5 come from a
 review of the first cut on transistors, which read its netlists and the
 waveforms of the whole run at tt and slow_cold. R4-1 to R4-5 come from a
 review of the first release, which read its netlists, layout scripts,
-benches, model and documents and worked the loop equations by hand.
+benches, model and documents and worked the loop equations by hand. SR1 to
+SR3 come from the review of the plan's second release, the chopped first
+integrator, by reading, hand calculation, the ideal loop in Python and
+single-device runs on the kit's models.
 
 Each row gives the failing case, its severity, the fix that the design
 carries, and the row or run that covers it. A row is judged by ``signoff run
@@ -227,3 +230,38 @@ history of the attempts behind a fix is in doc/notes.md.
        summing nodes, and prints that load (load_ff).
      - The benches themselves at three corners: rows ota_gain, ota_ugf and
        bias_trim met.
+   * - SR1
+     - The input quad's noise was booked for one switch and outside the
+       sampled term. Both switches of the path count, and their noise is
+       sampled like OTA1's, so chopping alone leaves about 19 uV at
+       fast_hot, not 17.3 uV.
+     - moderate
+     - The noise bench places its noise source between the input quad and
+       OTA1, so both switches are in the white density and in the sampled
+       term. Cs1 and Ci1 went to 2 pF and 8 pF, and the input quad was sized
+       against its Cp (10 um, about 57 fF a side). The input pair was kept.
+     - Row noise, now judged chopped: @SR1_NOISE@. The quad's share of
+       OTA1's white noise power is 29% at fast_hot against the plan's 20%
+       (signoff/pending, chi_noise_share). Row sndr_stretch: @SR1_STRETCH@.
+   * - SR2
+     - Each flip moves OTA1's gate charge between the isolated summing
+       nodes, a fresh sample of its noise and of the switches' kT/C with
+       weight 2 Cg/Cs1, absent from the estimate and the model.
+     - moderate
+     - The noise bench measures Cg and prints the flip term as its own
+       line. The model adds a sample of OTA1's white noise and of kT/Cg,
+       weighted 2 Cg/Cs1, at every flip. Chopping runs at fs/4, and 2 pF
+       halves the weight.
+     - noise flip_uvrms: @SR2_FLIP@. Model sndr_db and sndr_unchopped_db:
+       @SR2_MODEL@. tests/test_model.py checks the flip term's in-band
+       power against its analytic value.
+   * - SR3
+     - The planted fault of three missing Cs1 units gave 68.3 dB unchopped
+       and would pass chopped.
+     - moderate
+     - Every planted fault was rerun on the chopped design. Three of the
+       eight Cs1 units left out gave 79.5 dB at slow_cold (model bench on a
+       copy), a pass, so the fault is now Ci1 left at the first release's
+       sixteen units a side after Cs1 was doubled. A chopper fault drives
+       the output quad from the other phase's lines.
+     - signoff faults: @SR3_FAULTS@.

@@ -1,4 +1,4 @@
-CROSSING_BENCHES := ota_gain ota_ac loops noise noise_sampled startup trim comparator clkgen dac ctrl
+CROSSING_BENCHES := ota_gain ota_ac loops noise noise_sampled chopper startup trim comparator clkgen dac ctrl
 CROSSING_CORNERS := slow_cold fast_hot_1v7 slow_res_low fast_res_high
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 

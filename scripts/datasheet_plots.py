@@ -1,5 +1,6 @@
 import argparse
 import json
+from dataclasses import replace
 import sys
 from pathlib import Path
 
@@ -53,18 +54,22 @@ def model_parameters(run):
 
 
 def spectrum_plot(p, out, source):
-    bits, _, _ = model.tone(p, -6.0, 1e3, SAMPLES)
-    result = sndr.measure(bits, p.clock_hz, p.band_hz)
-    power = sndr.power_spectrum(bits)
-    frequency = np.arange(len(power)) * p.clock_hz / len(bits)
     fig, axis = plt.subplots(figsize=SIZE)
-    axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / sndr.FULL_SCALE_POWER + 1e-30), lw=0.6)
+    for label, chop_period in (("CHOP low", 0), ("chopped", p.chop_period)):
+        q = replace(p, chop_period=chop_period)
+        bits, _, _ = model.tone(q, -6.0, 1e3, SAMPLES)
+        result = sndr.measure(bits, q.clock_hz, q.band_hz)
+        power = sndr.power_spectrum(bits)
+        frequency = np.arange(len(power)) * q.clock_hz / len(bits)
+        axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / sndr.FULL_SCALE_POWER + 1e-30), lw=0.6,
+                      label=f"{label}, SNDR {result.sndr_db:.1f} dB")
     axis.axvline(p.band_hz, color="0.5", ls="--", lw=0.8)
     axis.set_xlim(frequency[1], p.clock_hz / 2)
     axis.set_ylim(-180, 0)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Power (dBFS per bin)")
-    axis.set_title(f"Output spectrum, -6 dBFS 1 kHz, slow_cold: SNDR {result.sndr_db:.1f} dB")
+    axis.set_title("Output spectrum, -6 dBFS 1 kHz, slow_cold")
+    axis.legend(loc="lower right", fontsize="small")
     axis.grid(True, which="both", lw=0.3)
     save(fig, out, source)
 

@@ -34,7 +34,7 @@ OUTPUT_WIRING = 50e-15  # F, wiring estimate at each OTA output
 COMPARATOR_OFFSET_SIGMA = {"tt": 4.67e-3, "slow_cold": 4.64e-3}  # V
 COMPARATOR_OFFSET_FALLBACK = 4.67e-3  # V
 OTA_OFFSET_SIGMA = 0.97e-3  # V
-RATIO_SIGMA_ONE_SIDE = {"g1": 2.444e-4, "g2": 2.981e-4, "g2g3": 3.883e-4}
+RATIO_SIGMA_ONE_SIDE = {"g1": 1.462e-4, "g2": 2.981e-4, "g2g3": 3.883e-4}
 MISMATCH_SIGMAS = 3
 
 

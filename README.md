@@ -3,13 +3,14 @@
 monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY130. It is a second-order, one-bit, switched-capacitor delta-sigma modulator that turns a ±0.4 V differential input at 0.9 V common mode into a bitstream at 5 MHz, for 72 dB SNDR in a 9.8 kHz band (OSR 256). Every analog block is a hand-written ngspice subcircuit on the kit's 1.8 V devices. The control logic is SystemVerilog, mapped by Yosys to sky130_fd_sc_hd.
 
 ```
- VINP/VINN --[integrator1 + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS
-                 ^  Cs1 shared with the DAC      ^  Cd2 DAC                            |
- VREFP/VREFN --[DAC switches, gated by p2.D and p2.D' in dac]<----------------------------+
+ VINP/VINN --[integrator1 + chopper + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS
+                 ^  Cs1 shared with the DAC                ^  Cd2 DAC                            |
+ VREFP/VREFN --[DAC switches, gated by p2.D and p2.D' in dac]<--------------------------------------+
  VCM, VCMI  -- bottom-plate neutral level and OTA output CM (VCM), top-plate and summing-node level (VCMI)
  CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator, ctrl
  TRIM[3:0]  --[bias: Vth reference, res_high_po trim, start-up, Sooch mirrors, VBNC replica]-- both OTAs, ITEST
- RST_N      --[ctrl]-- INTRST, which holds both integrators reset
+ RST_N      --[ctrl]-- INTRST, which holds both integrators reset and the chopper straight
+ CHOP       --[chopper: flips on every second rising edge of p1]-- input and output quads of the first OTA
 ```
 
 ## Results
@@ -35,11 +36,12 @@ signoff/monsd2.toml, ota.toml and bias.toml end SIGNOFF PASS, with the four plan
 | comparator | cir/comparator.sp | StrongARM latch and NAND SR latch, gated by the early phase, cleared through the first decision after reset |
 | clkgen | cir/clkgen.sp | cross-coupled NOR non-overlapping clocks with early phases and line drivers |
 | dac | cir/dac.sp | p2.D and p2.D' gating of the reference switches |
+| chopper | cir/chopper.sp | input quad (pfet_01v8_lvt in a VCMI well) and output quad (lvt transmission gates) around the first OTA, chopper state in two kit flops clocked by p1, break-before-make latch and drivers |
 | ctrl | rtl/ctrl.sv | reset synchroniser, INTRST for two cycles after release, comparator clear, BS register |
 | integrator1, integrator2 | cir/integrator1.sp, cir/integrator2.sp | bottom-plate sampled networks on unit cap_mim_m3_1, lvt switches, pfet_01v8_lvt top-plate switches in a VCMI well |
 | monsd2 | cir/monsd2.sp | top level |
 
-The datasheet is doc/datasheet.md. The design notes are doc/analog.md (OTA and bias), doc/model.md (the behavioural model and its bench), doc/layout.md (the drawn cells), doc/logic.md (comparator, clocks and control), doc/trim.md (production trim and the tester record), doc/corners.md (trimmed codes, input range, overload, crossings, simulation accuracy and mismatch), doc/design_review.rst and doc/notes.md (failures met and their fixes).
+The datasheet is doc/datasheet.md. The design notes are doc/analog.md (OTA, bias, first integrator and chopper), doc/model.md (the behavioural model and its bench), doc/layout.md (the drawn cells), doc/logic.md (comparator, clocks and control), doc/trim.md (production trim and the tester record), doc/corners.md (trimmed codes, input range, overload, crossings, simulation accuracy and mismatch), doc/design_review.rst and doc/notes.md (failures met and their fixes).
 
 ## Pins
 
@@ -52,6 +54,7 @@ The datasheet is doc/datasheet.md. The design notes are doc/analog.md (OTA and b
 | VCMI | in | 1.0 V | top-plate reset level and well of the top-plate switches |
 | CLK | in | CMOS | 5 MHz clock, high is phase 1 |
 | RST_N | in | CMOS | asynchronous reset, active low |
+| CHOP | in | CMOS, static | 1 chops the first OTA (product mode, every row is judged so), 0 holds the choppers straight |
 | TRIM[3:0] | in | CMOS, static | bias trim code, mid code 8 |
 | ITEST | out | 0.6 to 1.2 V | 1:1 copy of the 10 uA reference current |
 | BS | out | CMOS | bitstream, 1 means +1, valid at the rising edge of CLK |
@@ -77,7 +80,7 @@ Other targets run outside CI:
 | `make sim-accuracy` | the tt run at its step and at a quarter of it, compared |
 | `make comparator clkgen dac ctrl-bench CORNER=...` | the block benches of the logic |
 | `make crossings`, `make crossings-modulator` | the corner crossings of doc/corners.md |
-| `make mismatch-comparator mismatch-ota mismatch-tail mismatch-caps mismatch-modulator` | the seeded mismatch runs of doc/corners.md |
+| `make mismatch-comparator mismatch-ota mismatch-tail mismatch-caps mismatch-chopper mismatch-modulator` | the seeded mismatch runs of doc/corners.md |
 | `make flow` | the OpenROAD flow of ctrl and its timing at the slow and fast corners |
 | `make datasheet`, `make results-table` | the datasheet's plots and its results table from the last `signoff run` |
 

@@ -1,4 +1,4 @@
-# OTA and bias notes
+# OTA, bias and first integrator notes
 
 ## OTA
 
@@ -70,10 +70,49 @@ With 13 units, `make ota-op` (schematic, both OTAs on the bias lines, the trimme
 
 The gain stays above 50 dB over the input CM range at every corner. At slow_cold with the summing nodes at 0.95 V (input CM 0.95 V) the output CM moves 53 mV at the ends of a ±0.4 V swing, against 19 mV at the nominal CM. The second integrator reaches that swing only near full scale, and the whole modulator at 0.95 V input CM and slow_cold shows no wrong decision (doc/corners.md).
 
+## First integrator
+
+The first integrator's OTA is chopped, and its capacitors were doubled in the same change. Cs1 is eight 0.25 pF units a side (2 pF) and Ci1 thirty-two (8 pF), so g1 stays 1/4. The reasons are in the noise:
+
+- kT/C of Cs1 halves in power.
+- The OTA's noise is referred by 1 + Cp/Cs1, which falls from 1.53 to about 1.31 although Cp grew to about 620 fF with the input quad.
+- The charge that a flip moves is weighed by 2 Cg/Cs1, so that term halves too.
+
+The OTA's load in the integrating phase grows from about 1.15 to 2.2 pF a side, and its unity-gain frequency at x1 falls to @UGF_RANGE@ MHz, still more than twice the 40 MHz row. The switches that carry Cs1's charge were doubled with it: the input transmission gates to 4/8 um, the DAC gates to 8/16 um and the top-plate switches to 36 um. The summing switch stays at 32 um and the reset switches at 12 um, because every micron there is Cp. The wiring estimates of the integrator grew with its arrays.
+
+We kept the input pair. With 2 pF and chopping at fs/4 the chopped noise is @NOISE_RANGE@ uV against the 17.8 uV that 78 dB needs, so a smaller pair is not needed for the rows. It would need a new common-centroid layout of the OTA and would raise the offset that the chopper has to move.
+
+## Chopper
+
+Two switch quads sit around OTA1 in the cell chopper (cir/chopper.sp). CHI connects the summing nodes to the OTA's inputs and CHO its outputs to x1p and x1n, straight in one state and crossed in the other. The CMFB senses the OTA's own outputs ahead of CHO.
+
+| Devices | Type | W/L (um) | Role |
+|---|---|---|---|
+| xchisp, xchisn, xchicp, xchicn | pfet_01v8_lvt in a VCMI well | 10/0.35 | input quad, about 57 fF a side |
+| xchos*, xchoc* | nfet_01v8_lvt and pfet_01v8_lvt | 10/0.15 and 20/0.35 | output quad, transmission gates |
+| xq0, xstate | sky130_fd_sc_hd__dfrtp_1 | | divide-by-four state, clocked by CLK |
+| xch | sky130_fd_sc_hd__dlrtp_1 | | latch open while p1 is high, which passes the state to the quads |
+| xsa, xca with xsd1 to xsd5, xcd1 to xcd5 | nor2_1, dlygate4sd3_1 | | break-before-make latch, five delay cells a side |
+| xsb, xst, xcb, xct | inv_4 | | gate drivers |
+
+The state flips inside phase 1, where the first integrator holds: Cs1's top plate is on VCMI and the summing switch is open. Two flops on CLK's rising edge divide by four, and a latch that opens while p1 is high passes their state to the quads, so each flip starts as p1 rises, every second cycle. A flip taken from CLK itself would come before p2e has fallen, which puts Cs1's charge on the wrong side of the input quad. The flops and the latch clear while INTRST is asserted or CHOP is low, which holds the quads straight. The clear is asynchronous, so a deck without a clock also sees the quads straight, and a change of CHOP while running costs one sample. The first flip comes two cycles after INTRST is released.
+
+We chop at fs/4. The OTA's flicker corner is 0.7 to 0.9 MHz (noise bench), so its density at 1.25 MHz is still about 25% above white, against about 12% at 2.5 MHz. The flip term, however, grows with the number of flips, and at tt with the noise bench's figures the two together are about 3.2 uV at fs/4 against 4.2 uV at fs/2. fs/4 also halves the kicks that x1 takes.
+
+The input quad was sized by trading its noise against Cp. At 10 um a switch is 0.93 kOhm at tt, 1.1 kOhm at slow_cold and 0.86 kOhm at fast_hot (DC sweep of one switch on the kit's corner models), and the quad adds 57 fF a side, the most that the plan's 60 fF budget allows. The two switches in the path then make 5.3 to 5.8 nV/rtHz, 29% of OTA1's white noise power at fast_hot and more at slow_cold, against the plan's 20%. Holding 20% at fast_hot would take about 15 um and 85 fF a side. The noise bench puts the quad's noise in OTA1's white density, and the total stays far under the row, so we kept 10 um and list the share in signoff/pending. The output quad is at most 0.83 kOhm from 0.55 to 1.3 V at slow_cold.
+
+A flip kicks x1 by up to @KICK_MAX@ mV, more than the plan's 65 mV, because x1 is undriven during the break-before-make gap while Cs2 connects to it. OTA1 settles it again long before p1e falls. The chopper bench measures the timing and the re-settling at every corner:
+
+| Figure | Row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+@CHOPPER_TABLE@
+
+resettle_uv is how far x1 moves over the 40 ns that end 1 ns before p1e falls, in the flip cycles. We do not compare x1 at p1e's fall with x1 at the end of phase 1, because the p1e and p1 edges themselves move x1 by about 0.5% of its value in every cycle, with or without a flip. For a settling tail with a time constant under 58 ns the movement over the window is at least what is left at p1e's fall.
+
 ## Results
 
 The rows of these blocks (ota_gain, ota_ac, noise, startup, trim and the loop rows) are judged in `signoff run`, and the datasheet's results table holds their figures. The design-review runs without a row (ota_op for the operating-point margins, bias_supply for the supply sweep) are in doc/design_review.rst.
 
 One OTA draws about 252 uA and the bias about 90 uA at tt, including the 10 uA sent to the tester (operating point of the schematic at tt).
 
-The noise bench measures Cs1 and Cp on a copy of the first integrator network in its integrating phase and refers the OTA's input noise by (1 + Cp/Cs1).
+The noise bench measures Cs1, Ci1, Cp and OTA1's gate capacitance Cg on a copy of the first integrator network, with both quads, in its integrating phase. It refers the OTA's input noise by (1 + Cp/Cs1). The chopped estimate, which the noise row judges, replaces the OTA's band noise by its density at 1.25 MHz over the band and adds the flip term, 2 Cg/Cs1 times a sample of the OTA's white noise and the switches' kT/Cg at every second cycle. The unchopped estimate is printed beside it (input_unchopped_uvrms).

@@ -7,16 +7,19 @@ Both integrators use the same OTA, a fully differential telescopic cascode with 
 ## Block diagram
 
 ```
- VINP/VINN --[integrator1 + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS
-                 ^  Cs1 shared with the DAC      ^  Cd2 DAC                            |
- VREFP/VREFN --[DAC switches, p2.D and p2.D']<-------------------------------------------+
+ VINP/VINN --[integrator1 + chopper + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS
+                 ^  Cs1 shared with the DAC                ^  Cd2 DAC                            |
+ VREFP/VREFN --[DAC switches, p2.D and p2.D']<-----------------------------------------------------+
  VCM, VCMI  -- OTA output CM and bottom-plate level (VCM), top-plate and summing-node level (VCMI)
  CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator, ctrl
  TRIM[3:0]  --[bias: Vth reference, res_high_po trim, start-up, Sooch mirrors]-- both OTAs, ITEST
- RST_N      --[ctrl]-- INTRST, which holds both integrators reset
+ RST_N      --[ctrl]-- INTRST, which holds both integrators reset and the chopper straight
+ CHOP       --[chopper: a flip on every second rising edge of p1]-- input and output quads of the first OTA
 ```
 
-The loop is two delaying integrators with g1 = Cs1/Ci1 = 0.25, g2 = Cs2/Ci2 = 0.5 and a second DAC coefficient Cd2/Ci2 = 0.25, which gives the noise transfer function (1 - z^-1)^2. Every capacitor is built from 0.25 pF cap_mim_m3_1 units.
+The loop is two delaying integrators with g1 = Cs1/Ci1 = 0.25, g2 = Cs2/Ci2 = 0.5 and a second DAC coefficient Cd2/Ci2 = 0.25, which gives the noise transfer function (1 - z^-1)^2. Every capacitor is built from 0.25 pF cap_mim_m3_1 units, with Cs1 = 2 pF and Ci1 = 8 pF.
+
+The first OTA is chopped. An input quad between the summing nodes and its inputs and an output quad between its outputs and x1 cross on every second rising edge of p1, inside phase 1, so its offset and flicker noise move to fs/4 (1.25 MHz). CHOP low or INTRST asserted holds both quads straight. Every row is judged with CHOP high.
 
 ## Pins
 
@@ -29,6 +32,7 @@ The loop is two delaying integrators with g1 = Cs1/Ci1 = 0.25, g2 = Cs2/Ci2 = 0.
 | VCMI | in | 1.0 V | top-plate and summing-node level, well of the top-plate switches |
 | CLK | in | CMOS | 5 MHz, high is phase 1 |
 | RST_N | in | CMOS | asynchronous reset, active low |
+| CHOP | in | CMOS, static | 1 chops the first OTA at fs/4 (product mode), 0 holds the choppers straight |
 | TRIM[3:0] | in | CMOS, static | bias trim code, mid code 8 |
 | ITEST | out | 0.6 to 1.2 V | 1:1 copy of the 10 uA reference current, sourced into the tester |
 | BS | out | CMOS | bitstream, 1 means +1, valid at the rising edge of CLK |

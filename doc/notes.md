@@ -125,3 +125,15 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Block benches timed out beside the transient.** The modulator bench runs the model's block benches while its transient runs, and gave each a limit of 600 s. With eleven whole-circuit runs at once on 8 cores, ota_gain ran past it and the bench failed. The block benches now have the same guard as the transient (3600 s), and signoff's own limit for the bench stays the real one.
 - **An integrator that left reset at 16 mV.** At slow_cold the model's x2 ran 7.5 mV a decision above the transistors' from the first decision on, and the x2 agreement read 144 mV. The DAC still dumps Cs1's charge on the summing nodes in every phase 2 of the reset, and the 4 um reset switches left 4.8 mV of it at the end of the phase, which the open-loop OTA turned into 15.7 mV of x1 at release. Cs2 then took that offset into x2 every cycle. With 12 um reset switches x1 leaves reset at 0.9 mV, and the agreement is 4.2 mV at slow_cold. Cp grows by about 4 fF a side.
 - **Kit cells missing in the OTA's own configuration.** ota_ac now loads the OTA with the first integrator's network, whose DAC and reset drive are kit standard cells. signoff/ota.toml lists the OTA alone, so its netlist holds no standard cells and the deck did not elaborate. The deck includes the kit's cell library by $PDK_ROOT, and the deck runner keeps such kit files as includes instead of inlining them.
+
+## Chopped first integrator
+
+- **A cell that borrowed its switches.** The first cut of cir/chopper.sp used pswitch and tgate from cir/switches.sp. signoff takes a listed cell's schematic alone, so every bench with the chopper stopped with "no .subckt pswitch". The quad devices are now written out in the cell.
+- **Delay cells faster than their name.** The break-before-make latch first had two dlygate4sd3_1 cells a side. Each is only about 0.3 ns at fast_hot and at slow_cold alike, which left well under the 1 ns gap, so there are five a side (gap 1.57 ns at fast_hot).
+- **A re-settling figure that every cycle failed.** The chopper bench first compared x1 at p1e's fall with x1 at the end of phase 1. It read 575 and 695 uV in the flip cycles at tt and 130 uV in a cycle without a flip, because the p1e and p1 edges themselves move x1 by about 0.5% of its value. The bench now reads how far x1 moves over the 40 ns before p1e falls.
+- **An OTA that crossed 0 dB on its own output.** With the output quad in ota_ac, the gain read at the OTA's own output crossed 0 dB at 632 MHz at slow_cold with 65 deg of margin, against 111 MHz at tt. Above about 100 MHz the quad's resistance parts the output from the network, and the output node alone carries little capacitance. The model scaled that figure to 559 MHz of crossover. ota_ac now reads the gain at x1, behind the quad (111 MHz at tt, 152 MHz at slow_cold).
+- **A second pole below zero.** The quad's resistance also adds a zero, and ota_ac's phase margin came out at 96 to 109 deg. The model placed its second pole at crossover times tan(PM), which is negative above 90 deg, so its settling grew instead of decaying. At tt the model's noise-free x2 ran to its clip, its quarter-scale mean read 0 and the x2 agreement 1659 mV against the transistors' correct 0.25. The model now takes a margin above 85 deg as 85 deg, a first-order loop.
+- **A planted fault that no longer failed.** Three of Cs1's units left out gave 68.2 dB unchopped at slow_cold. With 2 pF and the chopper, three of the eight units left out give 79.5 dB (model bench at slow_cold on a copy), a pass. The planted fault is now the Ci1 array left at the first release's sixteen units a side after Cs1 was doubled, which doubles g1 and gives 59.0 dB at slow_cold.
+- **A mismatch deck too slow to run.** The residual-offset deck first ran at reltol 1e-5 with chgtol 1e-16, and one of its two transients had not finished after 13 minutes. At reltol 1e-4 one transient took 12 minutes. It now runs at the whole-circuit decks' reltol of 3e-4, in 4.6 minutes for both transients.
+- **An integrator that left reset off zero again.** With Cs1 at 2 pF the DAC dumps twice the charge on the summing nodes in each phase 2 of the reset, and the 12 um reset switches left the model's x2 parting from the transistors' by 2.6 mV a decision at slow_cold (x2 agreement 53.6 mV against the 20 mV row). The reset switches went to 24 um and the output short to 8/16 um, and the agreement came back to 10.6 mV (modulator bench at slow_cold on a copy).
+- **Flips at the wrong edges.** The first chopper state was two kit flops clocked by p1's rising edge. In runs at the whole-circuit decks' 2 ns step the quads then flipped at irregular edges, with 1 to 6 cycles between flips in a seeded mismatch sample, and the chopped first integrator kept about a third of the OTA's offset (sigma 443 uV against 1187 uV straight over 30 samples). At a 0.1 ns step the same deck flipped at every second edge. ngspice shortens its step at a source's edge, and p1 has none, so the flops' small internal nodes were stepped over. Moving the toggling flop to p1's falling edge still left the other flop wrong at 17 and 27 of 39 edges in two samples. The divider now counts CLK, whose source edges the simulator resolves as it does for ctrl, and a latch that opens with p1 passes the state to the quads.
