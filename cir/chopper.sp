@@ -7,16 +7,19 @@
 * passes its state on, so the quads flip as p1 rises, at every second cycle
 * (fs/4). The divider's state has settled for some ns when p1 rises. Flops
 * clocked by p1 itself flipped at irregular edges in runs at a 2 ns step,
-* because no source edge there makes ngspice shorten its step. The flops and
-* the latch clear asynchronously while reset is asserted or CHOP is low, so a
-* deck with no clock also sees the quads straight. A change of CHOP while
-* running can therefore flip outside phase 1 and costs one sample.
+* because no source edge there makes ngspice shorten its step. The flops
+* clear asynchronously while reset is asserted or CHOP is low, and the same
+* signal gates the latch's output, so a deck with no clock also sees the quads
+* straight. A change of CHOP while running can therefore flip outside phase 1
+* and costs one sample. A latch with its own clear stalled the operating point
+* of the noise deck at slow_cold.
 xrun chop intrst_n vss vss vdd vdd run sky130_fd_sc_hd__and2_1
 xq0 clk q0n run vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
 xq0i q0 vss vss vdd vdd q0n sky130_fd_sc_hd__inv_1
 xnext state q0 vss vss vdd vdd next sky130_fd_sc_hd__xor2_1
 xstate clk next run vss vss vdd vdd state sky130_fd_sc_hd__dfrtp_1
-xch state p1 run vss vss vdd vdd ch sky130_fd_sc_hd__dlrtp_1
+xlatch state p1 vss vss vdd vdd held sky130_fd_sc_hd__dlxtp_1
+xch held run vss vss vdd vdd ch sky130_fd_sc_hd__and2_1
 xchi ch vss vss vdd vdd chn sky130_fd_sc_hd__inv_1
 
 * BREAK BEFORE MAKE

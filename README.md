@@ -15,17 +15,13 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
 
 ## Results
 
-Every row of the specification is judged by `signoff run` at the code that the production trim picks at each corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high), with the OTA and the bias generator extracted from their layouts and the other blocks as schematics with wiring estimates. The headline figures below are from the CI run of commit fca298d (`.ci/run` in a fresh clone, 8 cores). doc/datasheet.md holds the table of every row, which scripts/results_table.py writes from the last runs' values (`make results-table`).
+Every row of the specification is judged by `signoff run` at the code that the production trim picks at each corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high), with the OTA and the bias generator extracted from their layouts and the other blocks as schematics with wiring estimates. The headline figures below are from the CI run of commit @COMMIT@ (`.ci/run` in a fresh clone, 8 cores). doc/datasheet.md holds the table of every row, which scripts/results_table.py writes from the last runs' values (`make results-table`).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band | 72 dB min at slow_cold, 78 dB stretch | 74.1 dB | 74.8 dB | 73.2 dB | model with the corner's block parameters |
-| DC mean error, quarter scale, 200 bits | 0.02 max | 0 | 0 | 0 | whole circuit, OTA and bias extracted |
-| Model x2 against transistor x2, first 20 decisions | 20 mV max | 2.6 mV | 4.2 mV | 2.8 mV | model and whole circuit, OTA and bias extracted |
-| Input-referred noise, 10 Hz to 9.8 kHz | 30 uV max | 27.0 uV | 24.5 uV | 29.8 uV | .noise estimate with sampled thermal and kT/C terms, OTA and bias extracted, integrator schematic |
-| Supply power | 3 mW max | 1.149 mW | | | whole circuit, OTA and bias extracted |
+@README_TABLE@
 
-signoff/monsd2.toml, ota.toml and bias.toml end SIGNOFF PASS, with the four planted faults caught (doc/datasheet.md). That run took 22 min 24 s on 8 cores and 133 CPU minutes, so a 2-core machine needs about 66 minutes and more for the tails of the runs.
+@README_CI@
 
 ## Blocks
 
@@ -88,4 +84,4 @@ The project needs these tools, which the machine provides: ngspice, Yosys with r
 
 ## Open items
 
-signoff/pending lists every row and part not met. In short: the whole-circuit deck whose bits still move with the time step, the SNDR stretch goal of 78 dB (73.2 to 74.8 dB, model, CI run of fca298d), the first integrator's summing-node parasitic, 6% over the plan's budget, and the chopper and decimator that are later work. Every configuration ends SIGNOFF PASS.
+signoff/pending lists every row and part not met. In short: the whole-circuit deck whose bits still move with the time step, the first integrator's summing-node parasitic over the plan's 0.5 pF budget, the input quad's share of the first OTA's noise over the plan's 20%, and the decimator that is later work. Every configuration ends SIGNOFF PASS.

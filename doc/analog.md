@@ -91,11 +91,11 @@ Two switch quads sit around OTA1 in the cell chopper (cir/chopper.sp). CHI conne
 | xchisp, xchisn, xchicp, xchicn | pfet_01v8_lvt in a VCMI well | 10/0.35 | input quad, about 57 fF a side |
 | xchos*, xchoc* | nfet_01v8_lvt and pfet_01v8_lvt | 10/0.15 and 20/0.35 | output quad, transmission gates |
 | xq0, xstate | sky130_fd_sc_hd__dfrtp_1 | | divide-by-four state, clocked by CLK |
-| xch | sky130_fd_sc_hd__dlrtp_1 | | latch open while p1 is high, which passes the state to the quads |
+| xlatch, xch | sky130_fd_sc_hd__dlxtp_1, and2_1 | | latch open while p1 is high, which passes the state to the quads, and the gate that holds them straight in reset or with CHOP low |
 | xsa, xca with xsd1 to xsd5, xcd1 to xcd5 | nor2_1, dlygate4sd3_1 | | break-before-make latch, five delay cells a side |
 | xsb, xst, xcb, xct | inv_4 | | gate drivers |
 
-The state flips inside phase 1, where the first integrator holds: Cs1's top plate is on VCMI and the summing switch is open. Two flops on CLK's rising edge divide by four, and a latch that opens while p1 is high passes their state to the quads, so each flip starts as p1 rises, every second cycle. A flip taken from CLK itself would come before p2e has fallen, which puts Cs1's charge on the wrong side of the input quad. The flops and the latch clear while INTRST is asserted or CHOP is low, which holds the quads straight. The clear is asynchronous, so a deck without a clock also sees the quads straight, and a change of CHOP while running costs one sample. The first flip comes two cycles after INTRST is released.
+The state flips inside phase 1, where the first integrator holds: Cs1's top plate is on VCMI and the summing switch is open. Two flops on CLK's rising edge divide by four, and a latch that opens while p1 is high passes their state to the quads, so each flip starts as p1 rises, every second cycle. A flip taken from CLK itself would come before p2e has fallen, which puts Cs1's charge on the wrong side of the input quad. The flops clear, and the latch's output is gated off, while INTRST is asserted or CHOP is low, which holds the quads straight. The clear is asynchronous, so a deck without a clock also sees the quads straight, and a change of CHOP while running costs one sample. The first flip comes two cycles after INTRST is released.
 
 We chop at fs/4. The OTA's flicker corner is 0.7 to 0.9 MHz (noise bench), so its density at 1.25 MHz is still about 25% above white, against about 12% at 2.5 MHz. The flip term, however, grows with the number of flips, and at tt with the noise bench's figures the two together are about 3.2 uV at fs/4 against 4.2 uV at fs/2. fs/4 also halves the kicks that x1 takes.
 

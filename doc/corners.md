@@ -2,6 +2,8 @@
 
 The rows of signoff/monsd2.toml run at tt, slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 85 C, low), and the trim rows also at slow_res_low (ss, 1.8 V, 27 C, low) and fast_res_high (ff, 1.8 V, 27 C, high). Every bench with the bias runs it at the code that the production trim picks at its corner. This note records the runs outside CI that close the corners: the trimmed codes and operating-point margins, the input CM range, near full scale and overload, the simulation's accuracy, the crossings of the specification's ranges, and the mismatch runs. The OTA and the bias generator are extracted from their layouts unless a figure says schematic, and the integrators, comparator, clock generator, DAC and logic are schematics.
 
+The chopped first integrator (Cs1 at 2 pF, Ci1 at 8 pF, both quads around its OTA) came after most of these runs. A run named by a commit before it was made on the unchopped circuit and has not been repeated on the chopped one, except where its section says so.
+
 ## Trimmed codes
 
 The trim row picks these codes at 27 C (`signoff run signoff/monsd2.toml`, bench trim), and testbench/corners.py holds the same table. ota_op's margins are Vds - Vdsat of xm1 to xm22 in five cases: VCMI at 0.95, 1.00 and 1.05 V with the inputs on VCMI, and the summing nodes at 0.95 and 1.05 V with VCMI at 1.0 V (`make ota-op`, schematic, because extracted devices are renamed).
@@ -80,7 +82,7 @@ The noise is the row closest to its limit. At fast and hot it reaches 29.7 uV ag
 
 ## Mismatch
 
-The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-ota mismatch-tail mismatch-caps` run the samples seed 7 × 10000 + 1 to + 30 of each bench and write each sample to build/mismatch/BENCH.CORNER.csv. No sample failed. These runs, and the 20 whole-modulator samples below, were made on the first release, with the bias at code 8, the 10-unit replica and the 4 um reset switches of the first integrator, and have not been repeated since. The five seeded samples of the dc_mean_mismatch row run in CI on the present circuit.
+The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-ota mismatch-tail mismatch-caps` run the samples seed 7 × 10000 + 1 to + 30 of each bench and write each sample to build/mismatch/BENCH.CORNER.csv. No sample failed. These runs, and the 20 whole-modulator samples below, were made on the first release, with the bias at code 8, the 10-unit replica and the 4 um reset switches of the first integrator, and have not been repeated since, except for the capacitor run below. The five seeded samples of the dc_mean_mismatch row run in CI on the present circuit.
 
 | Run | Netlist | Samples | Mean | Sigma | Least | Largest |
 |---|---|---|---|---|---|---|
@@ -89,9 +91,18 @@ The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-
 | OTA input offset, tt | extracted OTA and bias | 30 | 0.094 mV | 0.97 mV | -1.80 mV | 2.11 mV |
 | OTA input offset, slow_cold | extracted OTA and bias | 30 | 0.094 mV | 0.97 mV | -1.79 mV | 2.09 mV |
 | OTA tail current after trim, tt | extracted OTA and bias | 30 | 203.6 uA | 6.0 uA | 185.3 uA | 212.7 uA |
-| Cs1/Ci1 over its design ratio, one side, tt | schematic unit capacitors | 30 | 1.0000 | 0.024% | 0.9994 | 1.0005 |
+| Cs1/Ci1 over its design ratio, one side, tt, 4 and 16 units (first release) | schematic unit capacitors | 30 | 1.0000 | 0.024% | 0.9994 | 1.0005 |
+| Cs1/Ci1 over its design ratio, one side, tt, 8 and 32 units | schematic unit capacitors | 30 | 1.0000 | 0.015% | 0.9997 | 1.0003 |
 | Cs2/Ci2 over its design ratio, one side, tt | schematic unit capacitors | 30 | 1.0000 | 0.030% | 0.9993 | 1.0005 |
 | Cd2/Ci2 over its design ratio, one side, tt | schematic unit capacitors | 30 | 1.0000 | 0.039% | 0.9992 | 1.0009 |
+
+`make mismatch-caps` was run again with the first integrator's 8 and 32 units on the tree of the chopper change, and the model now takes its g1 sigma from that run. `make mismatch-chopper` runs benches/chopper_offset.sp, the first integrator with both quads, its OTA, the clock generator, the DAC and the second integrator as x1's load, with the input and both references at 0.9 V. Its offset is x1's drift over 32 cycles (eight chopper periods) divided by 32 g1, once with CHOP high and once with CHOP low in the same sample:
+
+| Run | Netlist | Samples | Mean | Sigma | Least | Largest |
+|---|---|---|---|---|---|---|
+@CHOPPER_MISMATCH@
+
+We did not trace the chopped residual to its sources. The deck runs at the whole-circuit decks' reltol of 3e-4, at which x1 can wander by some tens of uV over a run, so figures of a few tens of uV are at the deck's floor. The nominal circuit reads @CHOPPER_NOMINAL@.
 
 The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The capacitor run (benches/cap_ratio.sp) measures the unit groups of one side of both integrators, so the differential ratio, the mean of two independent sides, has sigmas smaller by the square root of two. The model takes its capacitor ratios at 3 sigma of these. The tail run (testbench/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
 

@@ -88,7 +88,25 @@ The table is written by scripts/results_table.py (`make results-table`) from the
 
 signoff/ota.toml and bias.toml also require zero DRC errors and an LVS match of the drawn cells, which both have in that run. The OTA takes 5641.5 um2 and the bias generator 4224.7 um2 (doc/layout.md).
 
-At slow_cold the SNDR is set by noise. Of the 24.5 uV in band at the input, 6.7 uV is kT/C of Cs1, and the OTA gives 23.5 uV after referral by 1 + Cp/Cs1 = 1.47 (model bench at slow_cold in the `signoff run` of commit 44cf86c). At fast_hot the OTA gives 28.2 uV with a referral of 1.62, and the noise row keeps 0.24 uV of margin there. The model takes the comparator offset (13.9 mV) and the capacitor ratios at 3 sigma of the mismatch runs. The sampled thermal term of the noise row is a bound, because the first OTA's noise integrated across Cs1 is lower (`make noise-sampled`, design review R3-4).
+## Noise and chopping
+
+With CHOP high the first OTA's offset and flicker noise sit at 1.25 MHz, and the in-band noise is set by kT/C and by the OTA's white noise that the first integrator samples. The noise row is judged chopped. The noise bench's terms, input-referred over 10 Hz to 9.8 kHz, and the model's SNDR at the same corner are:
+
+| Term (noise bench figure) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+@NOISE_TABLE@
+
+The model takes the comparator offset (13.9 mV), the first OTA's offset (2.9 mV, chopped) and the capacitor ratios at 3 sigma of the mismatch runs. The sampled thermal term is a first-order bound (`make noise-sampled`, design review R3-4).
+
+## Chopper
+
+The chopper bench runs the first integrator with its OTA, both quads, the clock generator, ctrl and the second integrator as x1's load for nine cycles, with two flips. Its rows are judged at three corners:
+
+| Figure | Row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+@CHOPPER_TABLE@
+
+Over 30 seeded mismatch samples at tt the chopped first integrator's residual offset has a sigma of @RESIDUAL_SIGMA@ uV, against @UNCHOPPED_SIGMA@ uV with CHOP low (`make mismatch-chopper`, doc/corners.md).
 
 The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot (`make modulator-runs` on commit 44cf86c, OTA and bias extracted). The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in 31 cycles at slow_cold (doc/corners.md).
 
@@ -132,18 +150,21 @@ ITEST is a 1:1 copy of the reference current, read by the tester into a pin held
 
 Each fault is a patch that signoff applies to a copy of the project, and each must make its row fail.
 
-| Fault | Slip | Row that catches it | Result in the CI run of fca298d |
+| Fault | Slip | Row that catches it | Result in the CI run of @COMMIT@ |
 |---|---|---|---|
-| tests/faults/bias_startup_dead.patch | start-up device's drain on the wrong mirror node, schematic and layout | bias_startup | caught, ITEST near zero at every corner |
-| tests/faults/ota_layout_drain_short.patch | the input pair's two drains shorted in the layout script | LVS in signoff/ota.toml | caught |
-| tests/faults/integrator_cs1_units.patch | three of the four Cs1 units a side left commented out | sndr | caught, 68.2 dB at slow_cold |
-| tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | caught, 438 failures |
+| tests/faults/bias_startup_dead.patch | start-up device's drain on the wrong mirror node, schematic and layout | bias_startup | @F_BIAS@ |
+| tests/faults/ota_layout_drain_short.patch | the input pair's two drains shorted in the layout script | LVS in signoff/ota.toml | @F_OTA@ |
+| tests/faults/integrator_ci1_units.patch | Ci1 left at the first release's sixteen units a side after Cs1 went to eight, so g1 doubles | sndr | @F_CI1@ |
+| tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | @F_CTRL@ |
+| tests/faults/chopper_output_quad_phase.patch | the output quad's gates taken from the other side's lines | chopper_resettle | @F_CHOP@ |
+
+The first release's fault, three of Cs1's units left out, is no longer caught. On the chopped design with eight units a side it gives 79.5 dB at slow_cold (model bench on a copy), so it was replaced by the Ci1 slip (design review SR3).
 
 ## Not met
 
 signoff/pending lists what is open, and CI prints it.
 
-- The whole-circuit deck's bits still change when its maximum step is cut by four. Against a run at chgtol 1e-16 its bits part after 104 decisions at tt and 16 at fast_hot, with x2 within 3.1 mV before that and the same mean (`make compare-runs` on commit 44cf86c, OTA and bias extracted, doc/corners.md).
-- The SNDR stretch goal of 78 dB is not met at any corner (73.2 to 74.8 dB, model, CI run of fca298d). It would need about 17.8 uV at the input, which an unchopped nfet input pair of this size does not give.
-- The summing-node parasitic is 531 fF at tt with the extracted OTA (noise bench, `signoff run` of commit 44cf86c), against a 0.5 pF budget.
-- The chopped first integrator and the sinc3 decimator, later work of the specification, are not built.
+- The whole-circuit deck's bits still change when its maximum step is cut by four. On the unchopped circuit, against a run at chgtol 1e-16, its bits parted after 104 decisions at tt and 16 at fast_hot, with x2 within 3.1 mV before that and the same mean (`make compare-runs` on commit 44cf86c, doc/corners.md). This was not repeated on the chopped circuit.
+- The summing-node parasitic is about 625 fF at tt, against the plan's 0.5 pF budget, which assumed a 1 pF Cs1.
+- The input quad's noise is 29% of the first OTA's white noise power at fast_hot, against the plan's 20%.
+- The sinc3 decimator, later work of the specification, is not built.

@@ -137,3 +137,4 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **A mismatch deck too slow to run.** The residual-offset deck first ran at reltol 1e-5 with chgtol 1e-16, and one of its two transients had not finished after 13 minutes. At reltol 1e-4 one transient took 12 minutes. It now runs at the whole-circuit decks' reltol of 3e-4, in 4.6 minutes for both transients.
 - **An integrator that left reset off zero again.** With Cs1 at 2 pF the DAC dumps twice the charge on the summing nodes in each phase 2 of the reset, and the 12 um reset switches left the model's x2 parting from the transistors' by 2.6 mV a decision at slow_cold (x2 agreement 53.6 mV against the 20 mV row). The reset switches went to 24 um and the output short to 8/16 um, and the agreement came back to 10.6 mV (modulator bench at slow_cold on a copy).
 - **Flips at the wrong edges.** The first chopper state was two kit flops clocked by p1's rising edge. In runs at the whole-circuit decks' 2 ns step the quads then flipped at irregular edges, with 1 to 6 cycles between flips in a seeded mismatch sample, and the chopped first integrator kept about a third of the OTA's offset (sigma 443 uV against 1187 uV straight over 30 samples). At a 0.1 ns step the same deck flipped at every second edge. ngspice shortens its step at a source's edge, and p1 has none, so the flops' small internal nodes were stepped over. Moving the toggling flop to p1's falling edge still left the other flop wrong at 17 and 27 of 39 edges in two samples. The divider now counts CLK, whose source edges the simulator resolves as it does for ctrl, and a latch that opens with p1 passes the state to the quads.
+- **An operating point that a latch stalled.** The first latch after the divider was a dlrtp_1 with its own clear. In the first CI run of the change the noise bench at slow_cold found no operating point in its fourth analysis: gmin and source stepping failed, the transient operating point stopped on a time step too small, and the deck ended after 25 minutes. The same deck with the earlier flops converged in two minutes. The latch is now a dlxtp_1 whose output an and2_1 gates with the clear, and the deck converges in two minutes again.
