@@ -78,9 +78,9 @@ The first integrator's OTA is chopped, and its capacitors were doubled in the sa
 - The OTA's noise is referred by 1 + Cp/Cs1, which falls from 1.53 to about 1.31 although Cp grew to about 620 fF with the input quad.
 - The charge that a flip moves is weighed by 2 Cg/Cs1, so that term halves too.
 
-The OTA's load in the integrating phase grows from about 1.15 to 2.2 pF a side, and its unity-gain frequency at x1 falls to @UGF_RANGE@ MHz, still more than twice the 40 MHz row. The switches that carry Cs1's charge were doubled with it: the input transmission gates to 4/8 um, the DAC gates to 8/16 um and the top-plate switches to 36 um. The summing switch stays at 32 um and the reset switches at 12 um, because every micron there is Cp. The wiring estimates of the integrator grew with its arrays.
+The OTA's load in the integrating phase grows from about 1.15 to 2.2 pF a side, and its unity-gain frequency at x1 falls to 92 to 150 MHz, still more than twice the 40 MHz row. The switches that carry Cs1's charge were doubled with it: the input transmission gates to 4/8 um, the DAC gates to 8/16 um and the top-plate switches to 36 um. The summing switch stays at 32 um and the reset switches at 12 um, because every micron there is Cp. The wiring estimates of the integrator grew with its arrays.
 
-We kept the input pair. With 2 pF and chopping at fs/4 the chopped noise is @NOISE_RANGE@ uV against the 17.8 uV that 78 dB needs, so a smaller pair is not needed for the rows. It would need a new common-centroid layout of the OTA and would raise the offset that the chopper has to move.
+We kept the input pair. With 2 pF and chopping at fs/4 the chopped noise is 10.1 to 13.2 uV against the 17.8 uV that 78 dB needs, so a smaller pair is not needed for the rows. It would need a new common-centroid layout of the OTA and would raise the offset that the chopper has to move.
 
 ## Chopper
 
@@ -101,11 +101,15 @@ We chop at fs/4. The OTA's flicker corner is 0.7 to 0.9 MHz (noise bench), so it
 
 The input quad was sized by trading its noise against Cp. At 10 um a switch is 0.93 kOhm at tt, 1.1 kOhm at slow_cold and 0.86 kOhm at fast_hot (DC sweep of one switch on the kit's corner models), and the quad adds 57 fF a side, the most that the plan's 60 fF budget allows. The two switches in the path then make 5.3 to 5.8 nV/rtHz, 29% of OTA1's white noise power at fast_hot and more at slow_cold, against the plan's 20%. Holding 20% at fast_hot would take about 15 um and 85 fF a side. The noise bench puts the quad's noise in OTA1's white density, and the total stays far under the row, so we kept 10 um and list the share in signoff/pending. The output quad is at most 0.83 kOhm from 0.55 to 1.3 V at slow_cold.
 
-A flip kicks x1 by up to @KICK_MAX@ mV, more than the plan's 65 mV, because x1 is undriven during the break-before-make gap while Cs2 connects to it. OTA1 settles it again long before p1e falls. The chopper bench measures the timing and the re-settling at every corner:
+A flip kicks x1 by up to 79 mV, more than the plan's 65 mV, because x1 is undriven during the break-before-make gap while Cs2 connects to it. OTA1 settles it again long before p1e falls. The chopper bench measures the timing and the re-settling at every corner:
 
 | Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-@CHOPPER_TABLE@
+| After p2e's fall to the first gate edge of a flip (after_p2e_ns) | 1 ns min | 6.20 ns | 7.64 ns | 5.23 ns |
+| Last gate edge to p1e's fall (before_p1e_ns) | 40 ns min | 91.3 ns | 90.1 ns | 92.7 ns |
+| Break-before-make gap (gap_ns) | 1 ns min | 2.05 ns | 1.70 ns | 1.56 ns |
+| x1 movement over the 40 ns before p1e falls (resettle_uv) | 100 uV max | 0.84 uV | 14.51 uV | 0.01 uV |
+| Largest x1 excursion after a flip (kick_mv) | reported | 79.4 mV | 69.3 mV | 45.4 mV |
 
 resettle_uv is how far x1 moves over the 40 ns that end 1 ns before p1e falls, in the flip cycles. We do not compare x1 at p1e's fall with x1 at the end of phase 1, because the p1e and p1 edges themselves move x1 by about 0.5% of its value in every cycle, with or without a flip. For a settling tail with a time constant under 58 ns the movement over the window is at least what is left at p1e's fall.
 

@@ -94,7 +94,14 @@ With CHOP high the first OTA's offset and flicker noise sit at 1.25 MHz, and the
 
 | Term (noise bench figure) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-@NOISE_TABLE@
+| kT/C of Cs1 (ktc_uvrms), uV | 5.71 | 4.72 | 6.66 |
+| First OTA and input quad white noise sampled at the end of phase 2, times 1 + Cp/Cs1 (sampled_thermal_uvrms), uV | 9.20 | 8.56 | 10.60 |
+| First OTA's density at 1.25 MHz over the band, times 1 + Cp/Cs1 (chopped_ota_uvrms), uV | 1.73 | 1.52 | 1.96 |
+| Flip term, 2 Cg/Cs1 times the OTA's white noise and kT/Cg, every second cycle (flip_uvrms), uV | 2.78 | 2.24 | 3.53 |
+| Total, chopped: the noise row (input_uvrms), uV | 11.31 | 10.14 | 13.16 |
+| Total with CHOP low (input_unchopped_uvrms), uV | 21.74 | 20.30 | 23.33 |
+| Cp and Cg a side (cp_ff, cg_ff), fF | 625, 318 | 627, 323 | 629, 323 |
+| Model SNDR, -6 dBFS 1 kHz, chopped and with CHOP low (sndr_db, sndr_unchopped_db), dB | 82.02, 74.59 | 82.79, 75.17 | 80.52, 74.12 |
 
 The model takes the comparator offset (13.9 mV), the first OTA's offset (2.9 mV, chopped) and the capacitor ratios at 3 sigma of the mismatch runs. The sampled thermal term is a first-order bound (`make noise-sampled`, design review R3-4).
 
@@ -104,7 +111,11 @@ The chopper bench runs the first integrator with its OTA, both quads, the clock 
 
 | Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-@CHOPPER_TABLE@
+| After p2e's fall to the first gate edge of a flip (after_p2e_ns) | 1 ns min | 6.20 ns | 7.64 ns | 5.23 ns |
+| Last gate edge to p1e's fall (before_p1e_ns) | 40 ns min | 91.3 ns | 90.1 ns | 92.7 ns |
+| Break-before-make gap (gap_ns) | 1 ns min | 2.05 ns | 1.70 ns | 1.56 ns |
+| x1 movement over the 40 ns before p1e falls (resettle_uv) | 100 uV max | 0.84 uV | 14.51 uV | 0.01 uV |
+| Largest x1 excursion after a flip (kick_mv) | reported | 79.4 mV | 69.3 mV | 45.4 mV |
 
 Over 30 seeded mismatch samples at tt the chopped first integrator's residual offset has a sigma of @RESIDUAL_SIGMA@ uV, against @UNCHOPPED_SIGMA@ uV with CHOP low (`make mismatch-chopper`, doc/corners.md).
 
