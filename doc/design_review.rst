@@ -240,9 +240,10 @@ history of the attempts behind a fix is in doc/notes.md.
        OTA1, so both switches are in the white density and in the sampled
        term. Cs1 and Ci1 went to 2 pF and 8 pF, and the input quad was sized
        against its Cp (10 um, about 57 fF a side). The input pair was kept.
-     - Row noise, now judged chopped: @SR1_NOISE@. The quad's share of
+     - Row noise, now judged chopped: met, 11.31 / 10.14 / 13.16 uV at tt, slow_cold and fast_hot (13.2 uV at fast_hot against 29.8 uV unchopped in the first release). The quad's share of
        OTA1's white noise power is 29% at fast_hot against the plan's 20%
-       (signoff/pending, chi_noise_share). Row sndr_stretch: @SR1_STRETCH@.
+       (signoff/pending, chi_noise_share). Row sndr_stretch:
+       met, 82.02 / 82.79 / 80.52 dB. CI run of commit fa0a8e6.
    * - SR2
      - Each flip moves OTA1's gate charge between the isolated summing
        nodes, a fresh sample of its noise and of the switches' kT/C with
@@ -252,8 +253,8 @@ history of the attempts behind a fix is in doc/notes.md.
        line. The model adds a sample of OTA1's white noise and of kT/Cg,
        weighted 2 Cg/Cs1, at every flip. Chopping runs at fs/4, and 2 pF
        halves the weight.
-     - noise flip_uvrms: @SR2_FLIP@. Model sndr_db and sndr_unchopped_db:
-       @SR2_MODEL@. tests/test_model.py checks the flip term's in-band
+     - noise flip_uvrms: 2.78 / 2.24 / 3.53 uV at tt, slow_cold and fast_hot. Model sndr_db and sndr_unchopped_db:
+       82.02 / 82.79 / 80.52 dB chopped and 74.59 / 75.17 / 74.12 dB with CHOP low. tests/test_model.py checks the flip term's in-band
        power against its analytic value.
    * - SR3
      - The planted fault of three missing Cs1 units gave 68.3 dB unchopped
@@ -264,4 +265,4 @@ history of the attempts behind a fix is in doc/notes.md.
        copy), a pass, so the fault is now Ci1 left at the first release's
        sixteen units a side after Cs1 was doubled. A chopper fault drives
        the output quad from the other phase's lines.
-     - signoff faults: @SR3_FAULTS@.
+     - signoff faults: all five caught in the CI run of commit fa0a8e6: the Ci1 slip by sndr (59.69 dB), the chopper fault by chopper_resettle (14.8 to 67.4 mV), the start-up fault by bias_startup, the ctrl fault by logic_selfcheck (438) and the OTA layout fault by LVS.

@@ -15,13 +15,18 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
 
 ## Results
 
-Every row of the specification is judged by `signoff run` at the code that the production trim picks at each corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high), with the OTA and the bias generator extracted from their layouts and the other blocks as schematics with wiring estimates. The headline figures below are from the CI run of commit @COMMIT@ (`.ci/run` in a fresh clone, 8 cores). doc/datasheet.md holds the table of every row, which scripts/results_table.py writes from the last runs' values (`make results-table`).
+Every row of the specification is judged by `signoff run` at the code that the production trim picks at each corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high), with the OTA and the bias generator extracted from their layouts and the other blocks as schematics with wiring estimates. The headline figures below are from the CI run of commit fa0a8e6 (`.ci/run` in a fresh clone, 8 cores). doc/datasheet.md holds the table of every row, which scripts/results_table.py writes from the last runs' values (`make results-table`).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-@README_TABLE@
+| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band, chopped | 72 dB min at slow_cold, 78 dB stretch | 82.0 dB | 82.8 dB | 80.5 dB | model with the corner's block parameters |
+| The same with CHOP low | | 74.6 dB | 75.2 dB | 74.1 dB | model |
+| DC mean error, quarter scale, 200 bits | 0.02 max | 0 | 0 | 0 | whole circuit, OTA and bias extracted |
+| Model x2 against transistor x2, first 20 decisions | 20 mV max | 22.0 mV | 10.2 mV | 32.7 mV | model and whole circuit, OTA and bias extracted; missed at tt and fast_hot, open in signoff/pending |
+| Input-referred noise, 10 Hz to 9.8 kHz, chopped | 30 uV max | 11.3 uV | 10.1 uV | 13.2 uV | .noise estimate with sampled thermal, flip and kT/C terms, OTA and bias extracted, other blocks schematic |
+| Supply power | 3 mW max | 1.147 mW | | | whole circuit, OTA and bias extracted |
 
-@README_CI@
+signoff/ota.toml, with its layout fault caught, and bias.toml end SIGNOFF PASS in that run. signoff/monsd2.toml failed there only on the x2_agreement row at tt and fast_hot, which signoff/pending now lists, so that configuration is open and not signed off. Its four planted faults are caught (doc/datasheet.md). That run took 40 min 29 s on 8 cores and 256 CPU minutes, about twice the first release's, so a 2-core machine would need over two hours (doc/notes.md).
 
 ## Blocks
 
@@ -84,4 +89,4 @@ The project needs these tools, which the machine provides: ngspice, Yosys with r
 
 ## Open items
 
-signoff/pending lists every row and part not met. In short: the whole-circuit deck whose bits still move with the time step, the first integrator's summing-node parasitic over the plan's 0.5 pF budget, the input quad's share of the first OTA's noise over the plan's 20%, and the decimator that is later work. Every configuration ends SIGNOFF PASS.
+signoff/pending lists every row and part not met. In short: the model's x2 against the transistors' with the chopper running (22.0 and 32.7 mV against 20 mV at tt and fast_hot), the whole-circuit deck whose bits still move with the time step, the first integrator's summing-node parasitic over the plan's 0.5 pF budget, the input quad's share of the first OTA's noise over the plan's 20%, and the decimator that is later work. signoff/ota.toml and bias.toml end SIGNOFF PASS, and signoff/monsd2.toml ends SIGNOFF OPEN on the x2_agreement row.

@@ -78,7 +78,7 @@ The first integrator's OTA is chopped, and its capacitors were doubled in the sa
 - The OTA's noise is referred by 1 + Cp/Cs1, which falls from 1.53 to about 1.31 although Cp grew to about 620 fF with the input quad.
 - The charge that a flip moves is weighed by 2 Cg/Cs1, so that term halves too.
 
-The OTA's load in the integrating phase grows from about 1.15 to 2.2 pF a side, and its unity-gain frequency at x1 falls to 92 to 150 MHz, still more than twice the 40 MHz row. The switches that carry Cs1's charge were doubled with it: the input transmission gates to 4/8 um, the DAC gates to 8/16 um and the top-plate switches to 36 um. The summing switch stays at 32 um and the reset switches at 12 um, because every micron there is Cp. The wiring estimates of the integrator grew with its arrays.
+The OTA's load in the integrating phase grows from about 1.15 to 2.2 pF a side, and its unity-gain frequency at x1 falls to 92 to 150 MHz (CI run of commit fa0a8e6), still more than twice the 40 MHz row. The switches that carry Cs1's charge were doubled with it: the input transmission gates to 4/8 um, the DAC gates to 8/16 um and the top-plate switches to 36 um. The summing switch stays at 32 um, because every micron there is Cp. The reset switches went from 12 to 24 um and the output short to 8/16 um, because the DAC dumps twice the charge on the summing nodes in each phase 2 of the reset (doc/notes.md). The wiring estimates of the integrator grew with its arrays.
 
 We kept the input pair. With 2 pF and chopping at fs/4 the chopped noise is 10.1 to 13.2 uV against the 17.8 uV that 78 dB needs, so a smaller pair is not needed for the rows. It would need a new common-centroid layout of the OTA and would raise the offset that the chopper has to move.
 
@@ -97,11 +97,11 @@ Two switch quads sit around OTA1 in the cell chopper (cir/chopper.sp). CHI conne
 
 The state flips inside phase 1, where the first integrator holds: Cs1's top plate is on VCMI and the summing switch is open. Two flops on CLK's rising edge divide by four, and a latch that opens while p1 is high passes their state to the quads, so each flip starts as p1 rises, every second cycle. A flip taken from CLK itself would come before p2e has fallen, which puts Cs1's charge on the wrong side of the input quad. The flops clear, and the latch's output is gated off, while INTRST is asserted or CHOP is low, which holds the quads straight. The clear is asynchronous, so a deck without a clock also sees the quads straight, and a change of CHOP while running costs one sample. The first flip comes two cycles after INTRST is released.
 
-We chop at fs/4. The OTA's flicker corner is 0.7 to 0.9 MHz (noise bench), so its density at 1.25 MHz is still about 25% above white, against about 12% at 2.5 MHz. The flip term, however, grows with the number of flips, and at tt with the noise bench's figures the two together are about 3.2 uV at fs/4 against 4.2 uV at fs/2. fs/4 also halves the kicks that x1 takes.
+We chop at fs/4. The OTA's flicker corner is 0.5 to 0.9 MHz (noise bench), so at tt its density at 1.25 MHz is still about 25% above white, against about 12% at 2.5 MHz. The flip term, however, grows with the number of flips, and at tt with the noise bench's figures the two together are about 3.2 uV at fs/4 against 4.2 uV at fs/2. fs/4 also halves the kicks that x1 takes.
 
 The input quad was sized by trading its noise against Cp. At 10 um a switch is 0.93 kOhm at tt, 1.1 kOhm at slow_cold and 0.86 kOhm at fast_hot (DC sweep of one switch on the kit's corner models), and the quad adds 57 fF a side, the most that the plan's 60 fF budget allows. The two switches in the path then make 5.3 to 5.8 nV/rtHz, 29% of OTA1's white noise power at fast_hot and more at slow_cold, against the plan's 20%. Holding 20% at fast_hot would take about 15 um and 85 fF a side. The noise bench puts the quad's noise in OTA1's white density, and the total stays far under the row, so we kept 10 um and list the share in signoff/pending. The output quad is at most 0.83 kOhm from 0.55 to 1.3 V at slow_cold.
 
-A flip kicks x1 by up to 79 mV, more than the plan's 65 mV, because x1 is undriven during the break-before-make gap while Cs2 connects to it. OTA1 settles it again long before p1e falls. The chopper bench measures the timing and the re-settling at every corner:
+A flip kicks x1 by up to 79 mV, more than the plan's 65 mV, because x1 is undriven during the break-before-make gap while Cs2 connects to it. OTA1 settles it again long before p1e falls. In the whole circuit, however, x1 comes back from some flips about 2 mV away from where Ci1's charge held it, which the model does not hold, and the x2_agreement row is open (doc/notes.md). The chopper bench measures the timing and the re-settling at every corner (CI run of commit fa0a8e6):
 
 | Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

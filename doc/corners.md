@@ -49,7 +49,16 @@ The decision index counts from the edge that releases INTRST. x1 walks away from
 
 ## Crossings
 
-`make crossings` runs eleven block benches at four crossings, one `signoff sim` each, and writes build/crossings/summary.txt. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), and it keeps fast_hot's trimmed code 4. The figures below are from the run on commit 44cf86c, whose circuits the later commits leave unchanged.
+`make crossings` runs twelve block benches at four crossings, one `signoff sim` each, and writes build/crossings/summary.txt. The chopper bench joined the list with the chopped first integrator. It ran at the four crossings on the tree of commit 6e976b5 (`make build/crossings/chopper.CROSSING.log`), and every row is met:
+
+| Crossing | after_p2e_ns | before_p1e_ns | gap_ns | resettle_uv | kick_mv |
+|---|---|---|---|---|---|
+| slow_cold | 7.64 | 90.1 | 1.70 | 14.5 | 69.4 |
+| fast_hot_1v7 | 6.48 | 91.0 | 1.93 | 0.06 | 54.5 |
+| slow_res_low | 7.17 | 90.7 | 1.62 | 0.08 | 62.7 |
+| fast_res_high | 5.46 | 92.4 | 1.68 | 0.35 | 77.5 |
+
+ota_ac, loops, noise and noise_sampled, which the chopper changed, have not been run at the crossings since, so the table below is the first release's. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), and it keeps fast_hot's trimmed code 4. The figures below are from the run on commit 44cf86c, whose circuits the later commits leave unchanged.
 
 | Bench and figure | Limit | slow_cold | fast_hot_1v7 | slow_res_low | fast_res_high |
 |---|---|---|---|---|---|

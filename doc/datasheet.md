@@ -53,27 +53,27 @@ The figures are judged at three corners: tt (typical, 1.8 V, 27 C), slow_cold (s
 
 Every row is judged by `signoff run` with the bias at the code that the production trim picks at the corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high). The OTA and the bias generator are extracted from their layouts in every bench, and the integrators, comparator, clock generator, DAC and logic are schematics with wiring estimates. The model rows use the model with the block parameters that the same corner's benches measured (doc/model.md). A range in a cell covers the supply and temperature ends of a row that runs at both, or the mismatch samples.
 
-The table is written by scripts/results_table.py (`make results-table`) from the CI run of commit fca298d (`.ci/run` in a fresh clone), in which signoff/monsd2.toml, ota.toml and bias.toml end SIGNOFF PASS.
+The table is written by scripts/results_table.py (`make results-table`) from the CI run of commit fa0a8e6 (`.ci/run` in a fresh clone). In that run signoff/ota.toml and bias.toml end SIGNOFF PASS, and signoff/monsd2.toml misses only x2_agreement at tt and fast_hot, which signoff/pending lists (doc/notes.md).
 
 <!-- results table: scripts/results_table.py writes the lines below -->
 | Row | Limit | tt | slow_cold | fast_hot | slow_res_low | fast_res_high | Source | Configuration |
 |---|---|---|---|---|---|---|---|---|
 | OTA differential DC gain, least over 0.8 V p-p differential output (extracted) (ota_gain) | 50 dB min | 67.31 | 71.3 | 65.59 |  |  | OTA and bias extracted | monsd2.toml |
-| OTA unity-gain frequency, loaded as in the first integrator (extracted) (ota_ugf) | 40 MHz min | 213.5 | 290.7 | 165.6 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| OTA unity-gain frequency, loaded as in the first integrator (extracted) (ota_ugf) | 40 MHz min | 110.6 | 150.2 | 92.05 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | Bias current error from its design value after trim, 27 C (schematic) (bias_trim) | -6 to 6 % | 0.427 | -1.768 | -1.702 | 1.111 | 1.416 | OTA and bias extracted | monsd2.toml |
 | Bias current error from its design value at the mid code, 27 C (reported) (bias_untrimmed) | reported, stretch | 0.4267 | -9.995 | 15.06 | 23.04 | -15.64 | OTA and bias extracted | monsd2.toml |
 | Reference current after a supply ramp from zero, as a share of its design value (bias_startup) | 0.5 to 1.5 | 0.8833 to 1.134 | 0.8701 to 1.116 | 0.866 to 1.111 |  |  | OTA and bias extracted | monsd2.toml |
-| Input-referred noise, 10 Hz to 9.8 kHz, estimated from .noise plus sampled kT/C noise (schematic) (noise) | 30 uV max | 26.98 | 24.47 | 29.76 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| First integrator differential loop phase margin, Middlebrook, integrating phase (int1_dm_stability) | 45 deg min | 92.82 | 89.73 | 86.89 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| First integrator common-mode loop phase margin, Middlebrook, integrating phase (int1_cm_stability) | 45 deg min | 94.67 | 99.52 | 89.94 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Input-referred noise, 10 Hz to 9.8 kHz, estimated from .noise plus sampled kT/C noise (schematic) (noise) | 30 uV max | 11.31 | 10.14 | 13.16 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| First integrator differential loop phase margin, Middlebrook, integrating phase (int1_dm_stability) | 45 deg min | 91.88 | 89.26 | 86.7 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| First integrator common-mode loop phase margin, Middlebrook, integrating phase (int1_cm_stability) | 45 deg min | 96.17 | 102.2 | 92.8 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | Second integrator differential loop phase margin, Middlebrook, integrating phase (int2_dm_stability) | 45 deg min | 90.63 | 78.65 | 85.64 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Second integrator common-mode loop phase margin, Middlebrook, integrating phase (int2_cm_stability) | 45 deg min | 85.68 | 93.23 | 79.8 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Second integrator common-mode loop phase margin, Middlebrook, integrating phase (int2_cm_stability) | 45 deg min | 85.8 | 93.26 | 79.91 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | Quarter-scale DC input, \|mean of 200 bits after reset and 20 cycles - 0.25\|, transistors, typical alone (dc_mean_typical) | 0.02 max | 0 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | Quarter-scale DC input, \|mean of 200 bits after reset and 20 cycles - 0.25\|, transistors, offset untrimmed (dc_mean) | 0.02 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| The quarter-scale DC mean with device mismatch, fixed seeds, offset untrimmed (dc_mean_mismatch) | 0.02 max | 0 to 0.01 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Supply power of the whole circuit on transistors (power) | 3 mW max | 1.149 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band (model with this corner's block parameters) (sndr) | 72 dB min |  | 74.84 |  |  |  | model, block parameters from the corner's benches | monsd2.toml |
-| SNDR stretch goal (model) (sndr_stretch) | 78 dB min, stretch | 74.06 | 74.84 | 73.23 |  |  | model, block parameters from the corner's benches | monsd2.toml |
+| The quarter-scale DC mean with device mismatch, fixed seeds, offset untrimmed (dc_mean_mismatch) | 0.02 max | 0 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Supply power of the whole circuit on transistors (power) | 3 mW max | 1.147 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band (model with this corner's block parameters) (sndr) | 72 dB min |  | 82.79 |  |  |  | model, block parameters from the corner's benches | monsd2.toml |
+| SNDR stretch goal (model) (sndr_stretch) | 78 dB min, stretch | 82.02 | 82.79 | 80.52 |  |  | model, block parameters from the corner's benches | monsd2.toml |
 | \|model mean - transistor mean\| for the quarter-scale DC input (model_agreement) | 0.02 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | Mismatches of the control logic against its reference model in the self-checking testbench (logic_selfcheck) | 0 max | 0 |  |  |  |  | RTL in Icarus | monsd2.toml |
 | Outputs unknown after reset in Icarus (logic_reset) | 0 max | 0 |  |  |  |  | RTL in Icarus | monsd2.toml |
@@ -81,8 +81,13 @@ The table is written by scripts/results_table.py (`make results-table`) from the
 | Worst setup slack at the slow and fast corners with a 5% derate (logic_setup) | 0 ns min | 0.1842 |  |  |  |  | routed netlist in OpenROAD | monsd2.toml |
 | Worst hold slack at the slow and fast corners with a 5% derate (logic_hold) | 0 ns min | 0.1585 |  |  |  |  | routed netlist in OpenROAD | monsd2.toml |
 | Comparator decisions against the sign of x2 read 2 ns before the clock edge, \|x2\| over 1 mV, whole circuit (wrong_decisions) | 0 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Largest \|model x2 - transistor x2\| at the first 20 decisions after reset, the model replaying the transistors' decisions (x2_agreement) | 20 mV max | 2.58 | 4.21 | 2.81 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Unity-gain frequency of the drawn OTA, loaded as in the first integrator (extracted) (ota_ugf_drawn) | 40 MHz min | 211.9 | 289.7 | 165.4 |  |  | extracted | ota.toml |
+| Largest \|model x2 - transistor x2\| at the first 20 decisions after reset, the model replaying the transistors' decisions (x2_agreement) | 20 mV max | 22.04 | 10.23 | 32.69 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| From p2e's fall to the first chopper switch gate leaving its rail at a flip (chopper_after_p2e) | 1 ns min | 6.203 | 7.642 | 5.232 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| From the last chopper switch gate at 90% of its swing to p1e's fall in the same phase 1 (chopper_before_p1e) | 40 ns min | 91.31 | 90.1 | 92.74 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Break-before-make gap between the straight and crossed switch gates, least over flips and both edges (chopper_gap) | 1 ns min | 2.051 | 1.699 | 1.562 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Movement of differential x1 over the 40 ns before p1e falls, in flip cycles (chopper_resettle) | 100 uV max | 0.8448 | 14.51 | 0.007974 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Largest differential x1 excursion after a flip, from its value as the flip starts (reported) (chopper_kick) | reported, stretch | 79.37 | 69.35 | 45.44 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Unity-gain frequency of the drawn OTA, loaded as in the first integrator (extracted) (ota_ugf_drawn) | 40 MHz min | 110.1 | 151 | 91.89 |  |  | extracted | ota.toml |
 | Bias current error from its design value after trim, 27 C, drawn bias generator (extracted) (bias_trim_drawn) | -6 to 6 % | 0.427 | -1.768 | -1.702 | 1.111 | 1.416 | extracted | bias.toml |
 <!-- end of results table -->
 
@@ -90,7 +95,7 @@ signoff/ota.toml and bias.toml also require zero DRC errors and an LVS match of 
 
 ## Noise and chopping
 
-With CHOP high the first OTA's offset and flicker noise sit at 1.25 MHz, and the in-band noise is set by kT/C and by the OTA's white noise that the first integrator samples. The noise row is judged chopped. The noise bench's terms, input-referred over 10 Hz to 9.8 kHz, and the model's SNDR at the same corner are:
+With CHOP high the first OTA's offset and flicker noise sit at 1.25 MHz, and the in-band noise is set by kT/C and by the OTA's white noise that the first integrator samples. The noise row is judged chopped. The noise bench's terms, input-referred over 10 Hz to 9.8 kHz, and the model's SNDR at the same corner are (CI run of commit fa0a8e6, OTA and bias extracted, other blocks schematic):
 
 | Term (noise bench figure) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -107,7 +112,7 @@ The model takes the comparator offset (13.9 mV), the first OTA's offset (2.9 mV,
 
 ## Chopper
 
-The chopper bench runs the first integrator with its OTA, both quads, the clock generator, ctrl and the second integrator as x1's load for nine cycles, with two flips. Its rows are judged at three corners:
+The chopper bench runs the first integrator with its OTA, both quads, the clock generator, ctrl and the second integrator as x1's load for nine cycles, with two flips. Its rows are judged at three corners (CI run of commit fa0a8e6):
 
 | Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -119,23 +124,23 @@ The chopper bench runs the first integrator with its OTA, both quads, the clock 
 
 Over 30 seeded mismatch samples at tt the chopped first integrator's residual offset has a sigma of @RESIDUAL_SIGMA@ uV, against @UNCHOPPED_SIGMA@ uV with CHOP low (`make mismatch-chopper`, doc/corners.md).
 
-The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot (`make modulator-runs` on commit 44cf86c, OTA and bias extracted). The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in 31 cycles at slow_cold (doc/corners.md).
+The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot (`make modulator-runs` on commit 44cf86c, OTA and bias extracted, before the chopper). The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in 31 cycles at slow_cold (doc/corners.md). These runs were not repeated on the chopped circuit.
 
 ## Typical curves
 
-Every plot names its run in its corner. They were drawn by `make datasheet` (scripts/datasheet_plots.py) from the `signoff run signoff/monsd2.toml` of commit 44cf86c, at the trimmed codes, and from ITEST at every code.
+Every plot names its run in its corner. They were drawn by `make datasheet` (scripts/datasheet_plots.py) from the `signoff run signoff/monsd2.toml` of the CI run of commit fa0a8e6, at the trimmed codes, and from ITEST at every code.
 
 ![Output spectrum from the model at slow_cold](datasheet_spectrum.png)
 
-The model's output spectrum for a -6 dBFS 1 kHz tone over 262144 cycles, Kaiser window, with the slow_cold parameters of the CI run.
+The model's output spectrum for a -6 dBFS 1 kHz tone over 262144 cycles, Kaiser window, with the slow_cold parameters of the CI run, chopped (82.8 dB) and with CHOP low (75.2 dB). With CHOP low the first OTA's 3-sigma offset and flicker noise rise at the low end. Chopping moves them to 1.25 MHz, where the offset shows as a tone.
 
 ![SNDR against input level](datasheet_sndr_level.png)
 
-SNDR against input level from the same model. It grows 1 dB a dB up to -5 dBFS (75.9 dB), and the loop overloads at full scale (57.3 dB at 0 dBFS, with x1 and x2 clipped at the linear swing of that run's ota_gain).
+SNDR against input level from the same model, chopped. It grows 1 dB a dB up to -5 dBFS (83.7 dB), and the loop overloads at full scale (56.7 dB at 0 dBFS, with x1 and x2 clipped at the output limit of that run's ota_gain).
 
 ![OTA gain and phase](datasheet_ota_ac.png)
 
-OTA differential gain with the first integrator's load, extracted, from the ota_ac bench of the CI run. The legend gives the unity-gain frequency at each corner.
+OTA differential gain to x1, through the output quad into the first integrator's load, extracted OTA, from the ota_ac bench of the CI run. The legend gives the unity-gain frequency at each corner.
 
 ![Loop gain of both integrators](datasheet_loops.png)
 
@@ -161,13 +166,13 @@ ITEST is a 1:1 copy of the reference current, read by the tester into a pin held
 
 Each fault is a patch that signoff applies to a copy of the project, and each must make its row fail.
 
-| Fault | Slip | Row that catches it | Result in the CI run of @COMMIT@ |
+| Fault | Slip | Row that catches it | Result in the CI run of fa0a8e6 |
 |---|---|---|---|
-| tests/faults/bias_startup_dead.patch | start-up device's drain on the wrong mirror node, schematic and layout | bias_startup | @F_BIAS@ |
-| tests/faults/ota_layout_drain_short.patch | the input pair's two drains shorted in the layout script | LVS in signoff/ota.toml | @F_OTA@ |
-| tests/faults/integrator_ci1_units.patch | Ci1 left at the first release's sixteen units a side after Cs1 went to eight, so g1 doubles | sndr | @F_CI1@ |
-| tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | @F_CTRL@ |
-| tests/faults/chopper_output_quad_phase.patch | the output quad's gates taken from the other side's lines | chopper_resettle | @F_CHOP@ |
+| tests/faults/bias_startup_dead.patch | start-up device's drain on the wrong mirror node, schematic and layout | bias_startup | caught, ITEST at 2.3e-7 of its design value and below at every corner |
+| tests/faults/ota_layout_drain_short.patch | the input pair's two drains shorted in the layout script | LVS in signoff/ota.toml | caught |
+| tests/faults/integrator_ci1_units.patch | Ci1 left at the first release's sixteen units a side after Cs1 went to eight, so g1 doubles | sndr | caught, 59.69 dB at slow_cold |
+| tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | caught, 438 failures |
+| tests/faults/chopper_output_quad_phase.patch | the output quad's gates taken from the other side's lines | chopper_resettle | caught, x1 moves 14.8 to 67.4 mV over the last 40 ns |
 
 The first release's fault, three of Cs1's units left out, is no longer caught. On the chopped design with eight units a side it gives 79.5 dB at slow_cold (model bench on a copy), so it was replaced by the Ci1 slip (design review SR3).
 
@@ -175,6 +180,7 @@ The first release's fault, three of Cs1's units left out, is no longer caught. O
 
 signoff/pending lists what is open, and CI prints it.
 
+- With the chopper running, the model's x2 parts from the transistors' by 22.0 mV at tt and 32.7 mV at fast_hot at the first 20 decisions, against the 20 mV row. The transistors' x1 steps by about 2 mV at some flips, which the model does not hold (doc/notes.md).
 - The whole-circuit deck's bits still change when its maximum step is cut by four. On the unchopped circuit, against a run at chgtol 1e-16, its bits parted after 104 decisions at tt and 16 at fast_hot, with x2 within 3.1 mV before that and the same mean (`make compare-runs` on commit 44cf86c, doc/corners.md). This was not repeated on the chopped circuit.
 - The summing-node parasitic is about 625 fF at tt, against the plan's 0.5 pF budget, which assumed a 1 pF Cs1.
 - The input quad's noise is 29% of the first OTA's white noise power at fast_hot, against the plan's 20%.
