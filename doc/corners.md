@@ -109,9 +109,10 @@ The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-
 
 | Run | Netlist | Samples | Mean | Sigma | Least | Largest |
 |---|---|---|---|---|---|---|
-@CHOPPER_MISMATCH@
+| First integrator's offset, chopped, tt | extracted OTA and bias | 12 | -47.3 uV | 108.3 uV | -247.9 uV | 198.7 uV |
+| First integrator's offset, CHOP low, tt | extracted OTA and bias | 12 | -322.1 uV | 782.1 uV | -1573.7 uV | 630.5 uV |
 
-We did not trace the chopped residual to its sources. The deck runs at the whole-circuit decks' reltol of 3e-4, at which x1 can wander by some tens of uV over a run, so figures of a few tens of uV are at the deck's floor. The nominal circuit reads @CHOPPER_NOMINAL@.
+We did not trace the chopped residual to its sources. The deck runs at the whole-circuit decks' reltol of 3e-4, at which x1 can wander by some tens of uV over a run, so figures of a few tens of uV are at the deck's floor. The run on the final chopper (commit 6e976b5's tree) was stopped after its first 12 samples, seeds 70001 to 70012, to leave the machine to the final CI run, so samples 13 to 30 were not run. Chopping cuts the offset's sigma by about seven. A full 30-sample run on the earlier chopper, whose flops were clocked by p1 and flipped at irregular edges in simulation, gave 443 uV against 1187 uV (doc/notes.md).
 
 The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The capacitor run (benches/cap_ratio.sp) measures the unit groups of one side of both integrators, so the differential ratio, the mean of two independent sides, has sigmas smaller by the square root of two. The model takes its capacitor ratios at 3 sigma of these. The tail run (testbench/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
 
