@@ -140,3 +140,4 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **An operating point that a latch stalled.** The first latch after the divider was a dlrtp_1 with its own clear. In the first CI run of the change the noise bench at slow_cold found no operating point in its fourth analysis: gmin and source stepping failed, the transient operating point stopped on a time step too small, and the deck ended after 25 minutes. The same deck with the earlier flops converged in two minutes. The latch is now a dlxtp_1 whose output an and2_1 gates with the clear, and the deck converges in two minutes again.
 - **x1 steps at flips.** In the whole circuit at fast_hot the transistors' x1 lost 1.8 to 2.6 mV across some flips in phase 1, while the summing nodes settled back to their value before the flip (waves bench at fast_hot on a copy with the p1-clocked flops). Charge must then have left the summing nodes, and the likeliest path is OTA1's gates: the output quad's charge kicks x1 and, through Ci1, the summing nodes by tens of mV, and if the input quad opens during that kick the gates carry a sample of it away. The model has no such term, and with the flips at every second edge the x2 agreement reads 22.0 mV at tt and 32.7 mV at fast_hot against the 20 mV row (CI run of commit fa0a8e6). With the chopper held straight it was 1.5 mV at fast_hot. Driving the output quad 0.6 ns after the input quad brought fast_hot to 26.2 mV only (on a copy), so the kick is not the whole story and the change was not taken. The row stays open in signoff/pending.
 - **CI time doubled.** The CI run of commit fa0a8e6 took 40 min 29 s on 8 cores and 256 CPU minutes, against 133 before the chopper. One whole-circuit transient alone took 14 to 16 CPU minutes at fast_hot against 8 to 10, and the static decks with the chopper's kit cells spend minutes in their operating points (ota_ac about 3 minutes a corner). On a 2-core machine that is over the 120 minutes that a landing allows.
+- **A pending row under the wrong key.** The x2_agreement row was first listed in signoff/pending under its bare name, and the CI run of commit 6e976b5 still ended SIGNOFF FAIL on it (56 min 51 s on 8 cores with a mismatch run beside it, 291 CPU minutes). signoff reads a row's key as NAME:CHECK:ITEM, so it is now monsd2:spec:x2_agreement. No CI run has been made since that change.
