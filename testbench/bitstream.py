@@ -1,11 +1,12 @@
 """Bitstream capture, decisions and supply power from a whole-modulator transient."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from monsd2 import design
-from testbench import BenchError
+from testbench import BenchError, environment
 
 RAIL_MARGIN = 0.1
 DECISION_LEAD = 2e-9  # s, x2 is read this long before the edge where the comparator decides
@@ -181,3 +182,16 @@ def read_record(path):
     if not bits:
         raise BenchError(f"{path}: no decisions")
     return np.array(bits), np.array(levels)
+
+
+def print_figures(bench, names, measure):
+    """Read BENCH.dat from signoff's run folder, measure it and print its figures; 1 if it cannot."""
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        figures = measure(read_wrdata(folder / f"{bench}.dat", names), float(environment("SIGNOFF_VDD")))
+    except BenchError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0

@@ -1,12 +1,11 @@
 """Switch-gate timing and x1 re-settling at each chopper flip of the chopper transient."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from testbench import BenchError, environment
-from testbench.bitstream import crossings, read_wrdata
+from testbench import BenchError
+from testbench.bitstream import crossings, print_figures
 
 NAMES = ["p1e", "p2e", "intrst_n", "straight", "straightb", "cross", "crossb", "x1p", "x1n"]
 START = 0.1  # share of the swing at which a gate has started to move
@@ -131,15 +130,7 @@ def measure(waves, vdd):
 
 
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        figures = measure(read_wrdata(folder / "chopper.dat", NAMES), float(environment("SIGNOFF_VDD")))
-    except BenchError as error:
-        print(f"chopper: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return print_figures("chopper", NAMES, measure)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Waveform review of the whole-modulator transient at one corner."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from testbench import BenchError, environment
-from testbench.bitstream import DECISION_LEAD, capture, crossings, dac_disagreements, read_wrdata
+from testbench import BenchError
+from testbench.bitstream import DECISION_LEAD, capture, crossings, dac_disagreements, print_figures
 
 NAMES = ["clk", "bs", "intrst", "d", "p1", "p2", "p1e", "p2e",
          "x1p", "x1n", "x2p", "x2n", "s1p", "s1n", "s2p", "s2n"]
@@ -96,15 +95,7 @@ def review(waves, vdd):
 
 
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        figures = review(read_wrdata(folder / "waves.dat", NAMES), float(environment("SIGNOFF_VDD")))
-    except BenchError as error:
-        print(f"waves: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return print_figures("waves", NAMES, review)
 
 
 if __name__ == "__main__":
