@@ -11,6 +11,10 @@ OTA unity-gain frequency with the first integrator's network as load
 .include $ROOT/benches/phase2_env.sp
 .include $ROOT/benches/ota_open_loop.sp
 
+* KLU finds each operating point of the offset null without true gmin
+* stepping here, in half the time of the default solver.
+.options klu
+
 * FIRST INTEGRATOR, INTEGRATING PHASE
 * The OTA drives the network through the output quad, held straight. vlp
 * and vln carry the current that the quad and the network draw from each
