@@ -14,7 +14,7 @@ all: build
 
 include $(sort $(wildcard mk/*.mk))
 
-build: build/ctrl/ctrl.sp layout
+build: build/ctrl/ctrl.sp routed layout
 
 # PYTHON PACKAGES
 # Installed only when one of requirements.txt is missing, as .ci/run does.

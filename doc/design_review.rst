@@ -8,9 +8,9 @@ review of the first cut on transistors, which read its netlists and the
 waveforms of the whole run at tt and slow_cold. R4-1 to R4-5 come from a
 review of the first release, which read its netlists, layout scripts,
 benches, model and documents and worked the loop equations by hand. SR1 to
-SR3 come from the review of the plan's second release, the chopped first
-integrator, by reading, hand calculation, the ideal loop in Python and
-single-device runs on the kit's models.
+SR5 come from the review of the plan's second release, the chopped first
+integrator and the sinc3 decimator, by reading, hand calculation, the ideal
+loop in Python and single-device runs on the kit's models.
 
 Each row gives the failing case, its severity, the fix that the design
 carries, and the row or run that covers it. A row is judged by ``signoff run
@@ -117,7 +117,7 @@ history of the attempts behind a fix is in doc/notes.md.
        tests/faults/bias_startup_dead.patch fails it.
    * - R3-1
      - Comparator decisions in the whole run disagree with the sign of x2
-       read 2 ns before the clock edge (6 of 200 at tt for |x2| up to
+       read 2 ns before the clock edge (6 of 200 at tt for \|x2\| up to
        10.6 mV, 5 of 200 at slow_cold), while the comparator bench resolves
        1 mV. With the fast_hot flop upset, the 2 ns trapezoidal deck is not
        trusted.
@@ -266,3 +266,27 @@ history of the attempts behind a fix is in doc/notes.md.
        sixteen units a side after Cs1 was doubled. A chopper fault drives
        the output quad from the other phase's lines.
      - signoff faults: all five caught in the CI run of commit fa0a8e6: the Ci1 slip by sndr (59.69 dB), the chopper fault by chopper_resettle (14.8 to 67.4 mV), the start-up fault by bias_startup, the ctrl fault by logic_selfcheck (438) and the OTA layout fault by LVS.
+   * - SR4
+     - With the decimator outside the whole-circuit transient, the power row
+       no longer covers the macro.
+     - moderate
+     - The modulator bench adds the routed digital block's power (ctrl and
+       the decimator) to the transient's, at every corner. A transient of
+       the kit cells' SPICE could not be run, because ngspice did not finish
+       reading the routed block, so the figure comes from OpenROAD's power
+       analysis with the activity of the routed netlist in Icarus on the
+       recorded tone bitstream (doc/logic.md). The SPICE run is open in
+       signoff/pending.
+     - power at tt: 0.110 mW of the digital block at tt
+       (``python3 -m testbench.digital_power`` on the routed design of
+       ``make routed``); the CI figure is in the results table.
+   * - SR5
+     - DOUT was called offset binary, but zero input sits at 2^23, so a
+       reader who subtracts 2^24 decodes zero as -0.5 of full scale.
+     - moderate
+     - DOUT is straight binary, 0 to 2^24, mid-scale 2^23, in the RTL, the
+       model and the pin tables.
+     - logic_selfcheck: decimator_tb's all -1, alternating and all +1 cases
+       read 0, 2^23 and 2^24 exactly (``signoff sim signoff/monsd2.toml
+       logic --corner tt``, failures = 0), and tests/test_decimator.py
+       checks the same words in the Python model.

@@ -19,6 +19,15 @@ datasheet-itest: build
 		tail -n 2 $(DATASHEET_ITEST).$$corner.log | head -n 1; \
 	done
 
+# DECIMATOR FIGURES
+# Word spectrum, DC transfer and overload of the model at slow_cold, with the
+# parameters that the model bench of DATASHEET_RUN wrote. Not run in CI.
+.PHONY: decimator-figures
+decimator-figures:
+	@$(PYTHON) -c "import matplotlib" 2> /dev/null \
+		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check -r scripts/requirements-plots.txt
+	$(PYTHON) scripts/decimator_figures.py --run $(DATASHEET_RUN) --source "$(DATASHEET_RUN)"
+
 # RESULTS TABLE
 # The datasheet's table of every row, from the last `signoff run` of each configuration
 .PHONY: results-table

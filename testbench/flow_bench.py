@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -6,11 +7,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-from testbench import ROOT, BenchError, environment
+from testbench import ROOT, BenchError, environment, logic_bench
 
-FLOW_DIR = ROOT / "flow" / "ctrl"
-DESIGN = "ctrl"
+FLOW_DIR = ROOT / "flow" / "digital"
+DESIGN = "digital"
 PLATFORM = "sky130hd"
+WORK = ROOT / "build" / "flow"
+RESULTS = WORK / "results" / PLATFORM / DESIGN / "base"
+LOGS = WORK / "logs" / PLATFORM / DESIGN / "base"
+# The make rule of the routed design depends on the same files.
+SOURCES = (*sorted((ROOT / "rtl").glob("*.sv")), FLOW_DIR / "config.mk", FLOW_DIR / "constraint.sdc")
 CORNERS = ("slow", "fast")
 TOOLS = ("make", "yosys", "openroad", "klayout")
 CORES = 2
@@ -105,8 +111,6 @@ def run_flow(work):
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
         raise BenchError(f"the flow exited with {run.returncode}, see {log}\n{tail}")
 
-    return {corner: flow_variable(command, variables, f"{corner.upper()}_LIB_FILES") for corner in CORNERS}
-
 
 def time_corner(work, results, corner, liberty):
     variables = dict(os.environ,
@@ -129,15 +133,56 @@ def time_corner(work, results, corner, liberty):
     return sta_figures(run.stdout)
 
 
-def main():
+def routed_design():
+    """The routed results that make build wrote, failing where a source is newer than them."""
+    for name in ("6_final.odb", "6_final.spef", "6_final.v"):
+        read_report(RESULTS / name)
+    routed = min((RESULTS / name).stat().st_mtime for name in ("6_final.odb", "6_final.spef", "6_final.v"))
+    newer = [str(path.relative_to(ROOT)) for path in SOURCES if path.stat().st_mtime > routed]
+    if newer:
+        raise BenchError(f"{', '.join(newer)} changed after the routed design in {WORK}: run make build")
+    return RESULTS
+
+
+def liberty_files():
+    flow_home = environment("FLOW_HOME", "")
+    if not flow_home:
+        raise BenchError("FLOW_HOME is not set")
+    command = ["make", "-C", flow_home, "--no-print-directory",
+               f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={WORK}"]
+    variables = {key: value for key, value in os.environ.items()
+                 if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return {corner: flow_variable(command, variables, f"{corner.upper()}_LIB_FILES") for corner in CORNERS}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m testbench.flow_bench")
+    parser.add_argument("--route", action="store_true",
+                        help=f"run the flow into {WORK.relative_to(ROOT)}, as make build does, and stop")
+    options = parser.parse_args(argv)
+
+    if options.route:
+        try:
+            WORK.mkdir(parents=True, exist_ok=True)
+            run_flow(WORK)
+            routed_design()
+        except BenchError as error:
+            print(f"flow: {error}", file=sys.stderr)
+            return 1
+        print(f"flow: routed design in {RESULTS.relative_to(ROOT)}")
+        return 0
+
     try:
-        work = Path(environment("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
-        work.mkdir(parents=True, exist_ok=True)
-        liberty = run_flow(work)
-        logs = work / "logs" / PLATFORM / DESIGN / "base"
-        results = work / "results" / PLATFORM / DESIGN / "base"
-        violations = route_violations(read_report(logs / "5_2_route.log"))
-        timing = {corner: time_corner(work, results, corner, liberty[corner]) for corner in CORNERS}
+        folder = Path(environment("SIGNOFF_DIR", WORK / "checks")).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        results = routed_design()
+        liberty = liberty_files()
+        violations = route_violations(read_report(LOGS / "5_2_route.log"))
+        timing = {corner: time_corner(folder, results, corner, liberty[corner]) for corner in CORNERS}
+
+        # ROUTED NETLIST IN ICARUS
+        logic_bench.icarus_version()
+        gates = logic_bench.simulate_netlist(results / "6_final.v", folder / "gates")
     except BenchError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -153,6 +198,8 @@ def main():
     print(f"registers = {design['registers']:.0f}")
     print(f"falling_edge_registers = {design['falling_edge_registers']:.0f}")
     print(f"core_area_um2 = {design['core_area_um2']:.1f}")
+    for name, value in gates.items():
+        print(f"gate_{name} = {value}")
     return 0
 
 

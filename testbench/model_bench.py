@@ -3,7 +3,7 @@ import json
 import math
 import sys
 
-from monsd2 import design, model, sndr
+from monsd2 import decimator, design, model, sndr
 from testbench import BenchError, netlist, ngspice
 from testbench.deck import Corner
 
@@ -12,6 +12,8 @@ TONE_DBFS = -6.0
 TONE_HZ = 1e3
 TONE_SAMPLES = 262144  # 0.4 dB rms scatter of the noise estimate, against 0.8 dB at 65536
 SEED = 1
+WORD_COUNT = 1024  # words of the coherent tone, 0.26 M decisions
+WORD_TONE_HZ = 1e3  # moved to the nearest bin coprime with WORD_COUNT
 
 # CAPACITORS
 # The noise bench measures Cs1, Ci1 and Cp in the first integrator. The
@@ -96,6 +98,28 @@ def with_mismatch(p, corner):
                    g1_error=ratio["g1"], g2_error=ratio["g2"], g2g3_error=ratio["g2g3"])
 
 
+# WORDS
+# The tone sits on a whole bin of the word record and the words are measured
+# without a window. The decimator is reset with the record, after the model's
+# own settling, and its first words are dropped until dvalid.
+
+def word_tone(p, seed=SEED):
+    """Decoded valid words of a coherent tone at TONE_DBFS, and the tone's bin."""
+    rate = p.clock_hz / decimator.RATIO
+    tone_bin = decimator.coherent_bin(WORD_COUNT, WORD_TONE_HZ, rate)
+    bits, _, _ = model.tone(p, TONE_DBFS, tone_bin * rate / WORD_COUNT,
+                            (WORD_COUNT + decimator.FIRST_VALID) * decimator.RATIO, seed=seed)
+    words = decimator.valid_words(bits)
+    if len(words) != WORD_COUNT:
+        raise decimator.DecimatorError(f"{len(words)} valid words, expected {WORD_COUNT}")
+    return decimator.decode(words), tone_bin
+
+
+def word_sndr(p, seed=SEED):
+    values, tone_bin = word_tone(p, seed)
+    return decimator.word_sndr(values, tone_bin, p.clock_hz / decimator.RATIO)
+
+
 def print_parameters(p):
     g1, g2, g2g3 = model.coefficients(p)
     (cs1, ci1, cp1), (cs2, ci2, cp2) = model.capacitors(p)
@@ -165,7 +189,10 @@ def main():
         # CHOP low, the same noise record without the flip term
         straight, _, _ = model.tone(replace(matched, chop_period=0), TONE_DBFS, TONE_HZ, TONE_SAMPLES, seed=SEED)
         unchopped = sndr.measure(straight, matched.clock_hz, matched.band_hz)
-    except (BenchError, sndr.SndrError) as error:
+
+        # WORDS, the same parameters and noise seed
+        words = word_sndr(matched)
+    except (BenchError, sndr.SndrError, decimator.DecimatorError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -173,6 +200,9 @@ def main():
     print(f"sndr_db = {spectrum.sndr_db:.2f}")
     print(f"sndr_unchopped_db = {unchopped.sndr_db:.2f}")
     print(f"tone_hz = {spectrum.tone_hz:.1f}")
+    print(f"word_sndr_db = {words.sndr_db:.2f}")
+    print(f"word_tone_hz = {words.tone_hz:.2f}")
+    print(f"word_count = {words.words}")
     # without noise or mismatch, as the modulator bench compares it
     print(f"model_mean = {model.dc_mean(nominal, design.QUARTER_SCALE_V):.4f}")
     return 0

@@ -8,7 +8,7 @@ from dataclasses import asdict
 import numpy as np
 
 from monsd2 import design, model
-from testbench import BenchError, bitstream, netlist, ngspice
+from testbench import BenchError, bitstream, digital_power, netlist, ngspice
 from testbench.deck import Corner
 from testbench.model_bench import parameters
 
@@ -149,6 +149,11 @@ def main(argv=None):
         # mismatch to compare with, so its block benches are not run there.
         waves, nominal = run(corner, args.deck, with_model=not corner.sample)
         figures = transient(waves, corner.vdd)
+
+        # The transient holds ctrl alone. The routed digital block's power,
+        # ctrl's own share included again, is added from its activity on a
+        # recorded bitstream.
+        digital = digital_power.power(corner.name, corner.folder / "digital_power")
         decisions, x2 = figures["decisions"], figures["x2"]
         bitstream.write_record(corner.folder / bitstream.RECORD, decisions, x2)
 
@@ -174,7 +179,9 @@ def main(argv=None):
     print(f"mean = {mean:.4f}")
     if not overload:
         print(f"mean_error = {abs(mean - stimulus / design.FULL_SCALE_V):.4f}")
-    print(f"power_mw = {figures['power'] * 1e3:.4f}")
+    print(f"analog_power_mw = {figures['power'] * 1e3:.4f}")
+    print(f"digital_power_mw = {digital['total'] * 1e3:.4f}")
+    print(f"power_mw = {(figures['power'] + digital['total']) * 1e3:.4f}")
     print(f"dac_disagreements = {figures['disagreements']}")
     print(f"wrong_decisions = {figures['wrong']}")
     print(f"wrong_x2_largest_mv = {figures['wrong_largest'] * 1e3:.3f}")

@@ -1,12 +1,12 @@
-current_design ctrl
+current_design digital
 
 # CLOCK
-create_clock -name clk -period 200 [get_ports clk]
+create_clock -name clk -period 200 [get_ports {clk filter_clk}]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # INPUTS
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk filter_clk rst_n}]
 
 # d is the comparator's SR latch output, a nand3_1. It settles within 30 ns of
 # the rising edge and is taken by bs at the falling edge. The minimum is zero
@@ -37,3 +37,9 @@ set_output_delay -clock clk -min 0 [get_ports {intrst intrst_n dclear_n}]
 # 10 ns kept for the pad buffer and the reader's setup.
 set_output_delay -clock clk -max 10 [get_ports bs]
 set_output_delay -clock clk -min 0 [get_ports bs]
+
+# dout and dvalid change at a rising edge and are read at the next one, with
+# 10 ns kept for the pad buffer and the reader's setup.
+set_load 0.02 [get_ports {dout[*] dvalid}]
+set_output_delay -clock clk -max 10 [get_ports {dout[*] dvalid}]
+set_output_delay -clock clk -min 0 [get_ports {dout[*] dvalid}]

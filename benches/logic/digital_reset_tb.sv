@@ -1,24 +1,27 @@
-// Reset test of ctrl from an unknown power-up state.
+// Reset test of the digital block from an unknown power-up state.
 `timescale 1ns / 1ps
 
-module ctrl_reset_tb;
+module digital_reset_tb;
 
   localparam int HALF = 100;         // ns, CLK at 5 MHz
-  localparam int SAMPLE = HALF / 2;  // ns after every CLK edge
+  localparam int SETTLE = 10;        // ns before every CLK edge, outputs sampled
+  localparam int RESET_DELAY = 20;   // ns from RST_N falling to the first check
   localparam int RESET_CYCLES = 4;
-  localparam int RUN_CYCLES = 64;
+  localparam int RUN_CYCLES = 800;   // past the first flagged word
   localparam int SHOWN = 20;         // unknown outputs printed in full
 
   // No initial values: every flop and input starts at X.
-  logic clk, rst_n, d;
-  logic bs, intrst, intrst_n, dclear_n;
+  logic        clk, rst_n, d;
+  logic        bs, intrst, intrst_n, dclear_n, dvalid;
+  logic [24:0] dout;
 
   int seed = 1;
   int checks, unknown_outputs;
 
-  ctrl dut (
-    .clk, .rst_n, .d,
-    .bs, .intrst, .intrst_n, .dclear_n
+  digital dut (
+    .clk, .filter_clk(clk), .rst_n, .d,
+    .bs, .intrst, .intrst_n, .dclear_n,
+    .dout, .dvalid
   );
 
   // CHECKS
@@ -36,13 +39,16 @@ module ctrl_reset_tb;
     check_known("intrst", intrst);
     check_known("intrst_n", intrst_n);
     check_known("dclear_n", dclear_n);
+    check_known("dvalid", dvalid);
+    for (int i = 0; i < $bits(dout); i++)
+      check_known($sformatf("dout[%0d]", i), dout[i]);
   endtask
 
   task automatic half_cycles(input int count);
     repeat (count) begin
-      #SAMPLE;
+      #(HALF - SETTLE);
       check_outputs();
-      #(HALF - SAMPLE) clk = !clk;
+      #SETTLE clk = !clk;
     end
   endtask
 
@@ -51,20 +57,19 @@ module ctrl_reset_tb;
   // before BS first takes it.
   task automatic release_and_run();
     half_cycles(1);
-    #SAMPLE;
-    check_outputs();
-    #(HALF - SAMPLE - 20) rst_n = 1'b1;
-    #20 clk = 1'b1;
+    #(HALF - 2 * SETTLE) rst_n = 1'b1;
+    #SETTLE check_outputs();
+    #SETTLE clk = 1'b1;
     half_cycles(2);
     #10 d = $random(seed);
-    #(SAMPLE - 10);
+    #(HALF - SETTLE - 10);
     check_outputs();
-    #(HALF - SAMPLE) clk = 1'b0;
+    #SETTLE clk = 1'b0;
     repeat (2 * RUN_CYCLES - 1) begin
       #30 d = $random(seed);
-      #(SAMPLE - 30);
+      #(HALF - SETTLE - 30);
       check_outputs();
-      #(HALF - SAMPLE) clk = !clk;
+      #SETTLE clk = !clk;
     end
   endtask
 
@@ -77,10 +82,10 @@ module ctrl_reset_tb;
 
     // asynchronous reset without a clock edge
     #20 rst_n = 1'b0;
-    #5 check_outputs();
+    #RESET_DELAY check_outputs();
 
     // reset held with CLK running
-    #(HALF - 45) clk = 1'b1;
+    #(HALF - 20 - RESET_DELAY) clk = 1'b1;
     half_cycles(2 * RESET_CYCLES);
 
     // first release
@@ -89,15 +94,15 @@ module ctrl_reset_tb;
     // reset again mid-run with D back to X, CLK high
     #20 rst_n = 1'b0;
     d = 1'bx;
-    #5 check_outputs();
-    #(HALF - 25) clk = !clk;
+    #RESET_DELAY check_outputs();
+    #(HALF - 20 - RESET_DELAY) clk = !clk;
     half_cycles(2 * RESET_CYCLES - 1);
     release_and_run();
 
     // RESULTS
     $display("reset_checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
-    $display("end of ctrl_reset_tb");
+    $display("end of digital_reset_tb");
     $finish;
   end
 

@@ -1,9 +1,9 @@
 # monsd2
 
-monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY130. It is a second-order, one-bit, switched-capacitor delta-sigma modulator that turns a ±0.4 V differential input at 0.9 V common mode into a bitstream at 5 MHz, for 72 dB SNDR in a 9.8 kHz band (OSR 256). Every analog block is a hand-written ngspice subcircuit on the kit's 1.8 V devices. The control logic is SystemVerilog, mapped by Yosys to sky130_fd_sc_hd.
+monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY130. It is a second-order, one-bit, switched-capacitor delta-sigma modulator that turns a ±0.4 V differential input at 0.9 V common mode into a bitstream at 5 MHz, for 72 dB SNDR in a 9.8 kHz band (OSR 256). Every analog block is a hand-written ngspice subcircuit on the kit's 1.8 V devices. The control logic and a sinc3 decimator are SystemVerilog, placed and routed together with the stock OpenROAD flow on sky130_fd_sc_hd.
 
 ```
- VINP/VINN --[integrator1 + chopper + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS
+ VINP/VINN --[integrator1 + chopper + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS --[decimator]-- DOUT, DVALID
                  ^  Cs1 shared with the DAC                ^  Cd2 DAC                            |
  VREFP/VREFN --[DAC switches, gated by p2.D and p2.D' in dac]<--------------------------------------+
  VCM, VCMI  -- bottom-plate neutral level and OTA output CM (VCM), top-plate and summing-node level (VCMI)
@@ -37,8 +37,10 @@ signoff/ota.toml, with its layout fault caught, and bias.toml end SIGNOFF PASS i
 | comparator | cir/comparator.sp | StrongARM latch and NAND SR latch, gated by the early phase, cleared through the first decision after reset |
 | clkgen | cir/clkgen.sp | cross-coupled NOR non-overlapping clocks with early phases and line drivers |
 | dac | cir/dac.sp | p2.D and p2.D' gating of the reference switches |
-| chopper | cir/chopper.sp | input quad (pfet_01v8_lvt in a VCMI well) and output quad (lvt transmission gates) around the first OTA, chopper state in two kit flops clocked by p1, break-before-make latch and drivers |
+| chopper | cir/chopper.sp | input quad (pfet_01v8_lvt in a VCMI well) and output quad (lvt transmission gates) around the first OTA, chopper state from a divider on CLK through a latch open in phase 1, break-before-make latch and drivers |
 | ctrl | rtl/ctrl.sv | reset synchroniser, INTRST for two cycles after release, comparator clear, BS register |
+| decimator | rtl/decimator.sv | sinc3 by 256 in Hogenauer form, 25-bit registers, DVALID from the first whole word |
+| digital | rtl/digital.sv | ctrl and the decimator as one routed block (flow/digital) |
 | integrator1, integrator2 | cir/integrator1.sp, cir/integrator2.sp | bottom-plate sampled networks on unit cap_mim_m3_1, lvt switches, pfet_01v8_lvt top-plate switches in a VCMI well |
 | monsd2 | cir/monsd2.sp | top level |
 
@@ -59,13 +61,15 @@ The datasheet is doc/datasheet.md. The design notes are doc/analog.md (OTA, bias
 | TRIM[3:0] | in | CMOS, static | bias trim code, mid code 8 |
 | ITEST | out | 0.6 to 1.2 V | 1:1 copy of the 10 uA reference current |
 | BS | out | CMOS | bitstream, 1 means +1, valid at the rising edge of CLK |
+| DOUT[24:0] | out | CMOS | sinc3 word, straight binary 2^23 (1 + m) for a bitstream mean m, from 0 to 2^24, mid-scale 2^23; changes at a rising CLK edge and holds for 256 cycles |
+| DVALID | out | CMOS | high for one CLK cycle, from a rising edge to the next, after each new word, from the fourth word after INTRST falls |
 
 ## Use
 
 Two commands do everything on a fresh machine:
 
 - `make sim` runs the whole modulator at tt, without mismatch samples, and prints the mean, the bit count, the power and the model's agreement.
-- `make check` is what CI runs: it builds the control logic netlist and the two layouts, runs the Python tests, then `signoff run` on every configuration in signoff/ (monsd2, ota and bias) and prints signoff/pending.
+- `make check` is what CI runs: it builds the control logic netlist, the routed digital block and the two layouts, runs the Python tests, then `signoff run` on every configuration in signoff/ (monsd2, ota and bias) and prints signoff/pending.
 
 The code is in two packages. monsd2/ is what a user runs or reads: the behavioural model (model.py), the SNDR measurement (sndr.py), the trim procedure (trim.py, `python3 -m monsd2.trim RECORD`) and the design constants (design.py). testbench/ holds the commands that signoff runs and their post-processing. Every bench with the bias runs through testbench/deck.py, which sets the corner's trimmed code from testbench/corners.py, and the trim bench fails where its own choice differs from that table.
 
@@ -82,10 +86,11 @@ Other targets run outside CI:
 | `make comparator clkgen dac ctrl-bench CORNER=...` | the block benches of the logic |
 | `make crossings`, `make crossings-modulator` | the corner crossings of doc/corners.md |
 | `make mismatch-comparator mismatch-ota mismatch-tail mismatch-caps mismatch-chopper mismatch-modulator` | the seeded mismatch runs of doc/corners.md |
-| `make flow` | the OpenROAD flow of ctrl and its timing at the slow and fast corners |
+| `make routed`, `make flow` | the OpenROAD flow of the digital block into build/flow (also part of `make build`), and its timing and gate-level testbenches |
+| `make decimator-figures` | the word spectrum, DC transfer and overload of the datasheet, from the model at slow_cold |
 | `make datasheet`, `make results-table` | the datasheet's plots and its results table from the last `signoff run` |
 
-The project needs these tools, which the machine provides: ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. Python 3.11 with numpy and pytest (requirements.txt) runs the model, the SNDR measurement, the trim procedure, the benches and the tests, and `make sim` and `make check` install them when one is missing. Icarus Verilog runs the logic testbenches, and OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME runs the flow of ctrl. `make datasheet` also needs matplotlib (scripts/requirements-plots.txt), which it installs when missing.
+The project needs these tools, which the machine provides: ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. Python 3.11 with numpy and pytest (requirements.txt) runs the model, the SNDR measurement, the trim procedure, the benches and the tests, and `make sim` and `make check` install them when one is missing. Icarus Verilog runs the logic testbenches, and OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME runs the flow of the digital block and its power analysis. `make datasheet` also needs matplotlib (scripts/requirements-plots.txt), which it installs when missing.
 
 ## Open items
 

@@ -36,6 +36,8 @@ The first OTA is chopped. An input quad between the summing nodes and its inputs
 | TRIM[3:0] | in | CMOS, static | bias trim code, mid code 8 |
 | ITEST | out | 0.6 to 1.2 V | 1:1 copy of the 10 uA reference current, sourced into the tester |
 | BS | out | CMOS | bitstream, 1 means +1, valid at the rising edge of CLK |
+| DOUT[24:0] | out | CMOS | sinc3 word, straight binary 2^23 (1 + m) for a bitstream mean m, 0 to 2^24, mid-scale 2^23; changes at a rising CLK edge and holds for 256 cycles |
+| DVALID | out | CMOS | high for one CLK cycle, from the rising edge where DOUT changes to the next, from the fourth word after INTRST falls |
 
 ## Operating conditions
 
@@ -126,6 +128,27 @@ Over 12 seeded mismatch samples at tt, the first 12 of the 30 of `make mismatch-
 
 The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot (`make modulator-runs` on commit 44cf86c, OTA and bias extracted, before the chopper). The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in 31 cycles at slow_cold (doc/corners.md). These runs were not repeated on the chopped circuit.
 
+## Decimated output
+
+The bitstream is decimated by a third-order sinc filter (766 taps, ratio 256) to 25-bit words at 19.53 kHz. A word is straight binary, 2^23 (1 + m), for a mean bitstream value m from -1 to +1, so the words run from 0 to 2^24 without wrapping. DVALID is asserted for one cycle per word from the fourth word after reset, once the whole filter window holds bits taken after the release. The first flagged word appears 775 rising CLK edges after RST_N rises.
+
+The figures below come from the model at slow_cold, with the block parameters and the 3-sigma mismatch of the model bench, decimated by monsd2/decimator.py, which matches rtl/decimator.sv bit for bit (tests/test_decimator.py runs both on the same bits). They do not come from a circuit simulation. The word SNDR is measured on a -6 dBFS tone on a whole bin of 1024 words, with no window, and its noise is every bin from DC to half the word rate except the tone's. Each DC point is the mean of at least 256 valid words. The loop clips at ±1 of full scale, so those two points are shown but left out of the best-fit line.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Word rate | 19.53 kHz | fs/256 |
+| Word SNDR (word_sndr_db) | 85.5 dB | -6 dBFS, 1011 Hz, slow_cold |
+| DC INL, best-fit line | 3.4 ppm of full scale | -15/16 to +15/16 of full scale |
+| DC gain error | -136 ppm | best-fit line |
+| Deviation at ±1 of full scale | ±53 ppm | loop clipped |
+| Overload recovery | 3 words (154 µs) | from 1.2 of full scale back to quarter scale |
+
+The model holds no non-linear capacitor or gain inside its range, so the INL is the model's noise alone and no estimate for the circuit. Through the overload the bitstream is all +1 and the words sit at exactly 2^24. They are back inside the steady band 3 words after the input returns, which is the filter's own length.
+
+![Word spectrum](datasheet_words_spectrum.png) ![DC transfer and INL](datasheet_words_dc.png) ![Words through an overload](datasheet_words_overload.png)
+
+These are from `make decimator-figures DATASHEET_RUN=build/signoff/dec_model_sc`, on the parameters of `signoff sim signoff/monsd2.toml model --corner slow_cold` run on the circuit of commit 6b4ad2b, whose sndr_db was 82.79 dB.
+
 ## Typical curves
 
 Every plot names its run in its corner. They were drawn by `make datasheet` (scripts/datasheet_plots.py) from the `signoff run signoff/monsd2.toml` of the CI run of commit fa0a8e6, at the trimmed codes, and from ITEST at every code.
@@ -172,6 +195,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | tests/faults/ota_layout_drain_short.patch | the input pair's two drains shorted in the layout script | LVS in signoff/ota.toml | caught |
 | tests/faults/integrator_ci1_units.patch | Ci1 left at the first release's sixteen units a side after Cs1 went to eight, so g1 doubles | sndr | caught, 59.69 dB at slow_cold |
 | tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | caught, 438 failures |
+| tests/faults/decimator_delay_short.patch | the second comb's delay register one bit short | logic_selfcheck | not yet run in CI; 5892 failures in `python3 -m testbench.logic_bench` on a copy |
 | tests/faults/chopper_output_quad_phase.patch | the output quad's gates taken from the other side's lines | chopper_resettle | caught, x1 moves 14.8 to 67.4 mV over the last 40 ns |
 
 The first release's fault, three of Cs1's units left out, is no longer caught. On the chopped design with eight units a side it gives 79.5 dB at slow_cold (model bench on a copy), so it was replaced by the Ci1 slip (design review SR3).
@@ -184,4 +208,4 @@ signoff/pending lists what is open, and CI prints it.
 - The whole-circuit deck's bits still change when its maximum step is cut by four. On the unchopped circuit, against a run at chgtol 1e-16, its bits parted after 104 decisions at tt and 16 at fast_hot, with x2 within 3.1 mV before that and the same mean (`make compare-runs` on commit 44cf86c, doc/corners.md). This was not repeated on the chopped circuit.
 - The summing-node parasitic is about 625 fF at tt, against the plan's 0.5 pF budget, which assumed a 1 pF Cs1.
 - The input quad's noise is 29% of the first OTA's white noise power at fast_hot, against the plan's 20%.
-- The sinc3 decimator, later work of the specification, is not built.
+- The decimator's power is not from a transient of the kit cells' SPICE, which ngspice could not read for the routed block. It comes from OpenROAD's power analysis with the activity of the routed netlist in Icarus (doc/logic.md).

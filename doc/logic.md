@@ -22,6 +22,25 @@ INTRST is high while RST_N is low and for exactly two rising CLK edges after `re
 
 The comparator decides at the edge where INTRST falls, but the second integrator is still reset then, so that decision is taken on a differential input of a few microvolts. Its sign is set by offset on silicon and by numerical noise in simulation, and the whole trajectory after reset follows it. dclear_n therefore holds the SR latch at q low through that edge, so the first feedback after reset is always -1. It rises at the next rising CLK edge, about 0.3 ns after it, while p1 and p1e are still low, so it never meets an evaluation.
 
+## Decimator
+
+The decimator (rtl/decimator.sv) turns BS into 25-bit words with a sinc3 filter that decimates by 256 in Hogenauer form. Three integrators run at the bit rate, and three combs, each with a delay of one word, run at the word rate. All arithmetic wraps modulo 2^25, which is exact because the 766 taps sum to 2^24. rtl/digital.sv holds ctrl and the decimator, and ctrl's BS and INTRST feed the decimator. BS is taken as 0 or 1 at the rising CLK edge, half a cycle after ctrl registers it.
+
+| Register | Width | Updated at | Function |
+|---|---|---|---|
+| integ1, integ2, integ3 | 25 | counted edges | integrators, integ1 adds BS as 0 or 1 |
+| phase | 8 | counted edges | bit count within the word |
+| delay1, delay2, delay3 | 25 | word edges | integ3, comb1 and comb2 of the previous word |
+| dout | 25 | word edges | comb3, the output word |
+| words | 2 | word edges | words since reset, saturating at 3 |
+| dvalid | 1 | counted edges | high for the cycle after each flagged word edge |
+
+Every register is cleared while RST_N is low and at every rising CLK edge at which INTRST is high, so the release of RST_N is safe for the same reason as in ctrl. A counted edge is a rising edge with INTRST low, and a word edge is a counted edge at which phase reads 2. integ3 lags BS by three edges, so the word taken there covers whole blocks of 256 bits counted from the release. DOUT is straight binary, 2^23 (1 + m) for a mean bitstream value m. All -1 reads 0, alternating bits 2^23 and all +1 exactly 2^24.
+
+The first word is flagged at counted edge 770, the first whose 766-tap window holds only bits taken after the release. The three words before it still update DOUT, but they hold the cleared history, which reads as -1. Counted edges start at the fifth rising edge after RST_N rises, so DVALID first rises 775 rising edges after the release (155 µs at 5 MHz) and then once every 256 edges (19.53 kHz). DOUT changes at the rising edge that raises DVALID and holds until the next word edge.
+
+The whole-circuit transient keeps ctrl alone (build/ctrl/ctrl.sp). The decimator produces no word within its 230 cycles and returns nothing to the loop, and as 1500 cells of the kit it would multiply the run's time. Its function is checked in RTL and on the routed netlist, and its power in the modulator bench (below).
+
 ## Ports
 
 | Cell | Ports |
@@ -30,6 +49,8 @@ The comparator decides at the edge where INTRST falls, but the second integrator
 | clkgen | clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss |
 | dac | d db p2 p2b refp_on refp_onb refn_on refn_onb vdd vss |
 | ctrl | clk rst_n d bs intrst intrst_n dclear_n vdd vss |
+| decimator | clk rst_n intrst bs dout[24:0] dvalid |
+| digital | clk filter_clk rst_n d bs intrst intrst_n dclear_n dout[24:0] dvalid |
 
 ## Testbenches
 
@@ -48,19 +69,23 @@ Every testbench drives CLK through 50 Ohm with 1 ns edges at 5 MHz. The clock li
 | ctrl | intrst_cycles | rising CLK edges from `released` to INTRST falling, must be 2 |
 | ctrl | reset_ok, bs_errors | levels during and after reset, and BS against eight known decisions |
 | ctrl | dclear_cycles | rising CLK edges from INTRST falling to dclear_n rising, must be 1 |
-| logic | failures | output comparisons in ctrl_tb that differ from the reference model, must be 0 |
-| logic | cycles, checks, releases | rising CLK edges, output comparisons and INTRST falls of the model in ctrl_tb |
-| logic | unknown_outputs | outputs found X or Z in ctrl_reset_tb, must be 0 |
-| logic | reset_checks | output checks in ctrl_reset_tb |
+| logic | failures | output comparisons in ctrl_tb and decimator_tb that differ from the reference models, must be 0 |
+| logic | ctrl_cycles, ctrl_checks, ctrl_releases | rising CLK edges, output comparisons and INTRST falls of the model in ctrl_tb |
+| logic | decimator_cycles, decimator_checks, decimator_words | rising CLK edges, output comparisons and flagged words in decimator_tb |
+| logic | unknown_outputs | outputs found X or Z in digital_reset_tb, must be 0 |
+| logic | reset_checks | output checks in digital_reset_tb |
+| flow | gate_failures, gate_unknown_outputs | the same two counts from decimator_tb and digital_reset_tb on the routed netlist, must be 0 |
 
 We design to 1.5 ns of non-overlap and 1 ns of early lead at every corner, and a 1 mV decision within 20 ns at slow_cold.
 
-The logic bench runs the RTL itself in Icarus Verilog 13 (`iverilog -g2012`). `python3 -m testbench.logic_bench` compiles and runs the two testbenches of benches/logic and prints their figures. Both clock CLK at 5 MHz and check every output 50 ns after each CLK edge. Inputs change only between edges and sampling times, because zero-delay RTL would otherwise race.
+The logic bench runs the RTL itself in Icarus Verilog 13 (`iverilog -g2012`). `python3 -m testbench.logic_bench` compiles and runs the three testbenches of benches/logic and prints their figures. All clock CLK at 5 MHz. ctrl_tb checks every output 50 ns after each CLK edge, and decimator_tb 10 ns before each edge, so that the routed netlist has settled there too. Inputs change only between edges and sampling times, because zero-delay RTL would otherwise race.
 
 - ctrl_tb compares bs, intrst, intrst_n and dclear_n with ctrl_model, a behavioural model written from the register table. The model counts rising CLK edges since RST_N rose and derives `released` (2 edges), INTRST and intrst_n (4 edges) and dclear_n (5 edges) from that count, and BS takes D at the falling edge while `released` is high.
 - The directed part of ctrl_tb holds reset while D toggles, releases it mid-cycle, runs fixed D patterns and D changes 1 ns either side of the falling edge, and asserts or releases RST_N 1 ns from rising and falling edges. It also asserts RST_N 1 ns before and 1 ns after each of the first six rising edges after a release.
 - The random part of ctrl_tb then runs 5000 cycles. RST_N is asserted in about one half cycle in 40, released in about one in 4, and pulsed within a half cycle in about one in 100, and D takes a random value in about every other half cycle. The seed is 1, passed as `+seed`, and `--seed` and `--cycles` of the runner change it and the length.
-- ctrl_reset_tb starts from X on every flop, CLK, RST_N and D. RST_N is asserted with CLK held low and the outputs are checked 5 ns later, before any clock edge. Reset is then held for four cycles, released and run for 64 cycles, and the same follows a second assertion mid-run. D is X through each reset and the synchroniser and becomes known just after the edge that raises `released`.
+- decimator_tb runs the whole digital block against ctrl_model and decimator_model, a direct sum over the 766 taps with the alignment and DVALID rule above. It compares all eight outputs every half cycle and also checks DVALID against its own count of counted edges. Each case starts from a reset: all +1, all -1 and alternating bits for five flagged words each (2^24, 0 and 2^23 exactly), random bits with RST_N asserted in mid-word after the word count has saturated and a second restart, and the model bitstream of a -6 dBFS 1 kHz tone in tests/cases/decimator_tone.bits, written by scripts/tone_bitstream.py.
+- digital_reset_tb starts from X on every flop, CLK, RST_N and D of the whole digital block. RST_N is asserted with CLK held low and every output, each DOUT bit on its own, is checked 5 ns later, before any clock edge. Reset is then held for four cycles, released and run for 800 cycles, past the first flagged word, and the same follows a second assertion mid-run. D is X through each reset and the synchroniser.
+- The flow bench runs decimator_tb and digital_reset_tb again on the routed netlist (6_final.v) with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`). In those models only the flops and latches carry the unit delay, so this run checks the routed logic, and timing is left to the static analysis.
 
 ## Results
 
@@ -90,7 +115,7 @@ At fast_hot with VDD at 1.7 V (`--at vdd=1.7`), clkgen gave nonoverlap_ns = 3.12
 
 The ctrl bench was also run on two netlists built from altered copies of the RTL. Three hold cycles gave intrst_cycles = 3, and BS clocked on the rising edge gave bs_errors = 6.
 
-`signoff sim signoff/monsd2.toml logic --corner tt` gave failures = 0 over 5211 cycles (41688 comparisons, 224 releases) and unknown_outputs = 0 over 1124 checks. A run at seed 7 with 20000 random cycles also gave failures = 0. The planted fault tests/faults/ctrl_dclear_early.patch takes dclear_n from hold[0], so it rises with intrst_n, and gives failures = 438. Altered copies of the RTL were also run once each through the same testbenches:
+`signoff sim signoff/monsd2.toml logic --corner tt` gave failures = 0: ctrl_tb over 5211 cycles (41688 comparisons, 224 releases) and decimator_tb over 12743 cycles (178417 comparisons, 34 flagged words), and unknown_outputs = 0 over 96750 checks. A run at seed 7 with 20000 random cycles of ctrl_tb, before the decimator, also gave failures = 0. The planted fault tests/faults/ctrl_dclear_early.patch takes dclear_n from hold[0], so it rises with intrst_n, and gives failures = 450 (438 in ctrl_tb, 12 in decimator_tb). tests/faults/decimator_delay_short.patch declares delay2 one bit short and gives failures = 5892, all in decimator_tb. Altered copies of the ctrl RTL were also run once each through ctrl_tb and the reset test that ctrl then had:
 
 | Change | failures | unknown_outputs |
 |---|---|---|
@@ -102,6 +127,19 @@ The ctrl bench was also run on two netlists built from altered copies of the RTL
 | intrst without its set | 924 | 11 |
 | hold without its reset | 2884 | 19 |
 | BS without its asynchronous clear | 134 | 2 |
+
+Altered copies of the decimator were run once each through decimator_tb and digital_reset_tb:
+
+| Change | failures | unknown_outputs |
+|---|---|---|
+| word edge at phase 3 | 15397 | |
+| DVALID one word early | 24 | |
+| delay3 loaded from comb1 | 13599 | |
+| 24-bit datapath | 2565 | |
+| word counter without the INTRST clear | 0 | |
+| DOUT without reset | | 575 |
+
+The word counter's INTRST clear is not seen at the level of the digital block, because INTRST is high only after RST_N has cleared every register already.
 
 ## Waveform review
 
@@ -119,42 +157,60 @@ The ctrl bench was also run on two netlists built from altered copies of the RTL
 
 ## Layout flow
 
-We place and route ctrl with the stock OpenROAD flow on sky130hd. flow/ctrl/config.mk reads rtl/ctrl.sv as it is, with the constraints in flow/ctrl/constraint.sdc. The die is 60 µm square, and the core is fixed at 49.68 by 48.96 µm on the site and row grid, so that the stock power grid has straps of both supplies on met4 and met5 inside it. The design takes 13% of the core. `make flow` runs `signoff sim signoff/monsd2.toml flow --corner tt`, which calls testbench/flow_bench.py. It runs the whole flow in the bench's own folder (build/flow when run outside signoff) and then times the routed design.
+We place and route ctrl and the decimator together (rtl/digital.sv) with the stock OpenROAD flow on sky130hd. flow/digital/config.mk reads the three RTL files as they are, with the constraints in flow/digital/constraint.sdc. The die is 160 µm square, and the core is fixed at 149.5 by 146.88 µm on the site and row grid, so that the stock power grid has straps of both supplies on met4 and met5 inside it. `make build` runs the flow once into build/flow (`make routed`, `python3 -m testbench.flow_bench --route`). The flow bench (`make flow`, or `signoff sim signoff/monsd2.toml flow --corner tt`) then times that routed design, runs the gate-level testbenches on it, and fails where an RTL file or the flow's configuration is newer than the routed design.
 
 | Port | Constraint | Reason |
 |---|---|---|
-| clk | 200 ns, driven by buf_4, uncertainty 0.2 ns for setup and 0.05 ns for hold | 5 MHz sampling clock |
+| clk, filter_clk | one 200 ns clock on both, driven by buf_4, uncertainty 0.2 ns for setup and 0.05 ns for hold | 5 MHz sampling clock |
 | d | input delay 30 ns max and 0 min after the rising edge, driven by nand3_1 | the comparator decides within 30 ns, and dclear_n can clear its latch just after the edge |
 | rst_n | false path, driven by buf_4 | asynchronous, see below |
 | dclear_n | high within 2 ns of the rising edge (output delay 198 ns), 10 fF | must reach the SR latch ahead of p1e and p1 |
 | intrst, intrst_n | within 10 ns of the rising edge (output delay 190 ns), 0.1 pF | integrator reset switches, released early in phase 1 |
 | bs | output delay 10 ns before the rising edge, 20 fF | pad buffer and the reader's setup |
+| dout, dvalid | output delay 10 ns before the rising edge, 20 fF | read at the next rising edge |
+
+filter_clk is the decimator's own clock port, tied to CLK at the macro's top. With one clock port for all 193 flops, CTS built a two-level tree of clkbuf_16 with 0.89 ns of insertion delay at the slow corner, and dclear_n missed its 2 ns by 0.2 ns. With two ports ctrl's seven flops get a tree of their own. The paths from ctrl into the decimator (bs and intrst) cross between the two trees and are timed as such.
 
 The switch drivers act as soon as an output moves, so their output delays are set as the period less the time allowed after the edge. bs is timed as it is built, launched at the falling edge and read at the next rising edge, and the path from d into it is a half-cycle path from the rising edge. Its asynchronous clear from `released` is checked for recovery and removal against the falling edge. The path from rst_n is false because every register that rst_n clears, other than sync[0], already has its reset value at D when the reset is released.
 
 The flow repairs timing at two corners, the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, with 0.1 ns of setup and hold margin. After routing, each corner is timed alone in OpenROAD on 6_final.odb with the flow's extracted SPEF, propagated clocks and a 5% derate (0.95 early, 1.05 late) on cell and net delays. The worst of the two corners gives setup_slack_ns and hold_slack_ns. route_violations is the detailed router's count after its last iteration, from its log. The bench fails when a tool, log or figure is missing or a number cannot be read.
 
-These figures are from `signoff sim signoff/monsd2.toml flow --corner tt`, which took 58 s with OpenROAD on two threads.
+These figures are from `make routed` (2 min 57 s, OpenROAD on two threads) and `signoff sim signoff/monsd2.toml flow --corner tt` (10 s):
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| Worst setup slack | 0.184 ns | 1.273 ns |
-| Worst hold slack | 0.627 ns | 0.159 ns |
+| Worst setup slack | 0.192 ns | 1.269 ns |
+| Worst hold slack | 0.658 ns | 0.167 ns |
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_ns | 0.184 |
-| hold_slack_ns | 0.159 |
-| cells (taps and fill aside) | 19 |
-| registers, of which on the falling edge | 7, 1 |
-| core_area_um2 | 2432.3 |
+| setup_slack_ns | 0.192 |
+| hold_slack_ns | 0.167 |
+| cells (taps and fill aside) | 1518 |
+| registers, of which on the falling edge | 193, 1 |
+| core_area_um2 | 21958.6 |
+| cell area | 14541 µm², 66% of the core |
+| gate_failures, gate_unknown_outputs | 0, 0 |
 
-The worst setup path is from the dclear_n register to its port at the slow corner. The d to bs path has 69.4 ns of slack there, and the recovery check of bs 99.7 ns. The worst hold path is hold[0] to hold[1] at the fast corner, and the other register-to-register paths are within 10 ps of it.
+The worst setup path is from the dclear_n register to its port at the slow corner.
 
-Note that the routed netlist differs from build/ctrl/ctrl.sp, which the SPICE benches use. It has a two-level clock tree of three clkbuf_8, and a buffer on every port other than clk. The flow chose delay cells for some of these buffers (clkdlybuf4s15_1 on d, rst_n and bs, dlymetal6s2s_1 on dclear_n), and the one on dclear_n takes 0.36 ns of its 2 ns at the slow corner. intrst and intrst_n are driven by buf_2, with a 0.77 ns slew into 0.1 pF at the slow corner.
+Note that the routed netlist differs from build/ctrl/ctrl.sp, which the SPICE benches use. It has clock trees and a buffer on every port other than the clocks.
+
+## Power of the digital block
+
+The modulator bench adds the routed digital block's power to the transient's. testbench/digital_power.py runs benches/logic/digital_power_tb.sv on the routed netlist with the kit's cell models, on the recorded tone bitstream, and dumps the activity of every net over its last two words (512 cycles, two word edges). OpenROAD's power analysis then reads that activity with the routed design, its SPEF and the kit's Liberty nearest the corner at or above its supply (tt_025C_1v80, ss_n40C_1v76 for slow_cold, ff_100C_1v95 for fast_hot), and fails unless every pin has its activity from the dump. ctrl's own share is counted twice, once in the transient and once here.
+
+| Corner | Internal | Switching | Leakage | Total |
+|---|---|---|---|---|
+| tt | 73.6 µW | 36.1 µW | 0.01 µW | 109.7 µW |
+
+These are from `python3 -m testbench.digital_power` on the routed design above. slow_cold and fast_hot gave 103.6 µW and 151.4 µW in total. The zero-delay cell models pass no glitch, so glitch power is left out. The integrators have run for about 3600 cycles when the window starts. integ1 then holds about 1800, so integ2 adds an 11-bit number each cycle, where after a second of running it would add a 22-bit one, and its switching is lower than in a long run.
+
+We first ran this power as a transient of the kit cells' SPICE, but ngspice did not finish reading the routed block (doc/notes.md), so that figure is open in signoff/pending.
 
 ## Open points
 
 - We have not simulated the comparator offset. The input pair is sized for about 4 mV sigma, so a mismatch sample will often decide a 1 mV input the wrong way and fail the correct flag.
 - INTRST and INTRST_N come from _1 flops. A stronger driver is needed if the integrator reset switches load them with much more than 0.1 pF.
+- The decimator's power is not yet from a transient of the kit cells' SPICE, which the plan asked for (signoff/pending).

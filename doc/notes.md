@@ -141,3 +141,9 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **x1 steps at flips.** In the whole circuit at fast_hot the transistors' x1 lost 1.8 to 2.6 mV across some flips in phase 1, while the summing nodes settled back to their value before the flip (waves bench at fast_hot on a copy with the p1-clocked flops). Charge must then have left the summing nodes, and the likeliest path is OTA1's gates: the output quad's charge kicks x1 and, through Ci1, the summing nodes by tens of mV, and if the input quad opens during that kick the gates carry a sample of it away. The model has no such term, and with the flips at every second edge the x2 agreement reads 22.0 mV at tt and 32.7 mV at fast_hot against the 20 mV row (CI run of commit fa0a8e6). With the chopper held straight it was 1.5 mV at fast_hot. Driving the output quad 0.6 ns after the input quad brought fast_hot to 26.2 mV only (on a copy), so the kick is not the whole story and the change was not taken. The row stays open in signoff/pending.
 - **CI time doubled.** The CI run of commit fa0a8e6 took 40 min 29 s on 8 cores and 256 CPU minutes, against 133 before the chopper. One whole-circuit transient alone took 14 to 16 CPU minutes at fast_hot against 8 to 10, and the static decks with the chopper's kit cells spend minutes in their operating points (ota_ac about 3 minutes a corner). On a 2-core machine that is over the 120 minutes that a landing allows.
 - **A pending row under the wrong key.** The x2_agreement row was first listed in signoff/pending under its bare name, and the CI run of commit 6e976b5 still ended SIGNOFF FAIL on it (56 min 51 s on 8 cores with a mismatch run beside it, 291 CPU minutes). signoff reads a row's key as NAME:CHECK:ITEM, so it is now monsd2:spec:x2_agreement. No CI run has been made since that change.
+- **The offset null spent five minutes in gmin stepping.** ota_ac nulls the open-loop OTA's offset by bisection with an operating point at each step. With the chopper's kit cells in the deck, every one of its 26 operating points failed dynamic gmin stepping and fell back to true gmin stepping, and the bench took 5 min 39 s at tt. ota_ac runs twelve times in CI (three corners in ota_ac, the model bench, the modulator bench and signoff/ota.toml). The null now stops bisecting at 1.2 uV, where the output is linear, and takes one secant step between the last outputs on either side, and ota_ac uses KLU, which converges there with dynamic gmin stepping. The bench took 41 s at tt, with ota_ugf 110.66 MHz against 110.59 MHz and phase margin 96.0 deg against 95.9 deg. ota_gain, which shares the null, gave the same gain to 0.01 dB.
+
+## Decimator and digital block
+
+- **dclear_n late behind the decimator's clock tree.** With ctrl and the decimator on one clock port, CTS built a two-level tree of clkbuf_16 over 193 flops with 0.89 ns of insertion delay at ss_100C_1v60, and dclear_n reached its port 0.2 ns after its 2 ns budget. Removing the port buffers left -0.017 ns, and neither larger sink clusters nor clkbuf_4 and clkbuf_8 in the tree helped (-0.020 ns and -0.100 ns). The decimator now has its own clock port, filter_clk, tied to CLK at the macro's top, so ctrl's seven flops get a tree of their own. With the stock port buffers the worst setup slack is 0.192 ns, still on dclear_n.
+- **The routed block is too large for ngspice.** The power of the decimator was to come from a transient of the routed block on the kit cells' SPICE. Reading the subcircuit took 4.7 s for the first 150 of its cells, 27 s for 300 and 182 s with 2.8 GB for 600, and the whole block of 1488 cells had not been read after 6 minutes and 4 GB, when we stopped it. Splitting the block into subcircuits of 100 cells did not help. Each kit transistor is a subcircuit with its own mismatch model, so the memory and the reading time grow with the block. The power now comes from OpenROAD's power analysis of the routed design with the activity of its netlist in Icarus, and the SPICE run stays open in signoff/pending.
