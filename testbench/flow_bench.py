@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -17,6 +18,7 @@ RESULTS = WORK / "results" / PLATFORM / DESIGN / "base"
 LOGS = WORK / "logs" / PLATFORM / DESIGN / "base"
 # The make rule of the routed design depends on the same files.
 SOURCES = (*sorted((ROOT / "rtl").glob("*.sv")), FLOW_DIR / "config.mk", FLOW_DIR / "constraint.sdc")
+STAMP = WORK / "sources.sha256"
 CORNERS = ("slow", "fast")
 TOOLS = ("make", "yosys", "openroad", "klayout")
 CORES = 2
@@ -133,14 +135,28 @@ def time_corner(work, results, corner, liberty):
     return sta_figures(run.stdout)
 
 
+def source_digests():
+    return {str(path.relative_to(ROOT)): hashlib.sha256(path.read_bytes()).hexdigest() for path in SOURCES}
+
+
+def record_sources():
+    """Note the sources that the routed design was made from, beside it."""
+    STAMP.write_text("".join(f"{digest}  {name}\n" for name, digest in source_digests().items()))
+
+
 def routed_design():
-    """The routed results that make build wrote, failing where a source is newer than them."""
+    """The routed results that make build wrote, failing where a source differs from the one they were made from."""
     for name in ("6_final.odb", "6_final.spef", "6_final.v"):
         read_report(RESULTS / name)
-    routed = min((RESULTS / name).stat().st_mtime for name in ("6_final.odb", "6_final.spef", "6_final.v"))
-    newer = [str(path.relative_to(ROOT)) for path in SOURCES if path.stat().st_mtime > routed]
-    if newer:
-        raise BenchError(f"{', '.join(newer)} changed after the routed design in {WORK}: run make build")
+    recorded = {}
+    for line in read_report(STAMP).splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"{STAMP}: unreadable line '{line}'")
+        recorded[fields[1]] = fields[0]
+    changed = [name for name, digest in source_digests().items() if recorded.get(name) != digest]
+    if changed:
+        raise BenchError(f"{', '.join(changed)} changed after the routed design in {WORK}: run make build")
     return RESULTS
 
 
@@ -164,7 +180,9 @@ def main(argv=None):
     if options.route:
         try:
             WORK.mkdir(parents=True, exist_ok=True)
+            STAMP.unlink(missing_ok=True)
             run_flow(WORK)
+            record_sources()
             routed_design()
         except BenchError as error:
             print(f"flow: {error}", file=sys.stderr)

@@ -157,7 +157,7 @@ The word counter's INTRST clear is not seen at the level of the digital block, b
 
 ## Layout flow
 
-We place and route ctrl and the decimator together (rtl/digital.sv) with the stock OpenROAD flow on sky130hd. flow/digital/config.mk reads the three RTL files as they are, with the constraints in flow/digital/constraint.sdc. The die is 160 µm square, and the core is fixed at 149.5 by 146.88 µm on the site and row grid, so that the stock power grid has straps of both supplies on met4 and met5 inside it. `make build` runs the flow once into build/flow (`make routed`, `python3 -m testbench.flow_bench --route`). The flow bench (`make flow`, or `signoff sim signoff/monsd2.toml flow --corner tt`) then times that routed design, runs the gate-level testbenches on it, and fails where an RTL file or the flow's configuration is newer than the routed design.
+We place and route ctrl and the decimator together (rtl/digital.sv) with the stock OpenROAD flow on sky130hd. flow/digital/config.mk reads the three RTL files as they are, with the constraints in flow/digital/constraint.sdc. The die is 160 µm square, and the core is fixed at 149.5 by 146.88 µm on the site and row grid, so that the stock power grid has straps of both supplies on met4 and met5 inside it. `make build` runs the flow once into build/flow (`make routed`, `python3 -m testbench.flow_bench --route`). The flow bench (`make flow`, or `signoff sim signoff/monsd2.toml flow --corner tt`) then times that routed design, runs the gate-level testbenches on it, and fails where an RTL file or the flow's configuration differs from the one that the routed design was made from (build/flow/sources.sha256).
 
 | Port | Constraint | Reason |
 |---|---|---|
