@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from monsd2 import decimator, design, model  # noqa: E402
 from testbench import model_bench  # noqa: E402
+from datasheet_plots import save  # noqa: E402
 
 CORNER = "slow_cold"
 SIZE = (6.4, 3.6)
@@ -43,14 +44,6 @@ OVERLOAD_WORDS = 20
 AFTER_WORDS = 40
 STEADY_FROM = 8  # first word of the steady band
 BAND_MARGIN = 0.5  # of the span, added at each end
-
-
-def save(fig, path, source):
-    fig.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=7, color="0.4")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(path, dpi=110)
-    plt.close(fig)
-    print(f"wrote {path}")
 
 
 def parameters(run):

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ TESTBENCH = ROOT / "benches" / "logic" / "digital_power_tb.sv"
 SCOPE = "digital_power_tb/dut"
 WINDOW_WORDS = 2
 RATIO = 256
-TOOL_TIMEOUT = 300  # s
 
 # The kit's Liberty at or above each corner's supply and nearest its temperature
 LIBERTY = {
@@ -33,18 +31,6 @@ def liberty(corner):
     return path
 
 
-def run(command, folder, log, variables=None):
-    try:
-        result = subprocess.run(command, cwd=folder, env=variables, text=True, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, timeout=TOOL_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} ran over {TOOL_TIMEOUT} s") from None
-    (folder / log).write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}, see {folder / log}")
-    return result.stdout
-
-
 def activity(netlist, folder):
     """Dump the routed block's activity over the last WINDOW_WORDS words of the recorded bitstream."""
     for path in (BITSTREAM, TESTBENCH):
@@ -52,10 +38,11 @@ def activity(netlist, folder):
             raise BenchError(f"{path} is missing")
     vcd = folder / "digital_power.vcd"
     vcd.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", *logic_bench.CELL_DEFINES, "-s", "digital_power_tb", "-o", "digital_power.vvp",
-         *map(str, logic_bench.cell_models()), str(netlist), str(TESTBENCH)], folder, "digital_power.compile.log")
-    output = run(["vvp", "-n", "digital_power.vvp", f"+bits={BITSTREAM}", f"+vcd={vcd}", f"+words={WINDOW_WORDS}"],
-                 folder, "digital_power_tb.log")
+    compile_command = ["iverilog", "-g2012", *logic_bench.CELL_DEFINES, "-s", "digital_power_tb",
+                       "-o", "digital_power.vvp", *map(str, logic_bench.cell_models()), str(netlist), str(TESTBENCH)]
+    logic_bench.run_tool(compile_command, folder, "digital_power.compile.log")
+    run_command = ["vvp", "-n", "digital_power.vvp", f"+bits={BITSTREAM}", f"+vcd={vcd}", f"+words={WINDOW_WORDS}"]
+    output = logic_bench.run_tool(run_command, folder, "digital_power_tb.log")
     if "end of digital_power_tb" not in output or logic_bench.TROUBLE.search(output):
         raise BenchError(f"digital_power_tb did not end cleanly, see {folder / 'digital_power_tb.log'}")
     dumped = re.findall(r"^dumped_cycles = (\d+)$", output, re.MULTILINE)
@@ -101,8 +88,8 @@ def power(corner, folder):
                      FLOW_SDC=str(flow_bench.FLOW_DIR / "constraint.sdc"),
                      FLOW_VCD=str(vcd),
                      FLOW_VCD_SCOPE=SCOPE)
-    output = run(["openroad", "-no_init", "-no_splash", "-exit", str(flow_bench.FLOW_DIR / "power.tcl")], folder,
-                 "digital_power.log", variables)
+    command = ["openroad", "-no_init", "-no_splash", "-exit", str(flow_bench.FLOW_DIR / "power.tcl")]
+    output = logic_bench.run_tool(command, folder, "digital_power.log", variables)
     if re.search(r"^(Error|\[ERROR)", output, re.MULTILINE):
         raise BenchError(f"power analysis failed, see {folder / 'digital_power.log'}")
     return parse_power(output)

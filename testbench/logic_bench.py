@@ -71,10 +71,10 @@ def parse_figures(text, testbench):
     return {name: figures[name] for name in testbench.figures}
 
 
-def run_tool(command, folder, log):
+def run_tool(command, folder, log, variables=None):
     try:
-        run = subprocess.run(command, cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                             timeout=TOOL_TIMEOUT)
+        run = subprocess.run(command, cwd=folder, env=variables, text=True, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, timeout=TOOL_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{command[0]} ran over {TOOL_TIMEOUT} s, see {log}") from None
     (folder / log).write_text(run.stdout)

@@ -1,13 +1,6 @@
 set sta_recovery_removal_checks_enabled 1
 
-# ROUTED DESIGN AT ONE CORNER
-foreach liberty $::env(FLOW_LIBERTY) {
-  read_liberty $liberty
-}
-read_db $::env(FLOW_ODB)
-read_sdc $::env(FLOW_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(FLOW_SPEF)
+source [file join [file dirname [info script]] load.tcl]
 
 # DERATES
 set_timing_derate -early -cell_delay 0.95
