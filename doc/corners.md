@@ -58,7 +58,21 @@ The decision index counts from the edge that releases INTRST. x1 walks away from
 | slow_res_low | 7.17 | 90.7 | 1.62 | 0.08 | 62.7 |
 | fast_res_high | 5.46 | 92.4 | 1.68 | 0.35 | 77.5 |
 
-ota_ac, loops, noise and noise_sampled, which the chopper changed, have not been run at the crossings since, so the table below is the first release's. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), and it keeps fast_hot's trimmed code 4. The figures below are from the run on commit 44cf86c, whose circuits the later commits leave unchanged.
+ota_ac, loops, noise and noise_sampled, which the chopper changed, ran at the four crossings on the tree of commit 5133713 (`make build/crossings/BENCH.CROSSING.log`, chopped first integrator, ota_ac with the secant offset null), and every row is met:
+
+| Bench and figure | Limit | slow_cold | fast_hot_1v7 | slow_res_low | fast_res_high |
+|---|---|---|---|---|---|
+| trimmed code | | 10 | 4 | 3 | 12 |
+| ota_ac ugf_mhz, at x1 behind the output quad | 40 min | 150.2 | 91.7 | 123.6 | 100.6 |
+| ota_ac pm_deg | | 95.8 | 90.6 | 94.0 | 97.1 |
+| loops pm_dm1_deg / pm_cm1_deg | 45 min | 89.3 / 102.2 | 88.3 / 93.0 | 88.5 / 96.8 | 93.7 / 96.0 |
+| loops pm_dm2_deg / pm_cm2_deg | 45 min | 78.6 / 93.3 | 87.3 / 79.7 | 87.7 / 83.9 | 92.4 / 87.7 |
+| noise cp_ff, cg_ff | | 627.0, 323.2 | 629.9, 324.2 | 633.5, 322.9 | 617.8, 316.0 |
+| noise input_uvrms, chopped | 30 max | 10.14 | 13.08 | 12.76 | 10.30 |
+| noise input_unchopped_uvrms | | 20.30 | 23.26 | 22.91 | 20.89 |
+| noise_sampled cs1_uvrms / chopper_cs1_uvrms | | 68.9 / 40.3 | 100.8 / 46.2 | 89.1 / 48.8 | 83.7 / 41.0 |
+
+The rest of the table below is the first release's, and its ota_ac, loops, noise and noise_sampled lines are kept for comparison. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), and it keeps fast_hot's trimmed code 4. The figures below are from the run on commit 44cf86c, whose circuits the later commits leave unchanged.
 
 | Bench and figure | Limit | slow_cold | fast_hot_1v7 | slow_res_low | fast_res_high |
 |---|---|---|---|---|---|
