@@ -72,7 +72,7 @@ ota_ac, loops, noise and noise_sampled, which the chopper changed, ran at the fo
 | noise input_unchopped_uvrms | | 20.30 | 23.26 | 22.91 | 20.89 |
 | noise_sampled cs1_uvrms / chopper_cs1_uvrms | | 68.9 / 40.3 | 100.8 / 46.2 | 89.1 / 48.8 | 83.7 / 41.0 |
 
-The rest of the table below is the first release's, and its ota_ac, loops, noise and noise_sampled lines are kept for comparison. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), and it keeps fast_hot's trimmed code 4. The figures below are from the run on commit 44cf86c, whose circuits the later commits leave unchanged.
+The rest of the table below is the first release's, and its ota_ac, loops, noise and noise_sampled lines are kept for comparison. fast_hot_1v7 is fast_hot with VDD at 1.7 V (`--at vdd=1.7`), and it keeps fast_hot's trimmed code 4. The figures below are from the run on commit 44cf86c, before the chopper.
 
 | Bench and figure | Limit | slow_cold | fast_hot_1v7 | slow_res_low | fast_res_high |
 |---|---|---|---|---|---|
