@@ -54,7 +54,7 @@ vchop chopsrc 0 {chop_on * vdd}
 .param chop_on=1
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xchop s1p s1n g1p g1n o1p o1n x1p x1n clk p1 chop intrst_n vcmi vdd 0 chopper
+xchop s1p s1n g1p g1n o1p o1n x1p x1n clk chop intrst_n vcmi vdd 0 chopper
 xota1 g1n g1p o1p o1n o1p o1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 
 * SECOND INTEGRATOR AS X1'S LOAD

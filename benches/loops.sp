@@ -13,7 +13,7 @@ Integrator loop gain in the integrating phase, Middlebrook double injection
 * side away from the OTA output.
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xchop s1p s1n g1p g1n o1p o1n x1p x1n clk p1 chop intrst_n vcmi vdd 0 chopper
+xchop s1p s1n g1p g1n o1p o1n x1p x1n clk chop intrst_n vcmi vdd 0 chopper
 xota1 g1n g1p a1p a1n c1p c1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 vi1p o1p a1p dc 0 ac {v1p}
 vi1n o1n a1n dc 0 ac {v1n}

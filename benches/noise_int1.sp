@@ -6,7 +6,7 @@
 * OTA's input in this network. Both quads are held straight.
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xchop s1p s1n g1p g1n o1p o1n x1p x1n clk p1 chop intrst_n vcmi vdd 0 chopper
+xchop s1p s1n g1p g1n o1p o1n x1p x1n clk chop intrst_n vcmi vdd 0 chopper
 xota1 n1 g1p o1p o1n o1p o1n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 vnref n1 g1n dc 0 ac 1
 

@@ -21,7 +21,7 @@ OTA unity-gain frequency with the first integrator's network as load
 * output.
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xchop s1p s1n g1p g1n o1p o1n x1p x1n clk p1 chop intrst_n vcmi vdd 0 chopper
+xchop s1p s1n g1p g1n o1p o1n x1p x1n clk chop intrst_n vcmi vdd 0 chopper
 vlp outp o1p dc 0
 vln outn o1n dc 0
 

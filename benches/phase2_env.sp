@@ -43,7 +43,7 @@ rschop 0 chop 1k
 * vcg3p and vcg3n carry the OTA's own gate current, which gives Cg.
 xint3 vinp vinn vrefp vrefn vcm vcmi s3p s3n x3p x3n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n vdd 0 integrator1
-xchop3 s3p s3n g3p g3n y3p y3n x3p x3n clk p1 chop intrst_n vcmi vdd 0 chopper
+xchop3 s3p s3n g3p g3n y3p y3n x3p x3n clk chop intrst_n vcmi vdd 0 chopper
 xota3 a3n a3p y3p y3n y3p y3n vcm vbn vbcm vbnc vbp vbpc vdd 0 ota
 vcg3p g3p a3p dc 0
 vcg3n g3n a3n dc 0

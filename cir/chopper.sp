@@ -1,39 +1,40 @@
 * Input and output choppers of the first integrator's OTA
 
-.subckt chopper sp sn gp gn op on xp xn clk p1 chop intrst_n vcmi vdd vss
+.subckt chopper sp sn gp gn op on xp xn clk chop intrst_n vcmi vdd vss
 
 * CHOPPER STATE
-* The divider counts rising edges of CLK, and a latch passes its state on
-* about 20 ns into phase 1, so the quads flip at every second cycle (fs/4).
-* Flops clocked by p1 itself flipped at irregular edges in runs at a 2 ns
-* step, because no source edge there makes ngspice shorten its step. The
-* flops clear asynchronously while reset is asserted or CHOP is low, and the
-* same signal gates the latch's output, so a deck with no clock also sees the
-* quads straight. A change of CHOP while running can therefore flip outside
-* phase 1 and costs one sample. A latch with its own clear stalled the
-* operating point of the noise deck at slow_cold.
+* The divider counts rising edges of CLK and flips the quads at every second
+* cycle (fs/4). Flops clocked by p1 itself flipped at irregular edges in runs
+* at a 2 ns step, because no source edge there makes ngspice shorten its
+* step. The flops clear asynchronously while reset is asserted or CHOP is
+* low, and the same signal gates the delayed state, so a deck with no clock
+* also sees the quads straight. A change of CHOP while running can therefore
+* flip outside the gap between the phases and costs one sample.
 xrun chop intrst_n vss vss vdd vdd run sky130_fd_sc_hd__and2_1
 xq0 clk q0n run vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
 xq0i q0 vss vss vdd vdd q0n sky130_fd_sc_hd__inv_1
 xnext state q0 vss vss vdd vdd next sky130_fd_sc_hd__xor2_1
 xstate clk next run vss vss vdd vdd state sky130_fd_sc_hd__dfrtp_1
-xlatch state p1late vss vss vdd vdd held sky130_fd_sc_hd__dlxtp_1
 
 * FLIP DELAY
 * OTA1's gates hold the summing nodes' difference as the input quad opens and
 * give it to the other side, where Cg/Ci1 of it stays on x1. As p1 rises, Cs2
 * draws its charge from x1 and the summing nodes swing by up to 60 mV for
-* some 10 ns, and flips at that edge stepped x1 by 1.2 to 2.9 mV at tt. The
-* latch therefore opens through an RC of about 30 ns, 19 to 27 ns after p1
-* rises, when the summing nodes have settled to tens of uV.
-xp1buf p1 vss vss vdd vdd p1drive sky130_fd_sc_hd__buf_1
-xrd1 p1drive rd1 vss sky130_fd_pr__res_high_po_0p69 l=40
-xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p69 l=40
-xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p69 l=40
-xrd4 rd3 p1slow vss sky130_fd_pr__res_high_po_0p69 l=40
-xcd1 p1slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcd2 p1slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xp1late p1slow vss vss vdd vdd p1late sky130_fd_sc_hd__buf_1
+* some 10 ns, and flips just after that edge stepped x1 by 1.2 to 2.9 mV at
+* tt. The quads therefore open in the gap between p2e's fall and p1's rise
+* (1.9 to 2.7 ns after the one and 2.2 to 3.0 ns before the other over the
+* corners). Four stages like the clkgen's long-channel delays follow that gap.
+* A flip in mid phase 1, after an RC, left x1 as clean, but it fell within a
+* 2 ns step of the whole-circuit decks and ngspice flipped the comparator's
+* latch with it.
+xsd1n d1 state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd1p d1 state vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd4n held d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsd4p held d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xch held run vss vss vdd vdd ch sky130_fd_sc_hd__and2_1
 xchi ch vss vss vdd vdd chn sky130_fd_sc_hd__inv_1
 

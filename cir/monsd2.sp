@@ -13,7 +13,7 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen
 xint1 vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n
 + p1 p1b p1eb p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n
 + vdd vss integrator1
-xchop s1p s1n g1p g1n o1p o1n x1p x1n clk p1 chop intrst_n vcmi vdd vss chopper
+xchop s1p s1n g1p g1n o1p o1n x1p x1n clk chop intrst_n vcmi vdd vss chopper
 xota1 g1n g1p o1p o1n o1p o1n vcm vbn vbcm vbnc vbp vbpc vdd vss ota
 xint2 x1p x1n vrefp vrefn vcm vcmi s2p s2n x2p x2n
 + p1 p1b p1eb p2 p2b p2eb refp_on refp_onb refn_on refn_onb intrst intrst_n

@@ -81,9 +81,10 @@ def measure(waves, vdd):
     p2e_falls = crossings(time, waves["p2e"], vdd / 2, rising=False)
     p2e_rises = crossings(time, waves["p2e"], vdd / 2, rising=True)
     p1e_falls = crossings(time, waves["p1e"], vdd / 2, rising=False)
+    p1e_rises = crossings(time, waves["p1e"], vdd / 2, rising=True)
     x1 = waves["x1p"] - waves["x1n"]
 
-    after_p2e, before_p1e, gap, kick, resettle = [], [], [], [], []
+    after_p2e, before_p1, before_p1e, gap, kick, resettle = [], [], [], [], [], []
     for when, to_cross in events:
         if to_cross:
             leaving, leaving_b, coming, coming_b = "straight", "straightb", "cross", "crossb"
@@ -103,14 +104,17 @@ def measure(waves, vdd):
         moving = min(off_start, off_b_start, on_start, on_b_start)
         settled = max(off_end, off_b_end, on_end, on_b_end)
         # The phase 2 before the flip, and the phase 1 that follows it. A flip
-        # that starts while p2e is high, or after p1e has fallen, gives a
-        # negative figure.
+        # that starts while p2e is high, after p1 has risen, or after p1e has
+        # fallen, gives a negative figure.
         phase2_start = last_before(p2e_rises, moving, "p2e rise")
         phase2_end = first_after(p2e_falls, phase2_start, "p2e fall")
+        # p1e rises with p1, whose edge draws Cs2's charge from x1
+        phase1_start = first_after(p1e_rises, last_before(p2e_falls, moving, "p2e fall"), "p1e rise")
         p1e_fall = first_after(p1e_falls, last_before(p2e_falls, moving, "p2e fall"), "p1e fall")
         held = first_after(p1e_falls, settled, "p1e fall") - EDGE_CLEARANCE
 
         after_p2e.append(moving - phase2_end)
+        before_p1.append(phase1_start - moving)
         before_p1e.append(p1e_fall - settled)
         gap.append(min(on_start, on_b_start) - max(off_end, off_b_end))
         before = np.interp(moving, time, x1)
@@ -122,6 +126,7 @@ def measure(waves, vdd):
         "flips": len(events),
         "flips_in_reset": flips_in_reset(time, waves["straight"], waves["intrst_n"], vdd),
         "after_p2e_ns": 1e9 * min(after_p2e),
+        "before_p1_ns": 1e9 * min(before_p1),
         "before_p1e_ns": 1e9 * min(before_p1e),
         "gap_ns": 1e9 * min(gap),
         "kick_mv": 1e3 * max(kick),

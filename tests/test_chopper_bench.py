@@ -9,7 +9,7 @@ PERIOD = 200e-9
 EDGE = 0.2e-9
 RELEASE = 401e-9
 FLIP_CYCLES = (4, 6, 8)
-FLIP_DELAY = 3e-9  # from the start of phase 1 to the leaving line's fall
+FLIP_DELAY = -3e-9  # from the start of phase 1 to the leaving line's fall, here in the gap before it
 GAP = 2e-9  # from the leaving line's fall to the coming complement's fall
 
 
@@ -79,11 +79,14 @@ def test_figures_of_clean_flips():
     figures = measure(chopper_waves(), VDD)
     assert figures["flips"] == 3
     assert figures["flips_in_reset"] == 0
+    flip = 2 + FLIP_DELAY * 1e9  # ns into the cycle
     # p2e is half down 195.1 ns into the cycle before. straightb leaves its
     # rail 0.1 ns ahead of the flip plus a tenth of its edge.
-    assert figures["after_p2e_ns"] == pytest.approx(200 + 2 + 3 - 0.1 + 0.02 - 195.1, abs=0.01)
+    assert figures["after_p2e_ns"] == pytest.approx(200 + flip - 0.1 + 0.02 - 195.1, abs=0.01)
+    # p1e is half up at 2.1 ns
+    assert figures["before_p1_ns"] == pytest.approx(2.1 - (flip - 0.1 + 0.02), abs=0.01)
     # the coming line is at 90% 0.28 ns after the gap, and p1e half down at 95.1 ns
-    assert figures["before_p1e_ns"] == pytest.approx(95.1 - (2 + 3 + 2 + 0.28), abs=0.01)
+    assert figures["before_p1e_ns"] == pytest.approx(95.1 - (flip + 2 + 0.28), abs=0.01)
     # from the leaving line at 10% to the coming complement leaving its rail
     assert figures["gap_ns"] == pytest.approx(2 + 0.02 - 0.18, abs=0.01)
     assert figures["kick_mv"] == pytest.approx(50, rel=0.01)
@@ -93,6 +96,13 @@ def test_figures_of_clean_flips():
 def test_overlap_reads_as_a_negative_gap():
     figures = measure(chopper_waves(gap=0.0), VDD)
     assert figures["gap_ns"] < 0
+
+
+def test_flip_after_p1_rises_reads_as_negative_before_p1():
+    figures = measure(chopper_waves(flip_delay=3e-9), VDD)
+    assert figures["before_p1_ns"] < 0
+    assert figures["after_p2e_ns"] > 0
+    assert figures["before_p1e_ns"] > 0
 
 
 def test_flip_in_phase_2_reads_as_negative_after_p2e():
@@ -110,8 +120,9 @@ def test_flip_after_p1e_falls_reads_as_negative_before_p1e():
 
 def test_slow_tail_shows_in_resettle():
     figures = measure(chopper_waves(tail=1e-3, tail_tau=50e-9), VDD)
-    # read 1 ns before p1e is half down, 89.1 ns after the flip, and 40 ns before that
-    expected = 1e3 * (np.exp(-49.1 / 50) - np.exp(-89.1 / 50))
+    # read 1 ns before p1e is half down, and 40 ns before that
+    read = 95.1 - 1 - (2 + FLIP_DELAY * 1e9)  # ns after the flip
+    expected = 1e3 * (np.exp(-(read - 40) / 50) - np.exp(-read / 50))
     assert figures["resettle_uv"] == pytest.approx(expected, rel=0.01)
 
 

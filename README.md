@@ -37,7 +37,7 @@ signoff/ota.toml, with its layout fault caught, and bias.toml end SIGNOFF PASS i
 | comparator | cir/comparator.sp | StrongARM latch and NAND SR latch, gated by the early phase, cleared through the first decision after reset |
 | clkgen | cir/clkgen.sp | cross-coupled NOR non-overlapping clocks with early phases and line drivers |
 | dac | cir/dac.sp | p2.D and p2.D' gating of the reference switches |
-| chopper | cir/chopper.sp | input quad (pfet_01v8_lvt in a VCMI well) and output quad (lvt transmission gates) around the first OTA, chopper state from a divider on CLK through a latch open in phase 1, break-before-make latch and drivers |
+| chopper | cir/chopper.sp | input quad (pfet_01v8_lvt in a VCMI well) and output quad (lvt transmission gates) around the first OTA, chopper state from a divider on CLK, delayed by long-channel stages into the gap before phase 1, break-before-make latch and drivers |
 | ctrl | rtl/ctrl.sv | reset synchroniser, INTRST for two cycles after release, comparator clear, BS register |
 | decimator | rtl/decimator.sv | sinc3 by 256 in Hogenauer form, 25-bit registers, DVALID from the first whole word |
 | digital | rtl/digital.sv | ctrl and the decimator as one routed block (flow/digital) |
@@ -94,4 +94,4 @@ The project needs these tools, which the machine provides: ngspice, Yosys with r
 
 ## Open items
 
-signoff/pending lists every row and part not met. In short: the model's x2 against the transistors' with the chopper running (22.0 and 32.7 mV against 20 mV at tt and fast_hot), the whole-circuit deck whose bits still move with the time step, the first integrator's summing-node parasitic over the plan's 0.5 pF budget, the input quad's share of the first OTA's noise over the plan's 20%, and the decimator that is later work. signoff/ota.toml and bias.toml end SIGNOFF PASS, and signoff/monsd2.toml ends SIGNOFF OPEN on the x2_agreement row.
+signoff/pending lists every row and part not met. In short: the whole-circuit deck whose bits still move with the time step, the first integrator's summing-node parasitic over the plan's 0.5 pF budget, the input quad's share of the first OTA's noise over the plan's 20%, and the decimator's power, which comes from OpenROAD's power analysis of the routed block because ngspice could not read that block from the kit cells' SPICE.

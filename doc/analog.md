@@ -91,25 +91,29 @@ Two switch quads sit around OTA1 in the cell chopper (cir/chopper.sp). CHI conne
 | xchisp, xchisn, xchicp, xchicn | pfet_01v8_lvt in a VCMI well | 10/0.35 | input quad, about 57 fF a side |
 | xchos*, xchoc* | nfet_01v8_lvt and pfet_01v8_lvt | 10/0.15 and 20/0.35 | output quad, transmission gates |
 | xq0, xstate | sky130_fd_sc_hd__dfrtp_1 | | divide-by-four state, clocked by CLK |
-| xlatch, xch | sky130_fd_sc_hd__dlxtp_1, and2_1 | | latch open while p1 is high, which passes the state to the quads, and the gate that holds them straight in reset or with CHOP low |
+| xsd1n/p to xsd4n/p | nfet_01v8 and pfet_01v8 | 0.42/1.6 | four inverters like the clkgen's delay stages, which put the flip into the gap before phase 1 |
+| xch | sky130_fd_sc_hd__and2_1 | | gate that holds the quads straight in reset or with CHOP low |
 | xsa, xca with xsd1 to xsd5, xcd1 to xcd5 | nor2_1, dlygate4sd3_1 | | break-before-make latch, five delay cells a side |
 | xsb, xst, xcb, xct | inv_4 | | gate drivers |
 
-The state flips inside phase 1, where the first integrator holds: Cs1's top plate is on VCMI and the summing switch is open. Two flops on CLK's rising edge divide by four, and a latch that opens while p1 is high passes their state to the quads, so each flip starts as p1 rises, every second cycle. A flip taken from CLK itself would come before p2e has fallen, which puts Cs1's charge on the wrong side of the input quad. The flops clear, and the latch's output is gated off, while INTRST is asserted or CHOP is low, which holds the quads straight. The clear is asynchronous, so a deck without a clock also sees the quads straight, and a change of CHOP while running costs one sample. The first flip comes two cycles after INTRST is released.
+The state flips in the gap between p2e's fall and p1's rise, where the first integrator holds: the summing switch is open and Cs2 has not yet connected to x1. Two flops on CLK's rising edge divide by four, and four long-channel inverters, built like the clkgen's delay stages so that they follow its non-overlap over the corners, delay their state into that gap. The input quad opens 1.9 to 2.7 ns after p2e falls and 2.2 to 3.0 ns before p1 rises, every second cycle. The flops clear, and the delayed state is gated off, while INTRST is asserted or CHOP is low, which holds the quads straight. The clear is asynchronous, so a deck without a clock also sees the quads straight, and a change of CHOP while running costs one sample. The first flip comes two cycles after INTRST is released.
+
+The plan put the flip just after p1's rise. There Cs2 draws its charge from x1, and through Ci1 the summing nodes swing apart by 30 to 60 mV for some 10 ns. OTA1's gates hold the summing nodes' difference as the input quad opens and hand it to the other side, so each flip stepped x1 by 1.2 to 2.9 mV at tt, about twice Cg/Ci1 times that difference. Before p1 rises the difference is 0.03 to 0.2 mV, and the steps fall to 0.2 mV or less. A flip after an RC delay in mid phase 1 was as clean, but there it fell within a 2 ns step of the whole-circuit decks, and ngspice flipped the comparator's latch in the same step (doc/notes.md).
 
 We chop at fs/4. The OTA's flicker corner is 0.5 to 0.9 MHz (noise bench), so at tt its density at 1.25 MHz is still about 25% above white, against about 12% at 2.5 MHz. The flip term, however, grows with the number of flips, and at tt with the noise bench's figures the two together are about 3.2 uV at fs/4 against 4.2 uV at fs/2. fs/4 also halves the kicks that x1 takes.
 
 The input quad was sized by trading its noise against Cp. At 10 um a switch is 0.93 kOhm at tt, 1.1 kOhm at slow_cold and 0.86 kOhm at fast_hot (DC sweep of one switch on the kit's corner models), and the quad adds 57 fF a side, the most that the plan's 60 fF budget allows. The two switches in the path then make 5.3 to 5.8 nV/rtHz, 29% of OTA1's white noise power at fast_hot and more at slow_cold, against the plan's 20%. Holding 20% at fast_hot would take about 15 um and 85 fF a side. The noise bench puts the quad's noise in OTA1's white density, and the total stays far under the row, so we kept 10 um and list the share in signoff/pending. The output quad is at most 0.83 kOhm from 0.55 to 1.3 V at slow_cold.
 
-A flip kicks x1 by up to 79 mV, more than the plan's 65 mV, because x1 is undriven during the break-before-make gap while Cs2 connects to it. OTA1 settles it again long before p1e falls. In the whole circuit, however, x1 comes back from some flips about 2 mV away from where Ci1's charge held it, which the model does not hold, and the x2_agreement row is open (doc/notes.md). The chopper bench measures the timing and the re-settling at every corner (CI run of commit fa0a8e6):
+A flip kicks x1 by up to about 50 mV, because x1 is undriven during the break-before-make gap. OTA1 settles it again long before p1e falls. The chopper bench measures the timing and the re-settling at every corner (`signoff sim signoff/monsd2.toml chopper` at each corner on the present circuit, schematic chopper with the OTA and bias extracted):
 
 | Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| After p2e's fall to the first gate edge of a flip (after_p2e_ns) | 1 ns min | 6.20 ns | 7.64 ns | 5.23 ns |
-| Last gate edge to p1e's fall (before_p1e_ns) | 40 ns min | 91.3 ns | 90.1 ns | 92.7 ns |
-| Break-before-make gap (gap_ns) | 1 ns min | 2.05 ns | 1.70 ns | 1.56 ns |
-| x1 movement over the 40 ns before p1e falls (resettle_uv) | 100 uV max | 0.84 uV | 14.51 uV | 0.01 uV |
-| Largest x1 excursion after a flip (kick_mv) | reported | 79.4 mV | 69.3 mV | 45.4 mV |
+| After p2e's fall to the first gate edge of a flip (after_p2e_ns) | 1 ns min | 2.27 ns | 2.70 ns | 1.93 ns |
+| First gate edge of a flip to p1's rise (before_p1_ns) | 1 ns min | 2.47 ns | 2.96 ns | 2.20 ns |
+| Last gate edge to p1e's fall (before_p1e_ns) | 40 ns min | 94.4 ns | 93.9 ns | 95.4 ns |
+| Break-before-make gap (gap_ns) | 1 ns min | 2.05 ns | 1.70 ns | 1.57 ns |
+| x1 movement over the 40 ns before p1e falls (resettle_uv) | 100 uV max | 0.15 uV | 2.22 uV | 0.19 uV |
+| Largest x1 excursion after a flip (kick_mv) | reported | 50.8 mV | 32.2 mV | 52.8 mV |
 
 resettle_uv is how far x1 moves over the 40 ns that end 1 ns before p1e falls, in the flip cycles. We do not compare x1 at p1e's fall with x1 at the end of phase 1, because the p1e and p1 edges themselves move x1 by about 0.5% of its value in every cycle, with or without a flip. For a settling tail with a time constant under 58 ns the movement over the window is at least what is left at p1e's fall.
 

@@ -204,7 +204,6 @@ The first release's fault, three of Cs1's units left out, is no longer caught. O
 
 signoff/pending lists what is open, and CI prints it.
 
-- With the chopper running, the model's x2 parts from the transistors' by 22.0 mV at tt and 32.7 mV at fast_hot at the first 20 decisions, against the 20 mV row. The transistors' x1 steps by about 2 mV at some flips, which the model does not hold (doc/notes.md).
 - The whole-circuit deck's bits still change when its maximum step is cut by four. On the unchopped circuit, against a run at chgtol 1e-16, its bits parted after 104 decisions at tt and 16 at fast_hot, with x2 within 3.1 mV before that and the same mean (`make compare-runs` on commit 44cf86c, doc/corners.md). This was not repeated on the chopped circuit.
 - The summing-node parasitic is about 625 fF at tt, against the plan's 0.5 pF budget, which assumed a 1 pF Cs1.
 - The input quad's noise is 29% of the first OTA's white noise power at fast_hot, against the plan's 20%.

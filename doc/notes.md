@@ -138,7 +138,8 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **An integrator that left reset off zero again.** With Cs1 at 2 pF the DAC dumps twice the charge on the summing nodes in each phase 2 of the reset, and the 12 um reset switches left the model's x2 parting from the transistors' by 2.6 mV a decision at slow_cold (x2 agreement 53.6 mV against the 20 mV row). The reset switches went to 24 um and the output short to 8/16 um, and the agreement came back to 10.6 mV (modulator bench at slow_cold on a copy).
 - **Flips at the wrong edges.** The first chopper state was two kit flops clocked by p1's rising edge. In runs at the whole-circuit decks' 2 ns step the quads then flipped at irregular edges, with 1 to 6 cycles between flips in a seeded mismatch sample, and the chopped first integrator kept about a third of the OTA's offset (sigma 443 uV against 1187 uV straight over 30 samples). At a 0.1 ns step the same deck flipped at every second edge. ngspice shortens its step at a source's edge, and p1 has none, so the flops' small internal nodes were stepped over. Moving the toggling flop to p1's falling edge still left the other flop wrong at 17 and 27 of 39 edges in two samples. The divider now counts CLK, whose source edges the simulator resolves as it does for ctrl, and a latch that opens with p1 passes the state to the quads.
 - **An operating point that a latch stalled.** The first latch after the divider was a dlrtp_1 with its own clear. In the first CI run of the change the noise bench at slow_cold found no operating point in its fourth analysis: gmin and source stepping failed, the transient operating point stopped on a time step too small, and the deck ended after 25 minutes. The same deck with the earlier flops converged in two minutes. The latch is now a dlxtp_1 whose output an and2_1 gates with the clear, and the deck converges in two minutes again.
-- **x1 steps at flips.** In the whole circuit at fast_hot the transistors' x1 lost 1.8 to 2.6 mV across some flips in phase 1, while the summing nodes settled back to their value before the flip (waves bench at fast_hot on a copy with the p1-clocked flops). Charge must then have left the summing nodes, and the likeliest path is OTA1's gates: the output quad's charge kicks x1 and, through Ci1, the summing nodes by tens of mV, and if the input quad opens during that kick the gates carry a sample of it away. The model has no such term, and with the flips at every second edge the x2 agreement reads 22.0 mV at tt and 32.7 mV at fast_hot against the 20 mV row (CI run of commit fa0a8e6). With the chopper held straight it was 1.5 mV at fast_hot. Driving the output quad 0.6 ns after the input quad brought fast_hot to 26.2 mV only (on a copy), so the kick is not the whole story and the change was not taken. The row stays open in signoff/pending.
+- **x1 steps at flips.** In the whole circuit with flips just after p1's rise, the transistors' x1 lost 1.2 to 2.9 mV at tt (1.7 to 3.8 mV at fast_hot) across every flip, and the x2 agreement read 22.0 mV at tt and 32.7 mV at fast_hot against the 20 mV row (CI run of commit fa0a8e6), where with the chopper held straight it was 1.5 mV. Three attempts did not find the cause: flops clocked by p1 (10.6 mV, but the flips came at irregular edges), the divider on CLK with a latch open in phase 1 (the figures above), and the output quad 0.6 ns behind the input quad (26.2 mV at fast_hot, on a copy). A 20-cycle chopper deck run with CHOP high and low, input 50 mV, then gave the mechanism. As p1 rises, Cs2 draws its charge from x1 and through Ci1 the summing nodes swing apart by 30 to 60 mV for some 10 ns. The input quad opened 0.5 to 0.6 ns after p1's rise, at the peak of that swing, and OTA1's gates carried 14 to 38 mV of difference to the other side. The step was about twice Cg/Ci1 times that difference, and its sign followed x1, not the chopper state. Moving the output quad could not help, because the charge is fixed when the input quad opens.
+- **A flip in mid phase 1 upset the comparator in the simulator.** The fourth attempt opened the latch through an RC, 19 to 27 ns after p1's rise, when the summing nodes had settled to tens of uV. The steps fell to 0.02 to 0.19 mV and the x2 agreement to 2.24 mV at tt and 1.78 mV at fast_hot, but the tt run made 5 wrong decisions, the largest on x2 = 246 mV. With the comparator's nodes saved, ngspice took one 0.86 ns step after 2 ns steps, and in it the chopper, the StrongARM outputs and the SR latch flipped together while x2 stood still. The flip now comes in the gap between p2e's fall and p1's rise, 2.2 to 3.0 ns before p1 rises, delayed from the CLK divider by four inverters like the clkgen's long-channel stages, where CLK's own edge shortens ngspice's step. The steps are -0.02 to +0.18 mV, and the x2 agreement is 3.28 mV at tt, 1.69 mV at slow_cold and 1.51 mV at fast_hot with no wrong decision (whole-circuit runs `signoff sim signoff/monsd2.toml modulator --samples 0` at each corner on this circuit). The chopper bench now also prints before_p1_ns, judged by its own row.
 - **CI time doubled.** The CI run of commit fa0a8e6 took 40 min 29 s on 8 cores and 256 CPU minutes, against 133 before the chopper. One whole-circuit transient alone took 14 to 16 CPU minutes at fast_hot against 8 to 10, and the static decks with the chopper's kit cells spend minutes in their operating points (ota_ac about 3 minutes a corner). On a 2-core machine that is over the 120 minutes that a landing allows.
 - **A pending row under the wrong key.** The x2_agreement row was first listed in signoff/pending under its bare name, and the CI run of commit 6e976b5 still ended SIGNOFF FAIL on it (56 min 51 s on 8 cores with a mismatch run beside it, 291 CPU minutes). signoff reads a row's key as NAME:CHECK:ITEM, so it is now monsd2:spec:x2_agreement. No CI run has been made since that change.
 - **The offset null spent five minutes in gmin stepping.** ota_ac nulls the open-loop OTA's offset by bisection with an operating point at each step. With the chopper's kit cells in the deck, every one of its 26 operating points failed dynamic gmin stepping and fell back to true gmin stepping, and the bench took 5 min 39 s at tt. ota_ac runs twelve times in CI (three corners in ota_ac, the model bench, the modulator bench and signoff/ota.toml). The null now stops bisecting at 1.2 uV, where the output is linear, and takes one secant step between the last outputs on either side, and ota_ac uses KLU, which converges there with dynamic gmin stepping. The bench took 41 s at tt, with ota_ugf 110.66 MHz against 110.59 MHz and phase margin 96.0 deg against 95.9 deg. ota_gain, which shares the null, gave the same gain to 0.01 dB.
