@@ -243,7 +243,9 @@ history of the attempts behind a fix is in doc/notes.md.
      - Row noise, now judged chopped: met, 11.31 / 10.14 / 13.16 uV at tt, slow_cold and fast_hot (13.2 uV at fast_hot against 29.8 uV unchopped in the first release). The quad's share of
        OTA1's white noise power is 29% at fast_hot against the plan's 20%
        (signoff/pending, chi_noise_share). Row sndr_stretch:
-       met, 82.02 / 82.79 / 80.52 dB. CI run of commit fa0a8e6.
+       met, 82.02 / 82.79 / 80.52 dB in the CI run of commit fa0a8e6 and
+       81.85 / 82.81 / 80.53 dB in that of commit 974ff62, with the noise
+       row unchanged.
    * - SR2
      - Each flip moves OTA1's gate charge between the isolated summing
        nodes, a fresh sample of its noise and of the switches' kT/C with
@@ -254,7 +256,7 @@ history of the attempts behind a fix is in doc/notes.md.
        weighted 2 Cg/Cs1, at every flip. Chopping runs at fs/4, and 2 pF
        halves the weight.
      - noise flip_uvrms: 2.78 / 2.24 / 3.53 uV at tt, slow_cold and fast_hot. Model sndr_db and sndr_unchopped_db:
-       82.02 / 82.79 / 80.52 dB chopped and 74.59 / 75.17 / 74.12 dB with CHOP low. tests/test_model.py checks the flip term's in-band
+       82.02 / 82.79 / 80.52 dB chopped and 74.59 / 75.17 / 74.12 dB with CHOP low (CI run of commit fa0a8e6; 81.85 / 82.81 / 80.53 dB chopped in that of commit 974ff62). tests/test_model.py checks the flip term's in-band
        power against its analytic value.
    * - SR3
      - The planted fault of three missing Cs1 units gave 68.3 dB unchopped
@@ -265,7 +267,7 @@ history of the attempts behind a fix is in doc/notes.md.
        copy), a pass, so the fault is now Ci1 left at the first release's
        sixteen units a side after Cs1 was doubled. A chopper fault drives
        the output quad from the other phase's lines.
-     - signoff faults: all five caught in the CI run of commit fa0a8e6: the Ci1 slip by sndr (59.69 dB), the chopper fault by chopper_resettle (14.8 to 67.4 mV), the start-up fault by bias_startup, the ctrl fault by logic_selfcheck (438) and the OTA layout fault by LVS.
+     - signoff faults: all six caught in the CI run of commit 974ff62: the Ci1 slip by sndr (59.69 dB), the chopper fault by chopper_resettle (10.6 to 47.4 mV), the start-up fault by bias_startup, the ctrl fault by logic_selfcheck (450), the decimator fault by logic_selfcheck (5892) and the OTA layout fault by LVS.
    * - SR4
      - With the decimator outside the whole-circuit transient, the power row
        no longer covers the macro.
@@ -277,9 +279,8 @@ history of the attempts behind a fix is in doc/notes.md.
        analysis with the activity of the routed netlist in Icarus on the
        recorded tone bitstream (doc/logic.md). The SPICE run is open in
        signoff/pending.
-     - power at tt: 0.110 mW of the digital block at tt
-       (``python3 -m testbench.digital_power`` on the routed design of
-       ``make routed``); the CI figure is in the results table.
+     - power at tt: 1.256 mW in the CI run of commit 974ff62, of which
+       0.110 mW is the digital block's.
    * - SR5
      - DOUT was called offset binary, but zero input sits at 2^23, so a
        reader who subtracts 2^24 decodes zero as -0.5 of full scale.

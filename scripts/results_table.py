@@ -20,7 +20,7 @@ CORNERS = ["tt", "slow_cold", "fast_hot", "slow_res_low", "fast_res_high"]
 SOURCES = {
     "model": "model, block parameters from the corner's benches",
     "logic": "RTL in Icarus",
-    "flow": "routed netlist in OpenROAD",
+    "flow": "routed netlist, timed in OpenROAD and simulated in Icarus",
 }
 NETLISTS = {
     "configured": "OTA and bias extracted",

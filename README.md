@@ -15,18 +15,19 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
 
 ## Results
 
-Every row of the specification is judged by `signoff run` at the code that the production trim picks at each corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high), with the OTA and the bias generator extracted from their layouts and the other blocks as schematics with wiring estimates. The headline figures below are from the CI run of commit fa0a8e6 (`.ci/run` in a fresh clone, 8 cores). doc/datasheet.md holds the table of every row, which scripts/results_table.py writes from the last runs' values (`make results-table`).
+Every row of the specification is judged by `signoff run` at the code that the production trim picks at each corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high), with the OTA and the bias generator extracted from their layouts and the other blocks as schematics with wiring estimates. The headline figures below are from the CI run of commit 974ff62 (`.ci/run` in a fresh clone with an empty HOME, 8 cores). doc/datasheet.md holds the table of every row, which scripts/results_table.py writes from the last runs' values (`make results-table`).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band, chopped | 72 dB min at slow_cold, 78 dB stretch | 82.0 dB | 82.8 dB | 80.5 dB | model with the corner's block parameters |
+| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band, chopped | 72 dB min at slow_cold, 78 dB stretch | 81.9 dB | 82.8 dB | 80.5 dB | model with the corner's block parameters |
 | The same with CHOP low | | 74.6 dB | 75.2 dB | 74.1 dB | model |
+| Word SNDR after the decimator, coherent -6 dBFS tone near 1 kHz, no window | | 84.5 dB | 85.4 dB | 83.3 dB | model and bit-exact decimator model |
 | DC mean error, quarter scale, 200 bits | 0.02 max | 0 | 0 | 0 | whole circuit, OTA and bias extracted |
-| Model x2 against transistor x2, first 20 decisions | 20 mV max | 22.0 mV | 10.2 mV | 32.7 mV | model and whole circuit, OTA and bias extracted; missed at tt and fast_hot, open in signoff/pending |
+| Model x2 against transistor x2, first 20 decisions | 20 mV max | 3.28 mV | 1.69 mV | 1.51 mV | model and whole circuit, OTA and bias extracted |
 | Input-referred noise, 10 Hz to 9.8 kHz, chopped | 30 uV max | 11.3 uV | 10.1 uV | 13.2 uV | .noise estimate with sampled thermal, flip and kT/C terms, OTA and bias extracted, other blocks schematic |
-| Supply power | 3 mW max | 1.147 mW | | | whole circuit, OTA and bias extracted |
+| Supply power | 3 mW max | 1.256 mW | | | whole circuit with OTA and bias extracted (1.147 mW), plus the routed digital block from OpenROAD's power analysis (0.110 mW) |
 
-signoff/ota.toml, with its layout fault caught, and bias.toml end SIGNOFF PASS in that run. signoff/monsd2.toml failed there only on the x2_agreement row at tt and fast_hot, which signoff/pending now lists, so that configuration is open and not signed off. Its four planted faults are caught (doc/datasheet.md). That run took 40 min 29 s on 8 cores and 256 CPU minutes, about twice the first release's, so a 2-core machine would need over two hours (doc/notes.md).
+All three configurations end SIGNOFF PASS in that run: signoff/monsd2.toml with 29 of 29 rows met and its five planted faults caught (doc/datasheet.md), and signoff/ota.toml, with its layout fault caught, and bias.toml. That run took 40 min 3 s on 8 cores, of which about 9 minutes were the build (the flow of the digital block, the layouts and the Python tests). Its CPU time was not measured. One whole-circuit transient takes 14 to 16 CPU minutes, and there are eight of them, so a 2-core machine comes close to the two hours that a landing allows (doc/notes.md).
 
 ## Blocks
 

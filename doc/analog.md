@@ -104,7 +104,7 @@ We chop at fs/4. The OTA's flicker corner is 0.5 to 0.9 MHz (noise bench), so at
 
 The input quad was sized by trading its noise against Cp. At 10 um a switch is 0.93 kOhm at tt, 1.1 kOhm at slow_cold and 0.86 kOhm at fast_hot (DC sweep of one switch on the kit's corner models), and the quad adds 57 fF a side, the most that the plan's 60 fF budget allows. The two switches in the path then make 5.3 to 5.8 nV/rtHz, 29% of OTA1's white noise power at fast_hot and more at slow_cold, against the plan's 20%. Holding 20% at fast_hot would take about 15 um and 85 fF a side. The noise bench puts the quad's noise in OTA1's white density, and the total stays far under the row, so we kept 10 um and list the share in signoff/pending. The output quad is at most 0.83 kOhm from 0.55 to 1.3 V at slow_cold.
 
-A flip kicks x1 by up to about 50 mV, because x1 is undriven during the break-before-make gap. OTA1 settles it again long before p1e falls. The chopper bench measures the timing and the re-settling at every corner (`signoff sim signoff/monsd2.toml chopper` at each corner on the present circuit, schematic chopper with the OTA and bias extracted):
+A flip kicks x1 by up to about 50 mV, because x1 is undriven during the break-before-make gap. OTA1 settles it again long before p1e falls. The chopper bench measures the timing and the re-settling at every corner (CI run of commit 974ff62, schematic chopper with the OTA and bias extracted):
 
 | Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

@@ -49,16 +49,16 @@ The decision index counts from the edge that releases INTRST. x1 walks away from
 
 ## Crossings
 
-`make crossings` runs twelve block benches at four crossings, one `signoff sim` each, and writes build/crossings/summary.txt. The chopper bench joined the list with the chopped first integrator. It ran at the four crossings on the tree of commit 6e976b5 (`make build/crossings/chopper.CROSSING.log`), and every row is met:
+`make crossings` runs twelve block benches at four crossings, one `signoff sim` each, and writes build/crossings/summary.txt. The chopper bench joined the list with the chopped first integrator. With the flip in the gap before phase 1 it ran at the four crossings on the tree of commit 8bf46bf (`make build/crossings/chopper.CROSSING.log`), and every row is met. signoff read resettle_uv at slow_res_low as not measured, because 0.024 uV looked like a figure in other units, and the bench now declares it as printed.
 
-| Crossing | after_p2e_ns | before_p1e_ns | gap_ns | resettle_uv | kick_mv |
-|---|---|---|---|---|---|
-| slow_cold | 7.64 | 90.1 | 1.70 | 14.5 | 69.4 |
-| fast_hot_1v7 | 6.48 | 91.0 | 1.93 | 0.06 | 54.5 |
-| slow_res_low | 7.17 | 90.7 | 1.62 | 0.08 | 62.7 |
-| fast_res_high | 5.46 | 92.4 | 1.68 | 0.35 | 77.5 |
+| Crossing | after_p2e_ns | before_p1_ns | before_p1e_ns | gap_ns | resettle_uv | kick_mv |
+|---|---|---|---|---|---|---|
+| slow_cold | 2.70 | 2.96 | 93.9 | 1.70 | 2.22 | 32.2 |
+| fast_hot_1v7 | 2.42 | 2.67 | 94.2 | 1.93 | 0.20 | 43.3 |
+| slow_res_low | 2.70 | 2.77 | 94.2 | 1.62 | 0.02 | 38.7 |
+| fast_res_high | 1.97 | 2.24 | 95.1 | 1.68 | 0.25 | 52.8 |
 
-ota_ac, loops, noise and noise_sampled, which the chopper changed, ran at the four crossings on the tree of commit 5133713 (`make build/crossings/BENCH.CROSSING.log`, chopped first integrator, ota_ac with the secant offset null), and every row is met:
+ota_ac, loops, noise and noise_sampled, which the chopper changed, ran at the four crossings on the working tree of commit 5133713 (`make build/crossings/BENCH.CROSSING.log`, chopped first integrator, ota_ac with the secant offset null), and every row is met. These decks hold the quads straight, so the chopper's flip timing, which was changed after, does not enter them:
 
 | Bench and figure | Limit | slow_cold | fast_hot_1v7 | slow_res_low | fast_res_high |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-
 | First integrator's offset, chopped, tt | extracted OTA and bias | 12 | -47.3 uV | 108.3 uV | -247.9 uV | 198.7 uV |
 | First integrator's offset, CHOP low, tt | extracted OTA and bias | 12 | -322.1 uV | 782.1 uV | -1573.7 uV | 630.5 uV |
 
-We did not trace the chopped residual to its sources. The deck runs at the whole-circuit decks' reltol of 3e-4, at which x1 can wander by some tens of uV over a run, so figures of a few tens of uV are at the deck's floor. The run on the final chopper (commit 6e976b5's tree) was stopped after its first 12 samples, seeds 70001 to 70012, to leave the machine to the final CI run, so samples 13 to 30 were not run. Chopping cuts the offset's sigma by about seven. A full 30-sample run on the earlier chopper, whose flops were clocked by p1 and flipped at irregular edges in simulation, gave 443 uV against 1187 uV (doc/notes.md).
+We did not trace the chopped residual to its sources. The deck runs at the whole-circuit decks' reltol of 3e-4, at which x1 can wander by some tens of uV over a run, so figures of a few tens of uV are at the deck's floor. The run on the chopper of commit 6e976b5's tree, whose flips came just after p1's rise, was stopped after its first 12 samples, seeds 70001 to 70012, to leave the machine to the final CI run, so samples 13 to 30 were not run. Chopping cuts the offset's sigma by about seven. A full 30-sample run on the earlier chopper, whose flops were clocked by p1 and flipped at irregular edges in simulation, gave 443 uV against 1187 uV (doc/notes.md). None of these was repeated with the flip in the gap before phase 1.
 
 The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The capacitor run (benches/cap_ratio.sp) measures the unit groups of one side of both integrators, so the differential ratio, the mean of two independent sides, has sigmas smaller by the square root of two. The model takes its capacitor ratios at 3 sigma of these. The tail run (testbench/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
 

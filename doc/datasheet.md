@@ -55,13 +55,13 @@ The figures are judged at three corners: tt (typical, 1.8 V, 27 C), slow_cold (s
 
 Every row is judged by `signoff run` with the bias at the code that the production trim picks at the corner (8 at tt, 10 at slow_cold, 4 at fast_hot, 3 at slow_res_low and 12 at fast_res_high). The OTA and the bias generator are extracted from their layouts in every bench, and the integrators, comparator, clock generator, DAC and logic are schematics with wiring estimates. The model rows use the model with the block parameters that the same corner's benches measured (doc/model.md). A range in a cell covers the supply and temperature ends of a row that runs at both, or the mismatch samples.
 
-The table is written by scripts/results_table.py (`make results-table`) from the CI run of commit fa0a8e6 (`.ci/run` in a fresh clone). In that run signoff/ota.toml and bias.toml end SIGNOFF PASS, and signoff/monsd2.toml misses only x2_agreement at tt and fast_hot, which signoff/pending lists (doc/notes.md).
+The table is written by scripts/results_table.py (`make results-table`) from the CI run of commit 974ff62 (`.ci/run` in a fresh clone with an empty HOME). In that run signoff/monsd2.toml, ota.toml and bias.toml all end SIGNOFF PASS. The power row adds the routed digital block's power from OpenROAD's power analysis (0.110 mW at tt) to the whole-circuit transient's 1.147 mW (doc/logic.md).
 
 <!-- results table: scripts/results_table.py writes the lines below -->
 | Row | Limit | tt | slow_cold | fast_hot | slow_res_low | fast_res_high | Source | Configuration |
 |---|---|---|---|---|---|---|---|---|
 | OTA differential DC gain, least over 0.8 V p-p differential output (extracted) (ota_gain) | 50 dB min | 67.31 | 71.3 | 65.59 |  |  | OTA and bias extracted | monsd2.toml |
-| OTA unity-gain frequency, loaded as in the first integrator (extracted) (ota_ugf) | 40 MHz min | 110.6 | 150.2 | 92.05 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| OTA unity-gain frequency, loaded as in the first integrator (extracted) (ota_ugf) | 40 MHz min | 110.6 | 150.2 | 92.02 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | Bias current error from its design value after trim, 27 C (schematic) (bias_trim) | -6 to 6 % | 0.427 | -1.768 | -1.702 | 1.111 | 1.416 | OTA and bias extracted | monsd2.toml |
 | Bias current error from its design value at the mid code, 27 C (reported) (bias_untrimmed) | reported, stretch | 0.4267 | -9.995 | 15.06 | 23.04 | -15.64 | OTA and bias extracted | monsd2.toml |
 | Reference current after a supply ramp from zero, as a share of its design value (bias_startup) | 0.5 to 1.5 | 0.8833 to 1.134 | 0.8701 to 1.116 | 0.866 to 1.111 |  |  | OTA and bias extracted | monsd2.toml |
@@ -73,31 +73,34 @@ The table is written by scripts/results_table.py (`make results-table`) from the
 | Quarter-scale DC input, \|mean of 200 bits after reset and 20 cycles - 0.25\|, transistors, typical alone (dc_mean_typical) | 0.02 max | 0 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | Quarter-scale DC input, \|mean of 200 bits after reset and 20 cycles - 0.25\|, transistors, offset untrimmed (dc_mean) | 0.02 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | The quarter-scale DC mean with device mismatch, fixed seeds, offset untrimmed (dc_mean_mismatch) | 0.02 max | 0 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Supply power of the whole circuit on transistors (power) | 3 mW max | 1.147 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band (model with this corner's block parameters) (sndr) | 72 dB min |  | 82.79 |  |  |  | model, block parameters from the corner's benches | monsd2.toml |
-| SNDR stretch goal (model) (sndr_stretch) | 78 dB min, stretch | 82.02 | 82.79 | 80.52 |  |  | model, block parameters from the corner's benches | monsd2.toml |
+| Supply power of the whole circuit on transistors (power) | 3 mW max | 1.256 |  |  |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| SNDR, -6 dBFS 1 kHz tone, 9.8 kHz band (model with this corner's block parameters) (sndr) | 72 dB min |  | 82.81 |  |  |  | model, block parameters from the corner's benches | monsd2.toml |
+| SNDR stretch goal (model) (sndr_stretch) | 78 dB min, stretch | 81.85 | 82.81 | 80.53 |  |  | model, block parameters from the corner's benches | monsd2.toml |
 | \|model mean - transistor mean\| for the quarter-scale DC input (model_agreement) | 0.02 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
 | Mismatches of the control logic against its reference model in the self-checking testbench (logic_selfcheck) | 0 max | 0 |  |  |  |  | RTL in Icarus | monsd2.toml |
 | Outputs unknown after reset in Icarus (logic_reset) | 0 max | 0 |  |  |  |  | RTL in Icarus | monsd2.toml |
-| Violations after detailed routing in the stock OpenROAD flow (logic_route) | 0 max | 0 |  |  |  |  | routed netlist in OpenROAD | monsd2.toml |
-| Worst setup slack at the slow and fast corners with a 5% derate (logic_setup) | 0 ns min | 0.1842 |  |  |  |  | routed netlist in OpenROAD | monsd2.toml |
-| Worst hold slack at the slow and fast corners with a 5% derate (logic_hold) | 0 ns min | 0.1585 |  |  |  |  | routed netlist in OpenROAD | monsd2.toml |
+| Violations after detailed routing in the stock OpenROAD flow (logic_route) | 0 max | 0 |  |  |  |  | routed netlist, timed in OpenROAD and simulated in Icarus | monsd2.toml |
+| Worst setup slack at the slow and fast corners with a 5% derate (logic_setup) | 0 ns min | 0.1916 |  |  |  |  | routed netlist, timed in OpenROAD and simulated in Icarus | monsd2.toml |
+| Worst hold slack at the slow and fast corners with a 5% derate (logic_hold) | 0 ns min | 0.167 |  |  |  |  | routed netlist, timed in OpenROAD and simulated in Icarus | monsd2.toml |
 | Comparator decisions against the sign of x2 read 2 ns before the clock edge, \|x2\| over 1 mV, whole circuit (wrong_decisions) | 0 max | 0 | 0 | 0 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Largest \|model x2 - transistor x2\| at the first 20 decisions after reset, the model replaying the transistors' decisions (x2_agreement) | 20 mV max | 22.04 | 10.23 | 32.69 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| From p2e's fall to the first chopper switch gate leaving its rail at a flip (chopper_after_p2e) | 1 ns min | 6.203 | 7.642 | 5.232 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| From the last chopper switch gate at 90% of its swing to p1e's fall in the same phase 1 (chopper_before_p1e) | 40 ns min | 91.31 | 90.1 | 92.74 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Break-before-make gap between the straight and crossed switch gates, least over flips and both edges (chopper_gap) | 1 ns min | 2.051 | 1.699 | 1.562 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Movement of differential x1 over the 40 ns before p1e falls, in flip cycles (chopper_resettle) | 100 uV max | 0.8448 | 14.51 | 0.007974 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Largest differential x1 excursion after a flip, from its value as the flip starts (reported) (chopper_kick) | reported, stretch | 79.37 | 69.35 | 45.44 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
-| Unity-gain frequency of the drawn OTA, loaded as in the first integrator (extracted) (ota_ugf_drawn) | 40 MHz min | 110.1 | 151 | 91.89 |  |  | extracted | ota.toml |
+| Largest \|model x2 - transistor x2\| at the first 20 decisions after reset, the model replaying the transistors' decisions (x2_agreement) | 20 mV max | 3.28 | 1.69 | 1.51 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| From p2e's fall to the first chopper switch gate leaving its rail at a flip (chopper_after_p2e) | 1 ns min | 2.27 | 2.695 | 1.928 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| From the first chopper switch gate leaving its rail at a flip to p1e's rise that starts the same phase 1 (chopper_before_p1) | 1 ns min | 2.474 | 2.956 | 2.198 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| From the last chopper switch gate at 90% of its swing to p1e's fall in the same phase 1 (chopper_before_p1e) | 40 ns min | 94.36 | 93.9 | 95.41 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Break-before-make gap between the straight and crossed switch gates, least over flips and both edges (chopper_gap) | 1 ns min | 2.051 | 1.7 | 1.566 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Movement of differential x1 over the 40 ns before p1e falls, in flip cycles (chopper_resettle) | 100 uV max | 0.1536 | 2.222 | 0.1859 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Largest differential x1 excursion after a flip, from its value as the flip starts (reported) (chopper_kick) | reported, stretch | 50.81 | 32.18 | 52.83 |  |  | OTA and bias extracted, other blocks schematic | monsd2.toml |
+| Mismatches of the routed digital block, on the kit's cell models in Icarus, against the reference models (logic_gates_selfcheck) | 0 max | 0 |  |  |  |  | routed netlist, timed in OpenROAD and simulated in Icarus | monsd2.toml |
+| Outputs of the routed digital block unknown after reset in Icarus (logic_gates_reset) | 0 max | 0 |  |  |  |  | routed netlist, timed in OpenROAD and simulated in Icarus | monsd2.toml |
 | Bias current error from its design value after trim, 27 C, drawn bias generator (extracted) (bias_trim_drawn) | -6 to 6 % | 0.427 | -1.768 | -1.702 | 1.111 | 1.416 | extracted | bias.toml |
+| Unity-gain frequency of the drawn OTA, loaded as in the first integrator (extracted) (ota_ugf_drawn) | 40 MHz min | 110.1 | 150.8 | 91.86 |  |  | extracted | ota.toml |
 <!-- end of results table -->
 
 signoff/ota.toml and bias.toml also require zero DRC errors and an LVS match of the drawn cells, which both have in that run. The OTA takes 5641.5 um2 and the bias generator 4224.7 um2 (doc/layout.md).
 
 ## Noise and chopping
 
-With CHOP high the first OTA's offset and flicker noise sit at 1.25 MHz, and the in-band noise is set by kT/C and by the OTA's white noise that the first integrator samples. The noise row is judged chopped. The noise bench's terms, input-referred over 10 Hz to 9.8 kHz, and the model's SNDR at the same corner are (CI run of commit fa0a8e6, OTA and bias extracted, other blocks schematic):
+With CHOP high the first OTA's offset and flicker noise sit at 1.25 MHz, and the in-band noise is set by kT/C and by the OTA's white noise that the first integrator samples. The noise row is judged chopped. The noise bench's terms, input-referred over 10 Hz to 9.8 kHz, and the model's SNDR at the same corner are (CI run of commit 974ff62, OTA and bias extracted, other blocks schematic):
 
 | Term (noise bench figure) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -108,23 +111,25 @@ With CHOP high the first OTA's offset and flicker noise sit at 1.25 MHz, and the
 | Total, chopped: the noise row (input_uvrms), uV | 11.31 | 10.14 | 13.16 |
 | Total with CHOP low (input_unchopped_uvrms), uV | 21.74 | 20.30 | 23.33 |
 | Cp and Cg a side (cp_ff, cg_ff), fF | 625, 318 | 627, 323 | 629, 323 |
-| Model SNDR, -6 dBFS 1 kHz, chopped and with CHOP low (sndr_db, sndr_unchopped_db), dB | 82.02, 74.59 | 82.79, 75.17 | 80.52, 74.12 |
+| Model SNDR, -6 dBFS 1 kHz, chopped and with CHOP low (sndr_db, sndr_unchopped_db), dB | 81.85, 74.59 | 82.81, 75.17 | 80.53, 74.12 |
+| Model word SNDR after the decimator, coherent -6 dBFS tone at 1011 Hz (word_sndr_db), dB | 84.54 | 85.44 | 83.26 |
 
 The model takes the comparator offset (13.9 mV), the first OTA's offset (2.9 mV, chopped) and the capacitor ratios at 3 sigma of the mismatch runs. The sampled thermal term is a first-order bound (`make noise-sampled`, design review R3-4).
 
 ## Chopper
 
-The chopper bench runs the first integrator with its OTA, both quads, the clock generator, ctrl and the second integrator as x1's load for nine cycles, with two flips. Its rows are judged at three corners (CI run of commit fa0a8e6):
+The chopper bench runs the first integrator with its OTA, both quads, the clock generator, ctrl and the second integrator as x1's load for nine cycles, with two flips. The quads flip in the gap between p2e's fall and p1's rise, where the summing nodes are quiet (doc/analog.md). Its rows are judged at three corners (CI run of commit 974ff62):
 
 | Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| After p2e's fall to the first gate edge of a flip (after_p2e_ns) | 1 ns min | 6.20 ns | 7.64 ns | 5.23 ns |
-| Last gate edge to p1e's fall (before_p1e_ns) | 40 ns min | 91.3 ns | 90.1 ns | 92.7 ns |
-| Break-before-make gap (gap_ns) | 1 ns min | 2.05 ns | 1.70 ns | 1.56 ns |
-| x1 movement over the 40 ns before p1e falls (resettle_uv) | 100 uV max | 0.84 uV | 14.51 uV | 0.01 uV |
-| Largest x1 excursion after a flip (kick_mv) | reported | 79.4 mV | 69.3 mV | 45.4 mV |
+| After p2e's fall to the first gate edge of a flip (after_p2e_ns) | 1 ns min | 2.27 ns | 2.70 ns | 1.93 ns |
+| First gate edge of a flip to p1's rise (before_p1_ns) | 1 ns min | 2.47 ns | 2.96 ns | 2.20 ns |
+| Last gate edge to p1e's fall (before_p1e_ns) | 40 ns min | 94.4 ns | 93.9 ns | 95.4 ns |
+| Break-before-make gap (gap_ns) | 1 ns min | 2.05 ns | 1.70 ns | 1.57 ns |
+| x1 movement over the 40 ns before p1e falls (resettle_uv) | 100 uV max | 0.15 uV | 2.22 uV | 0.19 uV |
+| Largest x1 excursion after a flip (kick_mv) | reported | 50.8 mV | 32.2 mV | 52.8 mV |
 
-Over 12 seeded mismatch samples at tt, the first 12 of the 30 of `make mismatch-chopper`, the chopped first integrator's residual offset has a sigma of 108 uV, against 782 uV with CHOP low (doc/corners.md).
+Over 12 seeded mismatch samples at tt, the first 12 of the 30 of `make mismatch-chopper`, the chopped first integrator's residual offset had a sigma of 108 uV, against 782 uV with CHOP low (doc/corners.md). That run predates the flip's move into the gap before phase 1 and was not repeated.
 
 The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot (`make modulator-runs` on commit 44cf86c, OTA and bias extracted, before the chopper). The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in 31 cycles at slow_cold (doc/corners.md). These runs were not repeated on the chopped circuit.
 
@@ -137,7 +142,7 @@ The figures below come from the model at slow_cold, with the block parameters an
 | Parameter | Value | Condition |
 |---|---|---|
 | Word rate | 19.53 kHz | fs/256 |
-| Word SNDR (word_sndr_db) | 85.5 dB | -6 dBFS, 1011 Hz, slow_cold |
+| Word SNDR (word_sndr_db) | 85.4 dB | -6 dBFS, 1011 Hz, slow_cold (84.5 dB at tt, 83.3 dB at fast_hot) |
 | DC INL, best-fit line | 3.4 ppm of full scale | -15/16 to +15/16 of full scale |
 | DC gain error | -136 ppm | best-fit line |
 | Deviation at ±1 of full scale | ±53 ppm | loop clipped |
@@ -147,7 +152,7 @@ The model holds no non-linear capacitor or gain inside its range, so the INL is 
 
 ![Word spectrum](datasheet_words_spectrum.png) ![DC transfer and INL](datasheet_words_dc.png) ![Words through an overload](datasheet_words_overload.png)
 
-These are from `make decimator-figures DATASHEET_RUN=build/signoff/dec_model_sc`, on the parameters of `signoff sim signoff/monsd2.toml model --corner slow_cold` run on the circuit of commit 6b4ad2b, whose sndr_db was 82.79 dB.
+These are from scripts/decimator_figures.py (`make decimator-figures`) on the slow_cold parameters of the model bench in the CI run of commit 974ff62, whose sndr_db was 82.81 dB. The word SNDR at the three corners is the model bench's own figure in that run.
 
 ## Typical curves
 
@@ -189,14 +194,14 @@ ITEST is a 1:1 copy of the reference current, read by the tester into a pin held
 
 Each fault is a patch that signoff applies to a copy of the project, and each must make its row fail.
 
-| Fault | Slip | Row that catches it | Result in the CI run of fa0a8e6 |
+| Fault | Slip | Row that catches it | Result in the CI run of 974ff62 |
 |---|---|---|---|
 | tests/faults/bias_startup_dead.patch | start-up device's drain on the wrong mirror node, schematic and layout | bias_startup | caught, ITEST at 2.3e-7 of its design value and below at every corner |
 | tests/faults/ota_layout_drain_short.patch | the input pair's two drains shorted in the layout script | LVS in signoff/ota.toml | caught |
 | tests/faults/integrator_ci1_units.patch | Ci1 left at the first release's sixteen units a side after Cs1 went to eight, so g1 doubles | sndr | caught, 59.69 dB at slow_cold |
-| tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | caught, 438 failures |
-| tests/faults/decimator_delay_short.patch | the second comb's delay register one bit short | logic_selfcheck | not yet run in CI; 5892 failures in `python3 -m testbench.logic_bench` on a copy |
-| tests/faults/chopper_output_quad_phase.patch | the output quad's gates taken from the other side's lines | chopper_resettle | caught, x1 moves 14.8 to 67.4 mV over the last 40 ns |
+| tests/faults/ctrl_dclear_early.patch | dclear_n taken from the hold register one stage early | logic_selfcheck | caught, 450 failures |
+| tests/faults/decimator_delay_short.patch | the second comb's delay register one bit short | logic_selfcheck | caught, 5892 failures |
+| tests/faults/chopper_output_quad_phase.patch | the output quad's gates taken from the other side's lines | chopper_resettle | caught, x1 moves 10.6 to 47.4 mV over the last 40 ns |
 
 The first release's fault, three of Cs1's units left out, is no longer caught. On the chopped design with eight units a side it gives 79.5 dB at slow_cold (model bench on a copy), so it was replaced by the Ci1 slip (design review SR3).
 

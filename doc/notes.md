@@ -139,7 +139,7 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 - **Flips at the wrong edges.** The first chopper state was two kit flops clocked by p1's rising edge. In runs at the whole-circuit decks' 2 ns step the quads then flipped at irregular edges, with 1 to 6 cycles between flips in a seeded mismatch sample, and the chopped first integrator kept about a third of the OTA's offset (sigma 443 uV against 1187 uV straight over 30 samples). At a 0.1 ns step the same deck flipped at every second edge. ngspice shortens its step at a source's edge, and p1 has none, so the flops' small internal nodes were stepped over. Moving the toggling flop to p1's falling edge still left the other flop wrong at 17 and 27 of 39 edges in two samples. The divider now counts CLK, whose source edges the simulator resolves as it does for ctrl, and a latch that opens with p1 passes the state to the quads.
 - **An operating point that a latch stalled.** The first latch after the divider was a dlrtp_1 with its own clear. In the first CI run of the change the noise bench at slow_cold found no operating point in its fourth analysis: gmin and source stepping failed, the transient operating point stopped on a time step too small, and the deck ended after 25 minutes. The same deck with the earlier flops converged in two minutes. The latch is now a dlxtp_1 whose output an and2_1 gates with the clear, and the deck converges in two minutes again.
 - **x1 steps at flips.** In the whole circuit with flips just after p1's rise, the transistors' x1 lost 1.2 to 2.9 mV at tt (1.7 to 3.8 mV at fast_hot) across every flip, and the x2 agreement read 22.0 mV at tt and 32.7 mV at fast_hot against the 20 mV row (CI run of commit fa0a8e6), where with the chopper held straight it was 1.5 mV. Three attempts did not find the cause: flops clocked by p1 (10.6 mV, but the flips came at irregular edges), the divider on CLK with a latch open in phase 1 (the figures above), and the output quad 0.6 ns behind the input quad (26.2 mV at fast_hot, on a copy). A 20-cycle chopper deck run with CHOP high and low, input 50 mV, then gave the mechanism. As p1 rises, Cs2 draws its charge from x1 and through Ci1 the summing nodes swing apart by 30 to 60 mV for some 10 ns. The input quad opened 0.5 to 0.6 ns after p1's rise, at the peak of that swing, and OTA1's gates carried 14 to 38 mV of difference to the other side. The step was about twice Cg/Ci1 times that difference, and its sign followed x1, not the chopper state. Moving the output quad could not help, because the charge is fixed when the input quad opens.
-- **A flip in mid phase 1 upset the comparator in the simulator.** The fourth attempt opened the latch through an RC, 19 to 27 ns after p1's rise, when the summing nodes had settled to tens of uV. The steps fell to 0.02 to 0.19 mV and the x2 agreement to 2.24 mV at tt and 1.78 mV at fast_hot, but the tt run made 5 wrong decisions, the largest on x2 = 246 mV. With the comparator's nodes saved, ngspice took one 0.86 ns step after 2 ns steps, and in it the chopper, the StrongARM outputs and the SR latch flipped together while x2 stood still. The flip now comes in the gap between p2e's fall and p1's rise, 2.2 to 3.0 ns before p1 rises, delayed from the CLK divider by four inverters like the clkgen's long-channel stages, where CLK's own edge shortens ngspice's step. The steps are -0.02 to +0.18 mV, and the x2 agreement is 3.28 mV at tt, 1.69 mV at slow_cold and 1.51 mV at fast_hot with no wrong decision (whole-circuit runs `signoff sim signoff/monsd2.toml modulator --samples 0` at each corner on this circuit). The chopper bench now also prints before_p1_ns, judged by its own row.
+- **A flip in mid phase 1 upset the comparator in the simulator.** The fourth attempt opened the latch through an RC, 19 to 27 ns after p1's rise, when the summing nodes had settled to tens of uV. The steps fell to 0.02 to 0.19 mV and the x2 agreement to 2.24 mV at tt and 1.78 mV at fast_hot, but the tt run made 5 wrong decisions, the largest on x2 = 246 mV. With the comparator's nodes saved, ngspice took one 0.86 ns step after 2 ns steps, and in it the chopper, the StrongARM outputs and the SR latch flipped together while x2 stood still. The flip now comes in the gap between p2e's fall and p1's rise, 2.2 to 3.0 ns before p1 rises, delayed from the CLK divider by four inverters like the clkgen's long-channel stages, where CLK's own edge shortens ngspice's step. The steps are -0.02 to +0.18 mV, and the x2 agreement is 3.28 mV at tt, 1.69 mV at slow_cold and 1.51 mV at fast_hot with no wrong decision (whole-circuit runs `signoff sim signoff/monsd2.toml modulator --samples 0` at each corner on this circuit, and the same figures in the CI run of commit 974ff62). The chopper bench now also prints before_p1_ns, judged by its own row.
 - **CI time doubled.** The CI run of commit fa0a8e6 took 40 min 29 s on 8 cores and 256 CPU minutes, against 133 before the chopper. One whole-circuit transient alone took 14 to 16 CPU minutes at fast_hot against 8 to 10, and the static decks with the chopper's kit cells spend minutes in their operating points (ota_ac about 3 minutes a corner). On a 2-core machine that is over the 120 minutes that a landing allows.
 - **A pending row under the wrong key.** The x2_agreement row was first listed in signoff/pending under its bare name, and the CI run of commit 6e976b5 still ended SIGNOFF FAIL on it (56 min 51 s on 8 cores with a mismatch run beside it, 291 CPU minutes). signoff reads a row's key as NAME:CHECK:ITEM, so it is now monsd2:spec:x2_agreement. No CI run has been made since that change.
 - **The offset null spent five minutes in gmin stepping.** ota_ac nulls the open-loop OTA's offset by bisection with an operating point at each step. With the chopper's kit cells in the deck, every one of its 26 operating points failed dynamic gmin stepping and fell back to true gmin stepping, and the bench took 5 min 39 s at tt. ota_ac runs twelve times in CI (three corners in ota_ac, the model bench, the modulator bench and signoff/ota.toml). The null now stops bisecting at 1.2 uV, where the output is linear, and takes one secant step between the last outputs on either side, and ota_ac uses KLU, which converges there with dynamic gmin stepping. The bench took 41 s at tt, with ota_ugf 110.66 MHz against 110.59 MHz and phase margin 96.0 deg against 95.9 deg. ota_gain, which shares the null, gave the same gain to 0.01 dB.
@@ -148,3 +148,4 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 
 - **dclear_n late behind the decimator's clock tree.** With ctrl and the decimator on one clock port, CTS built a two-level tree of clkbuf_16 over 193 flops with 0.89 ns of insertion delay at ss_100C_1v60, and dclear_n reached its port 0.2 ns after its 2 ns budget. Removing the port buffers left -0.017 ns, and neither larger sink clusters nor clkbuf_4 and clkbuf_8 in the tree helped (-0.020 ns and -0.100 ns). The decimator now has its own clock port, filter_clk, tied to CLK at the macro's top, so ctrl's seven flops get a tree of their own. With the stock port buffers the worst setup slack is 0.192 ns, still on dclear_n.
 - **The routed block is too large for ngspice.** The power of the decimator was to come from a transient of the routed block on the kit cells' SPICE. Reading the subcircuit took 4.7 s for the first 150 of its cells, 27 s for 300 and 182 s with 2.8 GB for 600, and the whole block of 1488 cells had not been read after 6 minutes and 4 GB, when we stopped it. Splitting the block into subcircuits of 100 cells did not help. Each kit transistor is a subcircuit with its own mismatch model, so the memory and the reading time grow with the block. The power now comes from OpenROAD's power analysis of the routed design with the activity of its netlist in Icarus, and the SPICE run stays open in signoff/pending.
+- **CI time after the decimator.** The CI run of commit 974ff62 took 40 min 3 s on 8 cores, with all three configurations SIGNOFF PASS. The build before signoff took about 9 minutes, most of it the flow of the digital block (3 minutes on two threads) and the layouts. The offset null's fix took about 4.9 CPU minutes off each of ota_ac's twelve runs, and the flow moved from the flow bench into the build. The CPU time of that run was not measured. The eight whole-circuit transients stay at 14 to 16 CPU minutes each, which keeps a 2-core machine close to the two hours that a landing allows.
