@@ -123,10 +123,10 @@ The mismatch runs use signoff's fixed seeds. `make mismatch-comparator mismatch-
 
 | Run | Netlist | Samples | Mean | Sigma | Least | Largest |
 |---|---|---|---|---|---|---|
-| First integrator's offset, chopped, tt | extracted OTA and bias | 12 | -47.3 uV | 108.3 uV | -247.9 uV | 198.7 uV |
-| First integrator's offset, CHOP low, tt | extracted OTA and bias | 12 | -322.1 uV | 782.1 uV | -1573.7 uV | 630.5 uV |
+| First integrator's offset, chopped, tt | extracted OTA and bias | 30 | -44.1 uV | 126.8 uV | -366.2 uV | 172.3 uV |
+| First integrator's offset, CHOP low, tt | extracted OTA and bias | 30 | -24.1 uV | 1275 uV | -1819 uV | 3096 uV |
 
-We did not trace the chopped residual to its sources. The deck runs at the whole-circuit decks' reltol of 3e-4, at which x1 can wander by some tens of uV over a run, so figures of a few tens of uV are at the deck's floor. The run on the chopper of commit 6e976b5's tree, whose flips came just after p1's rise, was stopped after its first 12 samples, seeds 70001 to 70012, to leave the machine to the final CI run, so samples 13 to 30 were not run. Chopping cuts the offset's sigma by about seven. A full 30-sample run on the earlier chopper, whose flops were clocked by p1 and flipped at irregular edges in simulation, gave 443 uV against 1187 uV (doc/notes.md). None of these was repeated with the flip in the gap before phase 1.
+We did not trace the chopped residual to its sources. The deck runs at the whole-circuit decks' reltol of 3e-4, at which x1 can wander by some tens of uV over a run, so figures of a few tens of uV are at the deck's floor. The table is from `make mismatch-chopper MISMATCH_JOBS=7` on the tree of commit 974ff62, with the flip in the gap before phase 1, seeds 70001 to 70030, none failed (1277 s on 8 cores). Chopping cuts the offset's sigma by about ten. The first 12 samples on the chopper of commit 6e976b5, whose flips came just after p1's rise, gave 108 uV against 782 uV, and a full 30-sample run on the earlier chopper, whose flops were clocked by p1 and flipped at irregular edges in simulation, gave 443 uV against 1187 uV (doc/notes.md).
 
 The comparator offset search (benches/comparator_offset.sp) bisects the trip point to 0.03 mV with the comparator's own clock generator, DAC and control logic around it. The OTA offset (benches/ota_offset.sp) is the input that nulls the differential output. The capacitor run (benches/cap_ratio.sp) measures the unit groups of one side of both integrators, so the differential ratio, the mean of two independent sides, has sigmas smaller by the square root of two. The model takes its capacitor ratios at 3 sigma of these. The tail run (testbench/tail_trim_bench.py) trims each sample with the production procedure, which chose codes 7 to 9, and then reads the OTA's tail current. The same tail run on the schematic gave 195.3 uA mean and 8.3 uA sigma.
 

@@ -129,7 +129,7 @@ The chopper bench runs the first integrator with its OTA, both quads, the clock 
 | x1 movement over the 40 ns before p1e falls (resettle_uv) | 100 uV max | 0.15 uV | 2.22 uV | 0.19 uV |
 | Largest x1 excursion after a flip (kick_mv) | reported | 50.8 mV | 32.2 mV | 52.8 mV |
 
-Over 12 seeded mismatch samples at tt, the first 12 of the 30 of `make mismatch-chopper`, the chopped first integrator's residual offset had a sigma of 108 uV, against 782 uV with CHOP low (doc/corners.md). That run predates the flip's move into the gap before phase 1 and was not repeated.
+Over 30 seeded mismatch samples at tt (`make mismatch-chopper` on commit 974ff62), the chopped first integrator's residual offset has a sigma of 127 uV, against 1275 uV with CHOP low (doc/corners.md).
 
 The input CM range, 0.9 of full scale and an overload of 1.2 of full scale were run on the whole circuit outside CI at slow_cold and fast_hot (`make modulator-runs` on commit 44cf86c, OTA and bias extracted, before the chopper). The mean follows the input with no wrong decision in every run, and the loop recovers from the overload in 31 cycles at slow_cold (doc/corners.md). These runs were not repeated on the chopped circuit.
 
