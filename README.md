@@ -10,7 +10,7 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
  CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator, ctrl
  TRIM[3:0]  --[bias: Vth reference, res_high_po trim, start-up, Sooch mirrors, VBNC replica]-- both OTAs, ITEST
  RST_N      --[ctrl]-- INTRST, which holds both integrators reset and the chopper straight
- CHOP       --[chopper: flips on every second rising edge of p1]-- input and output quads of the first OTA
+ CHOP       --[chopper: flips every second cycle, just before p1 rises]-- input and output quads of the first OTA
 ```
 
 ## Results

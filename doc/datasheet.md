@@ -14,12 +14,12 @@ Both integrators use the same OTA, a fully differential telescopic cascode with 
  CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator, ctrl
  TRIM[3:0]  --[bias: Vth reference, res_high_po trim, start-up, Sooch mirrors]-- both OTAs, ITEST
  RST_N      --[ctrl]-- INTRST, which holds both integrators reset and the chopper straight
- CHOP       --[chopper: a flip on every second rising edge of p1]-- input and output quads of the first OTA
+ CHOP       --[chopper: a flip every second cycle, just before p1 rises]-- input and output quads of the first OTA
 ```
 
 The loop is two delaying integrators with g1 = Cs1/Ci1 = 0.25, g2 = Cs2/Ci2 = 0.5 and a second DAC coefficient Cd2/Ci2 = 0.25, which gives the noise transfer function (1 - z^-1)^2. Every capacitor is built from 0.25 pF cap_mim_m3_1 units, with Cs1 = 2 pF and Ci1 = 8 pF.
 
-The first OTA is chopped. An input quad between the summing nodes and its inputs and an output quad between its outputs and x1 cross on every second rising edge of p1, inside phase 1, so its offset and flicker noise move to fs/4 (1.25 MHz). CHOP low or INTRST asserted holds both quads straight. Every row is judged with CHOP high.
+The first OTA is chopped. An input quad between the summing nodes and its inputs and an output quad between its outputs and x1 cross every second cycle, in the gap between the end of phase 2 and p1's rise, while the first integrator holds, so its offset and flicker noise move to fs/4 (1.25 MHz). CHOP low or INTRST asserted holds both quads straight. Every row is judged with CHOP high.
 
 ## Pins
 
