@@ -7,7 +7,7 @@ monsd2 is a hard macro for the telemetry ADC of a power-management chip on SKY13
                  ^  Cs1 shared with the DAC                ^  Cd2 DAC                            |
  VREFP/VREFN --[DAC switches, gated by p2.D and p2.D' in dac]<--------------------------------------+
  VCM, VCMI  -- bottom-plate neutral level and OTA output CM (VCM), top-plate and summing-node level (VCMI)
- CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator, ctrl
+ CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator; CLK itself clocks ctrl and the decimator
  TRIM[3:0]  --[bias: Vth reference, res_high_po trim, start-up, Sooch mirrors, VBNC replica]-- both OTAs, ITEST
  RST_N      --[ctrl]-- INTRST, which holds both integrators reset and the chopper straight
  CHOP       --[chopper: flips every second cycle, just before p1 rises]-- input and output quads of the first OTA

@@ -7,11 +7,11 @@ Both integrators use the same OTA, a fully differential telescopic cascode with 
 ## Block diagram
 
 ```
- VINP/VINN --[integrator1 + chopper + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS
+ VINP/VINN --[integrator1 + chopper + OTA]--x1--[integrator2 + OTA]--x2--[StrongARM + SR latch]--D--[ctrl]-- BS --[decimator]-- DOUT, DVALID
                  ^  Cs1 shared with the DAC                ^  Cd2 DAC                            |
  VREFP/VREFN --[DAC switches, p2.D and p2.D']<-----------------------------------------------------+
  VCM, VCMI  -- OTA output CM and bottom-plate level (VCM), top-plate and summing-node level (VCMI)
- CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator, ctrl
+ CLK        --[clkgen: p1 p1e p2 p2e and complements]-- every switch, the comparator; CLK itself clocks ctrl and the decimator
  TRIM[3:0]  --[bias: Vth reference, res_high_po trim, start-up, Sooch mirrors]-- both OTAs, ITEST
  RST_N      --[ctrl]-- INTRST, which holds both integrators reset and the chopper straight
  CHOP       --[chopper: a flip every second cycle, just before p1 rises]-- input and output quads of the first OTA
