@@ -27,7 +27,7 @@ Every row of the specification is judged by `signoff run` at the code that the p
 | Input-referred noise, 10 Hz to 9.8 kHz, chopped | 30 uV max | 11.3 uV | 10.1 uV | 13.2 uV | .noise estimate with sampled thermal, flip and kT/C terms, OTA and bias extracted, other blocks schematic |
 | Supply power | 3 mW max | 1.256 mW | | | whole circuit with OTA and bias extracted (1.147 mW), plus the routed digital block from OpenROAD's power analysis (0.110 mW) |
 
-All three configurations end SIGNOFF PASS in that run: signoff/monsd2.toml with 29 of 29 rows met and its five planted faults caught (doc/datasheet.md), and signoff/ota.toml, with its layout fault caught, and bias.toml. That run took 40 min 3 s on 8 cores, of which about 9 minutes were the build (the flow of the digital block, the layouts and the Python tests). Its CPU time was not measured. One whole-circuit transient takes 14 to 16 CPU minutes, and there are eight of them, so a 2-core machine comes close to the two hours that a landing allows (doc/notes.md).
+All three configurations end SIGNOFF PASS in that run: signoff/monsd2.toml with 29 of 29 rows met and its five planted faults caught (doc/datasheet.md), and signoff/ota.toml, with its layout fault caught, and bias.toml. That run took 40 min 3 s on 8 cores, of which about 9 minutes were the build (the flow of the digital block, the layouts and the Python tests). A second run on commit c104a90, which changes only documents, gave the same values in 39 min 7 s and 210 CPU minutes (GNU time). One whole-circuit transient takes 14 to 16 CPU minutes, and there are eight of them, so a 2-core machine would need about 105 minutes, close to the two hours that a landing allows (doc/notes.md).
 
 ## Blocks
 

@@ -148,4 +148,4 @@ Each range covers 1.7 V and 1.9 V at -40 C and 85 C, from `signoff sim signoff/m
 
 - **dclear_n late behind the decimator's clock tree.** With ctrl and the decimator on one clock port, CTS built a two-level tree of clkbuf_16 over 193 flops with 0.89 ns of insertion delay at ss_100C_1v60, and dclear_n reached its port 0.2 ns after its 2 ns budget. Removing the port buffers left -0.017 ns, and neither larger sink clusters nor clkbuf_4 and clkbuf_8 in the tree helped (-0.020 ns and -0.100 ns). The decimator now has its own clock port, filter_clk, tied to CLK at the macro's top, so ctrl's seven flops get a tree of their own. With the stock port buffers the worst setup slack is 0.192 ns, still on dclear_n.
 - **The routed block is too large for ngspice.** The power of the decimator was to come from a transient of the routed block on the kit cells' SPICE. Reading the subcircuit took 4.7 s for the first 150 of its cells, 27 s for 300 and 182 s with 2.8 GB for 600, and the whole block of 1488 cells had not been read after 6 minutes and 4 GB, when we stopped it. Splitting the block into subcircuits of 100 cells did not help. Each kit transistor is a subcircuit with its own mismatch model, so the memory and the reading time grow with the block. The power now comes from OpenROAD's power analysis of the routed design with the activity of its netlist in Icarus, and the SPICE run stays open in signoff/pending.
-- **CI time after the decimator.** The CI run of commit 974ff62 took 40 min 3 s on 8 cores, with all three configurations SIGNOFF PASS. The build before signoff took about 9 minutes, most of it the flow of the digital block (3 minutes on two threads) and the layouts. The offset null's fix took about 4.9 CPU minutes off each of ota_ac's twelve runs, and the flow moved from the flow bench into the build. The CPU time of that run was not measured. The eight whole-circuit transients stay at 14 to 16 CPU minutes each, which keeps a 2-core machine close to the two hours that a landing allows.
+- **CI time after the decimator.** The CI run of commit 974ff62 took 40 min 3 s on 8 cores, with all three configurations SIGNOFF PASS. The build before signoff took about 9 minutes, most of it the flow of the digital block (3 minutes on two threads) and the layouts. The offset null's fix took about 4.9 CPU minutes off each of ota_ac's twelve runs, and the flow moved from the flow bench into the build. A second run on commit c104a90, whose changes are documents only, gave the same values in 39 min 7 s and 210 CPU minutes (GNU time), against 256 before. The eight whole-circuit transients stay at 14 to 16 CPU minutes each, so a 2-core machine would need about 105 minutes, close to the two hours that a landing allows.
