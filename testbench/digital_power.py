@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from testbench import ROOT, BenchError, environment, flow_bench, logic_bench
+from testbench.ngspice import DEFAULT_PDK_ROOT
 
 BITSTREAM = ROOT / "tests" / "cases" / "decimator_tone.bits"
 TESTBENCH = ROOT / "benches" / "logic" / "digital_power_tb.sv"
@@ -25,7 +26,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 def liberty(corner):
     if corner not in LIBERTY:
         raise BenchError(f"no Liberty is chosen for corner {corner}")
-    path = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / LIBERTY[corner]
+    folder = Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    path = folder / LIBERTY[corner]
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     return path

@@ -28,11 +28,15 @@ STA_TIMEOUT = 300  # s
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def read_report(path):
+def require_file(path):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: missing")
-    return path.read_text(errors="replace")
+    return path
+
+
+def read_report(path):
+    return require_file(path).read_text(errors="replace")
 
 
 def to_number(text, where):
@@ -85,10 +89,21 @@ def flow_variable(command, variables, name):
     return found[0].split()
 
 
-def run_flow(work):
+def flow_make(work):
+    """The flow's make command on this design, and the environment that it runs in."""
     flow_home = environment("FLOW_HOME", "")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise BenchError("FLOW_HOME does not hold the OpenROAD flow")
+    command = ["make", "-C", flow_home, "--no-print-directory", f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
+               f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
+    # The flow's make starts afresh, outside the jobserver of any make that called signoff.
+    variables = {key: value for key, value in os.environ.items()
+                 if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return command, variables
+
+
+def run_flow(work):
+    command, variables = flow_make(work)
     for tool in TOOLS:
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -97,11 +112,6 @@ def run_flow(work):
     for kind in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / kind / PLATFORM / DESIGN, ignore_errors=True)
 
-    command = ["make", "-C", flow_home, "--no-print-directory", f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
-               f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
-    # The flow's make starts afresh, outside the jobserver of any make that called signoff.
-    variables = {key: value for key, value in os.environ.items()
-                 if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     log = work / "flow.log"
     try:
         with open(log, "w") as out:
@@ -121,7 +131,7 @@ def time_corner(work, results, corner, liberty):
                      FLOW_SPEF=str(results / "6_final.spef"),
                      FLOW_SDC=str(FLOW_DIR / "constraint.sdc"))
     for name in ("FLOW_ODB", "FLOW_SPEF"):
-        read_report(variables[name])
+        require_file(variables[name])
     log = work / f"sta_{corner}.log"
     try:
         run = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit",
@@ -147,7 +157,7 @@ def record_sources():
 def routed_design():
     """The routed results that make build wrote, failing where a source differs from the one they were made from."""
     for name in ("6_final.odb", "6_final.spef", "6_final.v"):
-        read_report(RESULTS / name)
+        require_file(RESULTS / name)
     recorded = {}
     for line in read_report(STAMP).splitlines():
         fields = line.split()
@@ -161,13 +171,7 @@ def routed_design():
 
 
 def liberty_files():
-    flow_home = environment("FLOW_HOME", "")
-    if not flow_home:
-        raise BenchError("FLOW_HOME is not set")
-    command = ["make", "-C", flow_home, "--no-print-directory",
-               f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={WORK}"]
-    variables = {key: value for key, value in os.environ.items()
-                 if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    command, variables = flow_make(WORK)
     return {corner: flow_variable(command, variables, f"{corner.upper()}_LIB_FILES") for corner in CORNERS}
 
 
