@@ -40,8 +40,9 @@ def activity(netlist, folder):
             raise BenchError(f"{path} is missing")
     vcd = folder / "digital_power.vcd"
     vcd.unlink(missing_ok=True)
-    compile_command = ["iverilog", "-g2012", *logic_bench.CELL_DEFINES, "-s", "digital_power_tb",
-                       "-o", "digital_power.vvp", *map(str, logic_bench.cell_models()), str(netlist), str(TESTBENCH)]
+    compile_command = ["iverilog", "-g2012", f"-I{TESTBENCH.parent}", *logic_bench.CELL_DEFINES,
+                       "-s", "digital_power_tb", "-o", "digital_power.vvp", *map(str, logic_bench.cell_models()),
+                       str(netlist), str(TESTBENCH)]
     logic_bench.run_tool(compile_command, folder, "digital_power.compile.log")
     run_command = ["vvp", "-n", "digital_power.vvp", f"+bits={BITSTREAM}", f"+vcd={vcd}", f"+words={WINDOW_WORDS}"]
     output = logic_bench.run_tool(run_command, folder, "digital_power_tb.log")

@@ -113,8 +113,8 @@ def simulate(testbench, folder, plusargs, design=None, defines=(), tag=""):
 
     # COMPILE
     (folder / image).unlink(missing_ok=True)
-    run_tool(["iverilog", "-g2012", *defines, "-s", testbench.top, "-o", image, *sources], folder,
-             f"{name}.compile.log")
+    command = ["iverilog", "-g2012", f"-I{BENCHES.resolve()}", *defines, "-s", testbench.top, "-o", image, *sources]
+    run_tool(command, folder, f"{name}.compile.log")
     if not (folder / image).is_file():
         raise BenchError(f"iverilog wrote no {image}")
 

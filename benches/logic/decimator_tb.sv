@@ -10,7 +10,6 @@ module decimator_tb;
   localparam int RATIO = 256;
   localparam int FIRST_WORD = 3 * RATIO + 2;  // counted edge of the first flagged word
   localparam int WORDS_PER_CASE = 5;
-  localparam int TONE_LIMIT = 65536;
 
   logic        clk, rst_n, d;
   logic        bs, intrst, intrst_n, dclear_n, dvalid;
@@ -93,28 +92,12 @@ module decimator_tb;
   // STIMULUS
   typedef enum {ONES, ZEROS, ALTERNATE, RANDOM, TONE} pattern_t;
 
-  logic tone [TONE_LIMIT];
-  int   tone_bits;
+  `include "bit_file.svh"
 
-  // Loads one bit a line, skipping // comments.
   task automatic load_tone(input string path);
-    int file;
-    string line;
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "cannot open tone bitstream '%s'", path);
-    tone_bits = 0;
-    while ($fgets(line, file)) begin
-      if (line.len() >= 2 && line.substr(0, 1) == "//") continue;
-      if (line == "0\n" || line == "1\n" || line == "0" || line == "1") begin
-        if (tone_bits == TONE_LIMIT) $fatal(1, "'%s' holds over %0d bits", path, TONE_LIMIT);
-        tone[tone_bits++] = line[0] == "1";
-      end else begin
-        $fatal(1, "bad line after bit %0d in '%s': %s", tone_bits, path, line);
-      end
-    end
-    $fclose(file);
-    if (tone_bits < FIRST_WORD + RATIO)
-      $fatal(1, "tone bitstream '%s' holds %0d bits, too few", path, tone_bits);
+    load_bits(path);
+    if (bit_count < FIRST_WORD + RATIO)
+      $fatal(1, "tone bitstream '%s' holds %0d bits, too few", path, bit_count);
   endtask
 
   function automatic logic next_bit(input pattern_t pattern, input int index);
@@ -123,7 +106,7 @@ module decimator_tb;
       ZEROS:     return 1'b0;
       ALTERNATE: return index % 2;
       RANDOM:    return $random(seed);
-      TONE:      return index < tone_bits ? tone[index] : 1'b0;
+      TONE:      return index < bit_count ? bits[index] : 1'b0;
     endcase
   endfunction
 
@@ -159,7 +142,7 @@ module decimator_tb;
     if (!$value$plusargs("tone=%s", tone_path))
       $fatal(1, "no +tone bitstream given");
     load_tone(tone_path);
-    $display("seed %0d, %0d tone bits", seed, tone_bits);
+    $display("seed %0d, %0d tone bits", seed, bit_count);
 
     expected_word = 'x;
     d = 1'b0;
@@ -179,7 +162,7 @@ module decimator_tb;
 
     // model tone, bit 0 of the file taken at counted edge 0
     restart();
-    run(TONE, tone_bits + 3);
+    run(TONE, bit_count + 3);
     @(posedge clk);
 
     // RESULTS
